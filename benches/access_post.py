@@ -1,0 +1,45 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ricbo import stimulus, waveform  # noqa: E402
+from ricbo.spice import read_table  # noqa: E402
+
+FIRST_MEASURED_READ = 3   # the read at cycle 2 starts from an unknown Q
+
+
+def access_times(time, clk, q, vdd, reads):
+    """Clock edge to Q crossing VDD/2 for every bit that must toggle, split by Q direction."""
+    rise, fall = [], []
+    previous = None
+    for index, word in reads:
+        if previous is not None:
+            edge = waveform.crossing(time, clk, vdd / 2, True, after=(stimulus.rise_ns(index) - 1) * 1e-9)
+            for bit in range(stimulus.BITS):
+                new = word >> bit & 1
+                if new == previous >> bit & 1:
+                    continue
+                limit = edge + stimulus.PERIOD_NS * 1e-9
+                arrival = waveform.crossing(time, q[:, bit], vdd / 2, bool(new), after=edge, before=limit)
+                (rise if new else fall).append(arrival - edge)
+        previous = word
+    if not rise or not fall:
+        raise waveform.MeasureError("Q did not toggle both ways")
+    return max(rise), max(fall)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time, columns = read_table(folder / "access_q.txt", 1 + stimulus.BITS)
+    reads = stimulus.expected_reads(stimulus.access())
+    rise, fall = access_times(time, columns[:, 0], columns[:, 1:], vdd, reads)
+    print("access_rise_ns = %.4f" % (rise * 1e9))
+    print("access_fall_ns = %.4f" % (fall * 1e9))
+    print("access_ns = %.4f" % (max(rise, fall) * 1e9))
+
+
+if __name__ == "__main__":
+    main()

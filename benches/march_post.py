@@ -1,0 +1,34 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ricbo import stimulus, waveform  # noqa: E402
+from ricbo.spice import read_table  # noqa: E402
+
+STROBE_BEFORE_FALL_NS = 0.2
+
+
+def bits_correct(time, q, vdd, cycles):
+    """Count Q bits equal to the ideal memory's word, sampled just before each read's falling edge."""
+    reads = stimulus.expected_reads(cycles)
+    at = [(stimulus.rise_ns(index) + stimulus.PERIOD_NS / 2 - STROBE_BEFORE_FALL_NS) * 1e-9 for index, _ in reads]
+    bits = waveform.logic(waveform.sample(time, q, at), vdd)
+    expect = np.array([[word >> bit & 1 for bit in range(stimulus.BITS)] for _, word in reads])
+    return int(np.sum(bits == expect)), len(reads) * stimulus.BITS
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time, columns = read_table(folder / "march_q.txt", 1 + stimulus.BITS)
+    correct, total = bits_correct(time, columns[:, 1:], vdd, stimulus.march())
+    print("bits_read = %d" % total)
+    print("bits_correct = %d" % correct)
+
+
+if __name__ == "__main__":
+    main()

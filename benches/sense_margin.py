@@ -1,0 +1,60 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from ricbo import spice, stimulus, waveform  # noqa: E402
+from ricbo.deck import macro  # noqa: E402
+import sense_offset  # noqa: E402
+
+
+# SPLIT AT SAE IN THE MACRO
+
+def split_deck(env, table):
+    sequence = stimulus.sense()
+    bitlines = " ".join("v(xdut.bl%d) v(xdut.blb%d)" % (column, column) for column in range(stimulus.BITS))
+    lines = ["* sense_margin: bitline split at SAE in reads of the far row and row 0",
+             ".include %s" % env["header"], ".include %s" % env["netlist"],
+             macro(sequence, str(ROOT / "cells" / "ricbo.spice")), ".control", "set num_threads=1", "option klu",
+             "save v(xdut.sae) " + bitlines, "tran 0.05n %gn" % (len(sequence) * stimulus.PERIOD_NS),
+             "wrdata %s v(xdut.sae) %s" % (table, bitlines), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def splits(time, sae, bitlines, vdd, sequence):
+    """|BL - BLB| of every column at each SAE rising edge, one row per read."""
+    rows = []
+    for index, cycle in enumerate(sequence):
+        if not cycle.read:
+            continue
+        rise = stimulus.rise_ns(index) * 1e-9
+        fire = waveform.crossing(time, sae, vdd / 2, True, after=rise, before=rise + stimulus.PERIOD_NS * 0.5e-9)
+        level = waveform.sample(time, bitlines, fire)[0]
+        rows.append(np.abs(level[0::2] - level[1::2]))
+    if not rows:
+        raise waveform.MeasureError("no read in the sequence")
+    return np.array(rows)
+
+
+def main():
+    env = spice.environment()
+    table = "sense_split.txt"
+    spice.run(split_deck(env, table), env["dir"], "sense_split")
+    time, columns = spice.read_table(Path(env["dir"]) / table, 1 + 2 * stimulus.BITS)
+    split = 1e3 * splits(time, columns[:, 0], columns[:, 1:], env["vdd"], stimulus.sense()).min()
+
+    sigma = sense_offset.offset_sigma_mv(env)
+    print("split_mv = %.2f" % split)
+    print("offset_sigma_mv = %.3f" % sigma)
+    print("split_sigmas = %.3f" % (split / sigma))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waveform.MeasureError, ValueError) as error:
+        print("sense_margin: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ricbo import waveform  # noqa: E402
+from ricbo.spice import SimulationError, read_table, run  # noqa: E402
+
+BENCH = ROOT / "benches" / "wlcore.sp"
+SIGNALS = ("v(wl0)", "v(vddwl)", "v(xdut.tap2)", "v(xdut.kick)")
+
+# TEST-READ TIMING OF THE BENCH
+CYCLE_START = 20e-9
+SELECT = 21e-9
+WINDOW_END = 29.95e-9
+STOP = 30.5e-9
+SETTLE = 0.2e-9
+
+
+def circuit():
+    """Core, loads and stimulus of the wlcore bench, without its title and control block."""
+    text = BENCH.read_text()
+    body = text.split("\n", 1)[1]
+    if ".control" not in body:
+        raise SimulationError("%s has no control block" % BENCH)
+    return body.split(".control", 1)[0]
+
+
+def deck(header_path, netlist_path, vdd, temp):
+    # The .temp and .param after the header override its own.
+    return "\n".join([
+        "ricbo word-line core, boost at %g V and %g C" % (vdd, temp),
+        ".include %s" % Path(header_path).resolve(),
+        ".temp %g" % temp,
+        ".param vdd=%g" % vdd,
+        ".include %s" % Path(netlist_path).resolve(),
+        circuit(),
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(SIGNALS),
+        "tran 10p %g" % STOP,
+        "wrdata wlcore_boost.txt " + " ".join(SIGNALS),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def figures(time, wl, vddwl, tap2, kick, vdd):
+    """Boost figures of one test read, from the waveforms of the selected row and the booster."""
+    if not np.all(np.isfinite([wl, vddwl, tap2, kick])):
+        raise SimulationError("waveforms hold a value that is not finite")
+    try:
+        kick_time = waveform.crossing(time, tap2, vdd / 2, True, after=SELECT)
+        settled = waveform.crossing(time, kick, 0.99 * vdd, True, after=SELECT) + SETTLE
+    except waveform.MeasureError as error:
+        raise SimulationError(str(error)) from error
+    window = (time >= settled) & (time <= WINDOW_END)
+    if np.count_nonzero(window) < 2:
+        raise SimulationError("the kick settles at %.3g s, too late for the stress window" % settled)
+    boost = wl[window] - vdd
+    return {
+        "boost_low_mv": float(1e3 * boost.min()),
+        "boost_high_mv": float(1e3 * boost.max()),
+        "wl_peak_v": float(wl[time >= CYCLE_START].max()),
+        "sag_mv": float(1e3 * (vdd - np.interp(kick_time, time, vddwl))),
+    }
+
+
+def measure_boost(header_path, netlist_path, folder, vdd=1.62, temp=25):
+    """Run one test read of ricbo_wlcore with its bench loads and return its boost figures."""
+    run(deck(header_path, netlist_path, vdd, temp), folder, "wlcore_boost")
+    time, waves = read_table(Path(folder) / "wlcore_boost.txt", len(SIGNALS))
+    return figures(time, *waves.T, vdd)

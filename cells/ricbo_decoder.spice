@@ -1,0 +1,71 @@
+.subckt ricbo_decoder VDD VSS WLEN RD A0 A1 A2 A3 DWL WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7
++ WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
+
+* ADDRESS COMPLEMENTS
+XI0 A0 a0b VDD VSS ricbo_decoder_inv
+XI1 A1 a1b VDD VSS ricbo_decoder_inv
+XI2 A2 a2b VDD VSS ricbo_decoder_inv
+XI3 A3 a3b VDD VSS ricbo_decoder_inv
+
+* LOW PREDECODE, GATED BY WLEN
+XP0 a1b a0b pre0 VDD VSS ricbo_decoder_and2
+XP1 a1b A0 pre1 VDD VSS ricbo_decoder_and2
+XP2 A1 a0b pre2 VDD VSS ricbo_decoder_and2
+XP3 A1 A0 pre3 VDD VSS ricbo_decoder_and2
+XL0 pre0 WLEN low0 VDD VSS ricbo_decoder_and2
+XL1 pre1 WLEN low1 VDD VSS ricbo_decoder_and2
+XL2 pre2 WLEN low2 VDD VSS ricbo_decoder_and2
+XL3 pre3 WLEN low3 VDD VSS ricbo_decoder_and2
+
+* HIGH PREDECODE
+XH0 a3b a2b high0 VDD VSS ricbo_decoder_and2
+XH1 a3b A2 high1 VDD VSS ricbo_decoder_and2
+XH2 A3 a2b high2 VDD VSS ricbo_decoder_and2
+XH3 A3 A2 high3 VDD VSS ricbo_decoder_and2
+
+* ROW NAND2
+XR0 low0 high0 WLB0 VDD VSS ricbo_decoder_nand2
+XR1 low1 high0 WLB1 VDD VSS ricbo_decoder_nand2
+XR2 low2 high0 WLB2 VDD VSS ricbo_decoder_nand2
+XR3 low3 high0 WLB3 VDD VSS ricbo_decoder_nand2
+XR4 low0 high1 WLB4 VDD VSS ricbo_decoder_nand2
+XR5 low1 high1 WLB5 VDD VSS ricbo_decoder_nand2
+XR6 low2 high1 WLB6 VDD VSS ricbo_decoder_nand2
+XR7 low3 high1 WLB7 VDD VSS ricbo_decoder_nand2
+XR8 low0 high2 WLB8 VDD VSS ricbo_decoder_nand2
+XR9 low1 high2 WLB9 VDD VSS ricbo_decoder_nand2
+XR10 low2 high2 WLB10 VDD VSS ricbo_decoder_nand2
+XR11 low3 high2 WLB11 VDD VSS ricbo_decoder_nand2
+XR12 low0 high3 WLB12 VDD VSS ricbo_decoder_nand2
+XR13 low1 high3 WLB13 VDD VSS ricbo_decoder_nand2
+XR14 low2 high3 WLB14 VDD VSS ricbo_decoder_nand2
+XR15 low3 high3 WLB15 VDD VSS ricbo_decoder_nand2
+
+* DUMMY READ WORD LINE
+* Same stage count and gates as a row, so DWL rises with WL[A]; its driver sits on VDD.
+XD0 WLEN RD dwlen VDD VSS ricbo_decoder_and2
+XD1 dwlen VDD dwlb VDD VSS ricbo_decoder_nand2
+XMN1 DWL dwlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ as a word-line driver
+XMP1 DWL dwlb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends ricbo_decoder
+
+.subckt ricbo_decoder_inv A Y VDD VSS
+XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ two predecoder inputs
+XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends ricbo_decoder_inv
+
+.subckt ricbo_decoder_and2 A B Y VDD VSS
+XMN1 yb A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ two in series
+XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP1 yb A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP2 yb B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN3 Y yb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ four row NAND2 inputs and wire
+XMP3 Y yb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends ricbo_decoder_and2
+
+.subckt ricbo_decoder_nand2 A B Y VDD VSS
+XMN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1        $ drives a word-line driver input
+XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends ricbo_decoder_nand2

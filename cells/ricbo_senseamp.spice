@@ -1,0 +1,46 @@
+* ricbo_senseamp
+.subckt ricbo_senseamp VDD VSS SAE BL BLB Q
+
+* ISOLATION
+XMPIL BL SAE SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; near minimum, small turn-off charge on the latch node
+XMPIR BLB SAE SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to XMPIL
+
+* LATCH
+XMNL SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets the offset, kit sigma Vt 4.5 mV
+XMNR SBLB SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XMNL
+XMPL SBL SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns on after the NMOS pair has decided, speed only
+XMPR SBLB SBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XMPL
+XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls both nodes off VDD in about 40 ps
+
+* FOOT DELAY
+* The foot follows SAE through two inverters so that it turns on only after the isolation devices are off.
+* On the falling edge the isolation devices open about two gate delays before the foot is off, which
+* only pulls the bitline that is already low, at the end of the cycle.
+XMNE1 FIRE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; fast fall on SAE rise
+XMPE1 FIRE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; turns the foot off early on SAE fall
+XMNE2 FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; foot gate off
+XMPE2 FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; foot gate on in 20 ps
+
+* SR LATCH
+* Inverters buffer the sense nodes so that their load does not depend on the stored bit.
+XMNSET SET SBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small load on SBLB
+XMPSET SET SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; trips early, stays below 0.2 V while both nodes dip
+XMNRST RESET SBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSET
+XMPRST RESET SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPSET
+XMNA1 HOLD RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice minimum for a fast reset
+XMNA2 HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMNA1
+XMPA1 NA RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair
+XMPA2 HOLD HOLD_B NA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair
+XMNB1 HOLD_B SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMNA1
+XMNB2 HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMNA2
+XMPB1 NB SET VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPA1
+XMPB2 HOLD_B HOLD NB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPA2
+
+* Q BUFFER
+* A NOR of HOLD_B and RESET, so that a read of 0 reaches Q one stage after RESET.
+XMNQ1 Q HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; flop D plus wire, about 7 fF
+XMNQ2 Q RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; mirror of XMNQ1
+XMPQ1 NQ RESET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, Q rises 0.15 ns after SET at ss
+XMPQ2 Q HOLD_B NQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
+
+.ends ricbo_senseamp

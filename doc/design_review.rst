@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed against the specification and its locked limits before any
+design work, by hand calculation of concrete failing cases. No limit was eased. The
+table keeps each finding with its fix and the run that must show it. Where that run
+does not exist yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - MP_TEST opened while WL[A] was still at 50 to 80 %, so the rest of the word-line
+       charge came from the floating VDDWL and took 65 to 160 mV off the boost.
+     - blocks boost_low and the model's boost agreement
+     - A delay line from the far end of DWL turns MP_TEST off once WL[A] is within 1 %
+       of VDD (tap 1) and fires the kick at least 100 ps later (tap 2). Cp is kept under
+       25 % of Ctot. The model's boost will carry a C_WL term.
+     - The wlcore block bench prints the VDDWL sag before the kick and a run with the
+       kick held low. The boost bench prints VDDWL just before the kick on the whole
+       macro. The planted fault (MP_TEST gated from raw DWL) is not built yet.
+   * - R2
+     - Weak cells sit far out in the tail, so plain sampling of the model finds none and
+       detection becomes 0/0.
+     - blocks model_detection
+     - Importance sampling around the most probable weak point, at least 1000 effective
+       weak samples, a 95 % lower bound printed.
+     - Not built yet. The model and its estimator test are pending.
+   * - R3
+     - An unsigned butterfly square is never negative, so a cell whose lobe has gone
+       reads 0 and no flip threshold can be set below it.
+     - blocks model_detection
+     - The butterfly code returns a signed margin, negative once a lobe has gone.
+     - Butterfly tests with +20 and -20 mV lobes in both orders (tests/test_butterfly.py).
+   * - R4
+     - With transparent-low input latches, the inverse data of the next row reached the
+       write drivers before WL[r] fell at ff, so row r took row r+1's pattern.
+     - risks the function rows and the fail map
+     - A, WE, TEST and D are captured by rising-edge flip-flops, and precharge starts only
+       after WLEN falls.
+     - The march bench at every corner. The input-edge sweep variant at ff and ss and the
+       co-simulation with bridge delays are not built yet.
+   * - R5
+     - A precharge device wide enough to clamp the bitlines in a test read switches
+       0.5 to 0.85 pF a cycle and breaks the supply-current limit.
+     - risks supply_current
+     - A static clamp PMOS on each bitline, gated by the captured TEST and not WE. The
+       clocked precharge stays at 1.5 um.
+     - The march bench's idd_ua at tt. Bitline droop in a test read is not printed yet.
+   * - R6
+     - The kit's sf and fs sections hold fast NMOS with slow PMOS and the reverse, against
+       its own header comments, so the read-worst skew was run hot as the wrong one.
+     - risks snm_field
+     - Corners named by their data: fast_n_slow_p (kit sf) at 1.62 V and 125 C, and
+       slow_n_fast_p (kit fs) at 1.62 V and -40 C.
+     - snm_mismatch and march at both corners. The crossings run is not recorded yet.
+   * - R7
+     - Read all, read-write, read all gave 768 bits against a locked 512.
+     - blocks the function rows
+     - Checkerboard into every row; row by row read it and write the inverse; read
+       every row: 32 reads, 512 bits.
+     - march prints bits_read; the deck variant with one column written inverted
+       (tests/cases) must print fewer than 512.
+   * - R8
+     - A skew on one side shrinks only one lobe, so for half the placements the
+       checkerboard stores the state that is not stressed and the cell never flips.
+     - risks weak_cell_flips
+     - weak_cell runs checkerboard, test read, read, then the inverse, test read, read,
+       and counts the skewed cell once.
+     - weak_cell at every corner, skew on the left half-cell. The run with the skew on
+       the right half-cell is not built yet.
+   * - R9
+     - With Q reset to 0, writing and reading 0 gives no Q edge, and the access measure
+       fails.
+     - risks read_access
+     - The access deck reads two rows holding inverse words, so every Q toggles both ways
+       on every read after the first.
+     - access at ss, both temperature ends.
+   * - R10
+     - 305 mV less 13 % spread less 10 mV droop gave 255 mV at the crossing of cap low
+       with slow transistors.
+     - risks boost_low at the crossings
+     - Cp under 25 % of Ctot and a nominal boost of 310 mV.
+     - The crossings run of the boost bench is not recorded yet.
+   * - R11
+     - TEST at 1.98 V lifts the word line to about 2.35 V for 9 ns a row.
+     - degrades the product
+     - Test mode is restricted to 1.62 V in the datasheet, and the controller asserts TEST
+       only in a started self-test. A second enable pin was not taken because the
+       specification names one test pin.
+     - The make target for the word-line peak at 1.8 and 1.98 V is not built yet.
+   * - R12
+     - The kit multiplies nfet threshold mismatch by a size factor, so a 1/0.15 latch has
+       about 33 mV offset sigma, only 6.1 sigma at a 200 mV split.
+     - risks sense_split and snm_field
+     - Cell and sense amplifier sized from the kit's expression.
+     - sense_margin and snm_mismatch at every corner.
+   * - R13
+     - alter on a kit device's delvto replaces the whole expression and drops the corner
+       shift and the mismatch draw.
+     - risks the weak_cell rows
+     - The bench reads each device's delvto first and adds the skew to it. The skew search
+       runs at 125 C.
+     - weak_cell prints delvto before and after the skew.

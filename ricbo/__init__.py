@@ -1,0 +1,1 @@
+"""Measurement code shared by the ricbo benches and the screening model."""

@@ -1,0 +1,107 @@
+"""Cycle sequences of the macro benches, and the PWL text that drives them."""
+from dataclasses import dataclass
+
+ROWS = 16
+BITS = 16
+PERIOD_NS = 20.0
+EDGE_NS = 0.1
+MASK = (1 << BITS) - 1
+
+
+@dataclass(frozen=True)
+class Cycle:
+    write: bool
+    address: int
+    data: int = 0
+    test: bool = False
+
+    @property
+    def read(self):
+        return not self.write and not self.test
+
+
+def checkerboard(row, inverse=False):
+    word = 0x5555 if row % 2 == 0 else 0xAAAA
+    return word ^ MASK if inverse else word
+
+
+def march():
+    """Checkerboard into every row; row by row read it and write the inverse; read every row."""
+    cycles = [Cycle(True, row, checkerboard(row)) for row in range(ROWS)]
+    for row in range(ROWS):
+        cycles.append(Cycle(False, row))
+        cycles.append(Cycle(True, row, checkerboard(row, inverse=True)))
+    cycles += [Cycle(False, row) for row in range(ROWS)]
+    return cycles
+
+
+def expected_reads(cycles):
+    """Replay the cycles on an ideal memory; one (cycle index, word) for each normal read."""
+    memory = {}
+    reads = []
+    for index, cycle in enumerate(cycles):
+        if cycle.write:
+            memory[cycle.address] = cycle.data
+        elif cycle.read:
+            if cycle.address not in memory:
+                raise ValueError("cycle %d reads row %d before any write" % (index, cycle.address))
+            reads.append((index, memory[cycle.address]))
+    return reads
+
+
+def rise_ns(index):
+    """Rising clock edge of a cycle; inputs launch at the falling edge half a period before."""
+    return index * PERIOD_NS + PERIOD_NS / 2
+
+
+def pwl(levels, vdd="{vdd}"):
+    """PWL points for one pin: level k is launched at the start of cycle k with EDGE_NS edges."""
+    points = ["0 %s" % (vdd if levels[0] else "0")]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = index * PERIOD_NS
+            before = vdd if levels[index - 1] else "0"
+            after = vdd if levels[index] else "0"
+            points.append("%gn %s %gn %s" % (start, before, start + EDGE_NS, after))
+    return "pwl(" + " ".join(points) + ")"
+
+
+def clock(count, vdd="{vdd}"):
+    """Low for the first half period, then one rising edge per cycle."""
+    points = ["0 0"]
+    for index in range(count):
+        rise = rise_ns(index)
+        fall = rise + PERIOD_NS / 2
+        points.append("%gn 0 %gn %s %gn %s %gn 0" % (rise - EDGE_NS / 2, rise + EDGE_NS / 2, vdd,
+                                                    fall - EDGE_NS / 2, vdd, fall + EDGE_NS / 2))
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pins(cycles):
+    """Level of every input pin in every cycle."""
+    levels = {"we": [c.write for c in cycles], "test": [c.test and not c.write for c in cycles]}
+    for bit in range(4):
+        levels["a%d" % bit] = [bool(c.address >> bit & 1) for c in cycles]
+    # D holds its last written word through reads, so the data flops only toggle on writes
+    words = []
+    for cycle in cycles:
+        words.append(cycle.data if cycle.write or not words else words[-1])
+    for bit in range(BITS):
+        levels["d%d" % bit] = [bool(word >> bit & 1) for word in words]
+    return levels
+
+
+def access():
+    """Rows 15 and 0 hold inverse words, so every Q toggles on every read after the first."""
+    cycles = [Cycle(True, 15, 0x5555), Cycle(True, 0, 0xAAAA)]
+    return cycles + [Cycle(False, row) for row in (15, 0, 15, 0)]
+
+
+def boost():
+    """Checkerboard into the far row, a test read of it, then a normal read."""
+    return [Cycle(True, 15, checkerboard(15)), Cycle(False, 15, test=True), Cycle(False, 15)]
+
+
+def sense():
+    """Far row and row 0 with inverse words, each written and then read."""
+    return [Cycle(True, 15, 0x5555), Cycle(False, 15), Cycle(True, 0, 0xAAAA), Cycle(False, 0)]

@@ -1,0 +1,184 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import access_post  # noqa: E402
+import boost_post  # noqa: E402
+import march_post  # noqa: E402
+import sense_margin  # noqa: E402
+import weak_cell  # noqa: E402
+from ricbo import stimulus, waveform  # noqa: E402
+
+VDD = 1.8
+STEP = 0.01e-9
+
+
+def read_outputs(cycles, delays_ns, overrides=None):
+    """Ideal Q waveforms: each read's word appears delays_ns[bit] after its rising edge."""
+    stop = len(cycles) * stimulus.PERIOD_NS * 1e-9
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    q = np.zeros((time.size, stimulus.BITS))
+    for number, (index, word) in enumerate(stimulus.expected_reads(cycles)):
+        word = (overrides or {}).get(number, word)
+        for bit in range(stimulus.BITS):
+            start = (stimulus.rise_ns(index) + delays_ns[bit]) * 1e-9
+            q[time >= start, bit] = VDD * (word >> bit & 1)
+    return time, q
+
+
+def clock_wave(time, count):
+    clk = np.zeros_like(time)
+    for index in range(count):
+        rise = stimulus.rise_ns(index) * 1e-9
+        clk[(time >= rise) & (time < rise + stimulus.PERIOD_NS * 0.5e-9)] = VDD
+    return clk
+
+
+# MARCH
+
+def test_march_counts_every_bit():
+    cycles = stimulus.march()
+    time, q = read_outputs(cycles, [2.0] * stimulus.BITS)
+    assert march_post.bits_correct(time, q, VDD, cycles) == (512, 512)
+
+
+def test_march_counts_a_wrong_bit():
+    cycles = stimulus.march()
+    reads = stimulus.expected_reads(cycles)
+    time, q = read_outputs(cycles, [2.0] * stimulus.BITS, {7: reads[7][1] ^ 0x0010})
+    assert march_post.bits_correct(time, q, VDD, cycles) == (511, 512)
+
+
+def test_march_counts_a_late_bit_as_wrong():
+    cycles = stimulus.march()
+    delays = [2.0] * stimulus.BITS
+    delays[3] = 9.9
+    time, q = read_outputs(cycles, delays)
+    correct, _ = march_post.bits_correct(time, q, VDD, cycles)
+    assert correct < 512
+
+
+def test_march_reads_512_bits():
+    assert len(stimulus.expected_reads(stimulus.march())) * stimulus.BITS == 512
+
+
+def test_march_short_record_fails():
+    cycles = stimulus.march()
+    time, q = read_outputs(cycles, [2.0] * stimulus.BITS)
+    with pytest.raises(waveform.MeasureError):
+        march_post.bits_correct(time[:1000], q[:1000], VDD, cycles)
+
+
+# ACCESS
+
+@pytest.mark.parametrize("slow_bit, fast_bit", [(0, 1), (1, 0)])
+def test_access_picks_the_slowest_edge_of_each_direction(slow_bit, fast_bit):
+    cycles = stimulus.access()
+    delays = [1.5] * stimulus.BITS
+    delays[slow_bit] = 2.5
+    delays[fast_bit] = 1.0
+    time, q = read_outputs(cycles, delays)
+    clk = clock_wave(time, len(cycles))
+    rise, fall = access_post.access_times(time, clk, q, VDD, stimulus.expected_reads(cycles))
+    # row 15 holds 0x5555: bit 0 rises on reads of row 15 and falls on reads of row 0
+    assert rise == pytest.approx(2.5e-9, abs=0.02e-9)
+    assert fall == pytest.approx(2.5e-9, abs=0.02e-9)
+
+
+def test_access_fails_without_a_q_edge():
+    cycles = stimulus.access()
+    time, q = read_outputs(cycles, [1.5] * stimulus.BITS)
+    q[:, 4] = 0.0
+    with pytest.raises(waveform.MeasureError):
+        access_post.access_times(time, clock_wave(time, len(cycles)), q, VDD, stimulus.expected_reads(cycles))
+
+
+# BOOST
+
+def boost_waves(lift, droop, sag):
+    cycles = stimulus.boost()
+    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, STEP)
+    clk = clock_wave(time, len(cycles))
+    rise = stimulus.rise_ns(1) * 1e-9
+    kick = rise + 4e-9
+    fall = rise + 10e-9
+    on = (time >= rise + 0.5e-9) & (time < fall)
+    vddwl = np.full_like(time, VDD)
+    vddwl[(time >= rise + 1e-9) & (time < kick)] = VDD - sag
+    boosted = (time >= kick) & (time < fall)
+    vddwl[boosted] = VDD + lift - droop * (time[boosted] - kick) / (fall - kick)
+    wordline = np.where(on, vddwl, 0.0)
+    return time, clk, wordline, vddwl
+
+
+def test_boost_window_figures():
+    time, clk, wordline, vddwl = boost_waves(0.31, 0.02, 0.004)
+    figures = boost_post.boost_figures(time, clk, wordline, vddwl, VDD, 1)
+    assert figures["boost_high_mv"] == pytest.approx(310 - 20 * 0.5 / 6, abs=0.5)
+    assert figures["boost_low_mv"] == pytest.approx(310 - 20 * 5.8 / 6, abs=0.5)
+    assert figures["wl_peak_v"] == pytest.approx(VDD + 0.31, abs=1e-3)
+    assert figures["vddwl_before_kick_mv"] == pytest.approx(-4.0, abs=0.1)
+
+
+def test_boost_without_a_kick_fails():
+    time, clk, wordline, vddwl = boost_waves(0.0, 0.0, 0.004)
+    with pytest.raises(waveform.MeasureError):
+        boost_post.boost_figures(time, clk, wordline, vddwl, VDD, 1)
+
+
+# WEAK CELL
+
+def test_weak_cell_counts_flips_by_cell():
+    cycles = weak_cell.cycles()
+    reads = stimulus.expected_reads(cycles)
+    first = [number for number, (index, _) in enumerate(reads) if cycles[index].address == weak_cell.ROW][0]
+    wrong = {first: reads[first][1] ^ (1 << weak_cell.COLUMN) ^ (1 << 2)}
+    time, q = read_outputs(cycles, [2.0] * stimulus.BITS, wrong)
+    assert weak_cell.flips(time, q, VDD, cycles) == (1, 1)
+
+
+def test_weak_cell_no_flip():
+    cycles = weak_cell.cycles()
+    time, q = read_outputs(cycles, [2.0] * stimulus.BITS)
+    assert weak_cell.flips(time, q, VDD, cycles) == (0, 0)
+
+
+def test_weak_cell_stresses_both_stored_states():
+    cycles = weak_cell.cycles()
+    tested = [index for index, cycle in enumerate(cycles) if cycle.test]
+    stored = []
+    memory = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.write:
+            memory[cycle.address] = cycle.data
+        if index in tested:
+            stored.append(memory[weak_cell.ROW] >> weak_cell.COLUMN & 1)
+    assert sorted(stored) == [0, 1]
+
+
+# SENSE SPLIT
+
+@pytest.mark.parametrize("small, large", [(0, 1), (1, 0)])
+def test_split_takes_each_column_at_sae(small, large):
+    cycles = stimulus.sense()
+    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, STEP)
+    sae = np.zeros_like(time)
+    bitlines = np.full((time.size, 2 * stimulus.BITS), VDD)
+    for index, cycle in enumerate(cycles):
+        if cycle.read:
+            rise = stimulus.rise_ns(index) * 1e-9
+            fire = rise + 1.2e-9
+            sae[(time >= fire) & (time < rise + 10e-9)] = VDD
+            falling = (time >= rise + 0.5e-9) & (time < rise + 10e-9)
+            slope = np.full(stimulus.BITS, 0.2 / 0.7e-9)
+            slope[small] = 0.1 / 0.7e-9
+            slope[large] = 0.3 / 0.7e-9
+            bitlines[falling, 0::2] = VDD - np.outer(time[falling] - rise - 0.5e-9, slope)
+    split = sense_margin.splits(time, sae, bitlines, VDD, cycles)
+    assert split.shape == (2, stimulus.BITS)
+    assert split.min() == pytest.approx(0.1, abs=0.005)
+    assert split[0, large] == pytest.approx(0.3, abs=0.005)

@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from ricbo.spice import SimulationError  # noqa: E402
+from wlcore_boost import figures, measure_boost  # noqa: E402
+
+VDD = 1.62
+
+
+def waves(boost_start=0.32, boost_end=0.30, lift=0.02):
+    """Test read: tap 2 at 22 ns, kick settled at 22.5 ns, boost ramping from start to end."""
+    time = np.linspace(0, 31e-9, 3101)
+    tap2 = np.where(time > 22e-9, VDD, 0.0)
+    kick = np.where(time > 22.5e-9, VDD, 0.0)
+    vddwl = np.where(time > 21.5e-9, VDD + lift, VDD)
+    ramp = boost_start + (boost_end - boost_start) * (time - 22.7e-9) / (29.95e-9 - 22.7e-9)
+    wl = np.where(time > 22.7e-9, VDD + ramp, np.where(time > 21e-9, VDD, 0.0))
+    return time, wl, vddwl, tap2, kick
+
+
+def test_falling_boost():
+    result = figures(*waves(0.32, 0.30), VDD)
+    assert result["boost_low_mv"] == pytest.approx(300, abs=0.5)
+    assert result["boost_high_mv"] == pytest.approx(320, abs=0.5)
+    assert result["wl_peak_v"] == pytest.approx(VDD + 0.32, abs=5e-4)
+
+
+def test_rising_boost():
+    result = figures(*waves(0.30, 0.32), VDD)
+    assert result["boost_low_mv"] == pytest.approx(300, abs=0.5)
+    assert result["boost_high_mv"] == pytest.approx(320, abs=0.5)
+
+
+def test_sag_sign():
+    assert figures(*waves(lift=0.02), VDD)["sag_mv"] == pytest.approx(-20, abs=0.1)
+    assert figures(*waves(lift=-0.004), VDD)["sag_mv"] == pytest.approx(4, abs=0.1)
+
+
+def test_no_kick_fails():
+    time, wl, vddwl, tap2, kick = waves()
+    with pytest.raises(SimulationError):
+        figures(time, wl, vddwl, tap2, np.zeros_like(kick), VDD)
+
+
+def test_nan_fails():
+    time, wl, vddwl, tap2, kick = waves()
+    wl[100] = np.nan
+    with pytest.raises(SimulationError):
+        figures(time, wl, vddwl, tap2, kick, VDD)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        measure_boost(tmp_path / "nothing.spice", ROOT / "cells" / "ricbo_wlcore.spice", tmp_path)
