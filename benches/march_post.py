@@ -21,13 +21,30 @@ def bits_correct(time, q, vdd, cycles):
     return int(np.sum(bits == expect)), len(reads) * stimulus.BITS
 
 
+def held_wrong(time, q, vdd, cycles):
+    """Q bits that moved away from the last read's word before the next read."""
+    last = None
+    wrong = 0
+    memory = dict((index, word) for index, word in stimulus.expected_reads(cycles))
+    for index, cycle in enumerate(cycles):
+        if cycle.read:
+            last = memory[index]
+        elif last is not None:
+            at = (stimulus.rise_ns(index) + stimulus.PERIOD_NS / 2 - STROBE_BEFORE_FALL_NS) * 1e-9
+            bits = waveform.logic(waveform.sample(time, q, [at])[0], vdd)
+            wrong += sum(int(bits[bit] != (last >> bit & 1)) for bit in range(stimulus.BITS))
+    return wrong
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, columns = read_table(folder / "march_q.txt", 1 + stimulus.BITS)
-    correct, total = bits_correct(time, columns[:, 1:], vdd, stimulus.march())
+    cycles = stimulus.march()
+    correct, total = bits_correct(time, columns[:, 1:], vdd, cycles)
     print("bits_read = %d" % total)
     print("bits_correct = %d" % correct)
+    print("q_held_wrong = %d" % held_wrong(time, columns[:, 1:], vdd, cycles))
 
 
 if __name__ == "__main__":

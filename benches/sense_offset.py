@@ -28,12 +28,6 @@ GRID = 0.1e-9
 
 # Without the kit's compatibility mode, ngspice expands its binned models for every device, and
 # the expansion time grows with the square of the device count.
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set norefvalue
-"""
-
 # BITLINES AND SAE DRIVER
 BENCH_CELLS = """
 .subckt bitline_pair BL_SOURCE BLB_SOURCE BL BLB
@@ -183,16 +177,9 @@ def check_outputs(latch, outputs, vdd):
                                     % (column, latch[slot, column], outputs[slot, column], SWEEP_MV[slot]))
 
 
-def prepare(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    return folder
-
-
 def offsets_mv(environment):
     """Switching point of every instance in the mismatch run, in mV."""
-    folder = prepare(environment["dir"])
+    folder = Path(environment["dir"])
     vdd = environment["vdd"]
     spice.run(mismatch_deck(environment), folder, "sense_mismatch")
     time, table = spice.read_table(folder / "outputs.txt", 3 * SAMPLES)
@@ -216,7 +203,7 @@ def offset_sigma_mv(environment):
 def main():
     environment = spice.environment()
     vdd = environment["vdd"]
-    folder = prepare(environment["dir"])
+    folder = Path(environment["dir"])
 
     # NOMINAL RUN
     text = spice.run(nominal_deck(environment), folder, "sense_nominal")

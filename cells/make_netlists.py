@@ -57,7 +57,7 @@ def top():
     lines = [BANNER, ".include ricbo_array.spice", "", ".subckt ricbo " + ports, ""]
 
     lines.append("* CONTROL AND DECODE")
-    lines.append("Xcontrol VDD VSS CLK WE TEST A0 A1 A2 A3 rbl clki ar0 ar1 ar2 ar3 rd testr wlen pre_n clamp_n"
+    lines.append("Xcontrol VDD VSS CLK WE TEST A0 A1 A2 A3 rbl clki clkw ar0 ar1 ar2 ar3 rd testr wlen pre_n clamp_n"
                  " sae wren ricbo_control")
     lines.append("Xdecoder VDD VSS wlen rd ar0 ar1 ar2 ar3 dwl %s ricbo_decoder" % names("wlb", ROWS))
     lines.append("Xwlcore VDD VSS testr dwl vddwl %s %s ricbo_wlcore" % (names("wlb", ROWS), names("wl", ROWS)))
@@ -69,7 +69,7 @@ def top():
 
     lines.append("* COLUMNS")
     for column in range(COLUMNS):
-        lines.append("Xcolumn%d VDD VSS clki D%d pre_n clamp_n wren bl%d blb%d ricbo_column"
+        lines.append("Xcolumn%d VDD VSS clkw D%d pre_n clamp_n wren bl%d blb%d ricbo_column"
                      % (column, column, column, column))
         lines.append("Xsense%d VDD VSS sae bl%d blb%d Q%d ricbo_senseamp" % (column, column, column, column))
     lines.append(".ends ricbo")

@@ -4,8 +4,8 @@
 XD D CLK dq dqb VDD VSS ricbo_dff
 
 * PRECHARGE AND EQUALISER
-XMP1 BL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ 25 fF back to VDD within the low half cycle
-XMP2 BLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP1 BL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ restores 35 fF in well under the low half cycle
+XMP2 BLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3 BL PRE_N BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ equaliser
 
 * TEST CLAMP

@@ -1,4 +1,3 @@
-* ricbo_senseamp
 .subckt ricbo_senseamp VDD VSS SAE BL BLB Q
 
 * ISOLATION
@@ -27,20 +26,40 @@ XMNSET SET SBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XMPSET SET SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; trips early, stays below 0.2 V while both nodes dip
 XMNRST RESET SBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSET
 XMPRST RESET SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPSET
-XMNA1 HOLD RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice minimum for a fast reset
+* FIRING WINDOW
+* SET and RESET reach the SR latch only while SAE is high, because a write drags one sense
+* node down through its open isolation device. The gates sit behind the inverters, so the
+* sense nodes keep their load.
+XMNG GATE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two NOR inputs
+XMPG GATE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; balanced edges
+XMNSB SET_B SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMPSB SET_B SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; balanced edges
+XMNSG1 SET_G SET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; NOR of SET_B and GATE_B
+XMNSG2 SET_G GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSG1
+XMPSG1 NSG GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair at twice width
+XMPSG2 SET_G SET_B NSG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair at twice width
+XMNRB RESET_B RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSB
+XMPRB RESET_B RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMPSB
+XMNRG1 RESET_G RESET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSG1
+XMNRG2 RESET_G GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSG2
+XMPRG1 NRG GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; mirror of XMPSG1
+XMPRG2 RESET_G RESET_B NRG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; mirror of XMPSG2
+
+* HOLD LATCH
+XMNA1 HOLD RESET_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice minimum for a fast reset
 XMNA2 HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMNA1
-XMPA1 NA RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair
+XMPA1 NA RESET_G VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair
 XMPA2 HOLD HOLD_B NA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair
-XMNB1 HOLD_B SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMNA1
+XMNB1 HOLD_B SET_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMNA1
 XMNB2 HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMNA2
-XMPB1 NB SET VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPA1
+XMPB1 NB SET_G VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPA1
 XMPB2 HOLD_B HOLD NB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPA2
 
 * Q BUFFER
-* A NOR of HOLD_B and RESET, so that a read of 0 reaches Q one stage after RESET.
+* A NOR of HOLD_B and RESET_G, so that a read of 0 reaches Q one stage after RESET_G.
 XMNQ1 Q HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; flop D plus wire, about 7 fF
-XMNQ2 Q RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; mirror of XMNQ1
-XMPQ1 NQ RESET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, Q rises 0.15 ns after SET at ss
+XMNQ2 Q RESET_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; mirror of XMNQ1
+XMPQ1 NQ RESET_G VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, Q rises 0.15 ns after SET at ss
 XMPQ2 Q HOLD_B NQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
 
 .ends ricbo_senseamp

@@ -5,18 +5,39 @@ Each entry is a failure met while building the macro, with its cause and fix. A 
 that stays missed after three recorded attempts is kept here and stays on the pending
 list with its best figure.
 
-Supply current over the limit (attempt 1)
------------------------------------------
+Supply current over the limit
+-----------------------------
 
-- Failed: the march at tt (``signoff sim signoff/ricbo.toml march --corner tt``,
+- Attempt 1 failed: the march at tt (``signoff sim signoff/ricbo.toml march --corner tt``,
   schematic) drew 158.5 uA over the alternating write and read part, against at most
   150 uA.
 - Cause: a read keeps the word line on for about 0.3 ns after SAE fires, so the
   discharging bitline of every column falls by about 1.3 V. Each bitline also carries
   the junctions of the 8 um test clamp and the 2 um write driver.
-- Fix: not made yet. Cutting the word line from the replica trip rather than from the
-  buffered SAE, and trimming the clamp and driver junctions, are the next steps. The
-  row stays on the pending list with its figure.
+- Attempt 2: precharge devices from 1.5 to 1.0 um, together with the first gated SR latch
+  described under "Q changes during writes": 159.6 uA, no better. The split by block at tt put 33 uA in the control
+  block (clock buffer and PRE_N), 51 to 74 uA in the columns (bitlines and data flops) and
+  35 to 53 uA in the sense amplifiers.
+- Attempt 3: the 16 data flops on a clock gated by WE, so they stay still in reads:
+  184.0 uA against 188.6 uA just before, with the sense amplifier of its final first cut
+  and the Q hold fix (both march runs at tt). The amplifier alone went from 158.5 to
+  188.6 uA between its early and final first cuts and the Q hold fix.
+- Status: not met after three recorded attempts; best figure 158.5 uA (attempt 1), now
+  184.0 uA. The sense amplifier's firing charge (93 fC a firing, offset bench at tt) and
+  the bitline swing after SAE (a split of 431 mV at SAE against the 200 mV planned, sense
+  bench at tt) are the largest terms left. The row stays on the pending list with its
+  figure until the whole specification is built.
+
+Write lost after gating the data clock
+--------------------------------------
+
+- Failed: with the data flops on a clock gated by WE, the access bench at tt, 1.62 V and
+  -40 C read row 0 back as the word of row 15, so the write of row 0 had used the old data.
+- Cause: WREN was taken from clkd, which moved earlier once CLKI lost the 16 data flops,
+  while the gated clock reached the flops later. A write driver pulled the old bitline
+  down before the new data arrived, and with precharge off it stayed down.
+- Fix: WREN is taken from WLEN, two stages later. The access bench then passed at both
+  temperatures.
 
 Mismatch seed of our own ignored
 --------------------------------
@@ -44,3 +65,76 @@ Whole-macro transient too slow
   and the KLU solver. The march then took 11.4 CPU minutes at tt, still above the
   5 minute aim. Each kit transistor instance also costs model set-up, so the short
   whole-macro decks take about a minute each before their first time step.
+
+Word line drooped through unselected drivers
+--------------------------------------------
+
+- Failed: with l = 0.15 um on the PMOS devices on VDDWL, the boost drooped 22 mV at tt
+  and 1.8 V, and 241 mV at ff, 1.98 V and 125 C, over the stress window (wlcore bench).
+- Cause: the 15 unselected drivers see 0.3 V of gate drive above VDD with their drains at
+  0 V, and leak 32 nA/um at tt and 290 nA/um at ff.
+- Fix: l = 0.18 um on every PMOS on VDDWL. Droop is now 2 mV or less at 1.62 V.
+
+Boosted word line overshot at deselect
+--------------------------------------
+
+- Failed: a driver with one shared gate lifted the boosted word line by 45 mV at deselect,
+  to a peak of 1.985 to 1.993 V against at most 1.98 V.
+- Cause: the PMOS gate-drain charge flows through its own on-resistance while WLB rises,
+  and the bump does not shrink with width.
+- Fix: a split-gate driver. The NMOS takes WLB directly and the PMOS takes it through two
+  inverters on VDD. The bump is now 5 mV or less, at about 50 ps more select delay.
+
+Delay-line taps too slow
+------------------------
+
+- Failed: inverters with both devices at l = 0.6 um gave 600 ps edges and a 900 ps gap
+  between the taps at ss.
+- Fix: pairs of a long-NMOS inverter and a minimum restoring inverter.
+
+Sense amplifier favoured the previous bit
+-----------------------------------------
+
+- Failed: a NAND SR latch wired straight to the latch nodes read +34 mV as 0.
+- Cause: the gate capacitance that the SR latch puts on each latch node depended on the
+  stored bit.
+- Fix: inverters between the latch nodes and the SR latch.
+
+Sense amplifier regenerated slowly
+----------------------------------
+
+- Failed: SAE to SET took 285 ps at tt with a 2/0.5 NMOS and 1/0.35 PMOS latch.
+- Cause: long channels give little gain for their capacitance where the latch splits.
+- Fix: a 4/0.25 NMOS pair (the same gate area, so the same offset) and a 2/0.15 PMOS pair,
+  which gives 158 ps.
+
+Q changes during writes
+-----------------------
+
+- Failed: a write drags one sense node of every amplifier down through its open isolation
+  device, so the SR latch behind it is set or reset, and Q moves in write cycles. The
+  march does not count it, because it samples Q after reads only, and now prints
+  q_held_wrong, the Q bits that move between reads. A split of the supply current by block
+  (tt, one write and one read cycle, scratch deck) showed 53 uA in the amplifiers during a
+  write.
+- Cause: the SR latch's inputs are plain inverters of the sense nodes.
+- Attempt 1: SET and RESET as NOR gates with the foot's FIRE_B. The foot fired later, the
+  offset run saw decisions that alternated with the previous firing, and the march at tt
+  read 488 of 512 bits (q_held_wrong 16, 159.6 uA).
+- Attempt 2: a GATE_B inverter of its own and the NOR's sense-node PMOS at VDD. The offset
+  run worked, but the offset mean moved to 3.1 mV, sigma to 7.3 mV and resolve to 204 ps,
+  against -0.2 mV, 5.5 mV and 158 ps. The node between the NOR's series PMOS holds a
+  charge that still depends on past decisions.
+- Fix (attempt 3): SET and RESET keep their inverters on the sense nodes, and each is
+  gated behind them by a NOR with GATE_B, an inverter of SAE of its own. The sense nodes
+  keep their load. The offset run at tt gave a mean of 1.0 mV, sigma 6.0 mV and a resolve
+  of 139 ps, with Q 321 ps after SAE, and the march at tt read 512 of 512 bits with
+  q_held_wrong 0 (188.6 uA).
+
+Command benches expanded the kit models slowly
+----------------------------------------------
+
+- Failed: a command bench's own ngspice run took about 4 minutes to expand 2500 devices.
+- Cause: a command bench does not get signoff's start-up file, so ngspice ran without its
+  HSPICE-compatible mode and expansion grew with the square of the device count.
+- Fix: ricbo/spice.py writes the start-up file into each run folder.

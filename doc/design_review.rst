@@ -51,7 +51,7 @@ does not exist yet, the row says so.
        0.5 to 0.85 pF a cycle and breaks the supply-current limit.
      - risks supply_current
      - A static clamp PMOS on each bitline, gated by the captured TEST and not WE. The
-       clocked precharge stays at 1.5 um.
+       clocked precharge stays at 1.0 um.
      - The march bench's idd_ua at tt. Bitline droop in a test read is not printed yet.
    * - R6
      - The kit's sf and fs sections hold fast NMOS with slow PMOS and the reverse, against

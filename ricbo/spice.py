@@ -10,6 +10,13 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Kit models expand quickly only in ngspice's HSPICE-compatible mode
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set norefvalue
+"""
+
 # Messages that void a run even when ngspice exits 0
 FATAL = re.compile(r"^(Error|.*\berror\b.*failed|.*timestep too small|.*singular matrix)", re.IGNORECASE | re.MULTILINE)
 
@@ -37,6 +44,7 @@ def run(deck, folder, name, timeout=1800):
     path = folder / (name + ".sp")
     log = folder / (name + ".log")
     path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)

@@ -182,3 +182,12 @@ def test_split_takes_each_column_at_sae(small, large):
     assert split.shape == (2, stimulus.BITS)
     assert split.min() == pytest.approx(0.1, abs=0.005)
     assert split[0, large] == pytest.approx(0.3, abs=0.005)
+
+
+def test_q_must_hold_through_writes():
+    cycles = stimulus.march()
+    time, q = read_outputs(cycles, [2.0] * stimulus.BITS)
+    assert march_post.held_wrong(time, q, VDD, cycles) == 0
+    rise = stimulus.rise_ns(17) * 1e-9            # the write after the first read of the read-write part
+    q[(time > rise + 2e-9) & (time < rise + 10e-9), 9] = VDD - q[(time > rise + 2e-9) & (time < rise + 10e-9), 9]
+    assert march_post.held_wrong(time, q, VDD, cycles) == 1
