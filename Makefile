@@ -1,6 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# Each whole-macro ngspice run holds about 3 GB of expanded kit models, so at most five
+# run side by side in the 24 GB that every machine here has.
+JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 GENERATED := cells/ricbo_array.spice cells/ricbo.spice benches/march.sp tests/cases/march_flipped_column.sp
 
 .PHONY: all netlists main test pytest signoff march-flipped clean
@@ -24,7 +27,7 @@ pytest: netlists
 signoff: netlists
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 test: pytest signoff

@@ -138,3 +138,21 @@ Command benches expanded the kit models slowly
 - Cause: a command bench does not get signoff's start-up file, so ngspice ran without its
   HSPICE-compatible mode and expansion grew with the square of the device count.
 - Fix: ricbo/spice.py writes the start-up file into each run folder.
+
+Previous row sensed at ss and -40 C
+-----------------------------------
+
+- Failed: in the first whole run (``signoff run``), the access bench at ss, 1.62 V and
+  -40 C read row 0 back as the word of row 15, the row read just before.
+- Cause: WLEN rose four inverters after CLKI, while the new address needed its flop, an
+  inverter and a predecoder stage to reach the WLEN gate. At the slow corner the old row
+  was still selected when WLEN rose, and the replica fired SAE on it.
+- Fix: eight inverters in the word-line delay. Read access grows by about four stages.
+
+Whole run out of memory
+-----------------------
+
+- Failed: the first whole run on 8 cores had eight ngspice processes of about 3 GB each
+  and the kernel killed three sense-margin runs.
+- Cause: each whole-macro run holds the expanded kit models of every device instance.
+- Fix: the Makefile runs signoff with at most five jobs.
