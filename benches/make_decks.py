@@ -1,4 +1,3 @@
-"""Types out the whole-macro decks from the cycle sequences in ricbo.stimulus."""
 import sys
 from pathlib import Path
 

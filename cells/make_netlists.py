@@ -1,4 +1,3 @@
-"""Types out the regular netlists: the 16 x 16 array with its replica column, and the macro top."""
 from pathlib import Path
 
 ROWS = 16

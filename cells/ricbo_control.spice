@@ -35,12 +35,15 @@ XWE WE CLKI weq RD VDD VSS ricbo_dff
 XTEST TEST CLKI testq testqb VDD VSS ricbo_dff
 
 * TEST READ AND CLAMP
-XMN3 CLAMP_N testq nc1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* CLAMP_N drives 33 clamp gates, about 400 fF, and must be low before the word line rises.
+XMN3 clampb testq nc1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN4 nc1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMP3 CLAMP_N testq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static net, speed is not needed
-XMP4 CLAMP_N RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMN5 TESTR CLAMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP5 TESTR CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP3 clampb testq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP4 clampb RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN5 TESTR clampb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ the core's MP_NORM and kick gate, and the clamp driver
+XMP5 TESTR clampb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN6 CLAMP_N TESTR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 400 fF in about 0.2 ns at ss
+XMP6 CLAMP_N TESTR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * WORD-LINE DELAY
 * Eight stages hold WLEN back until the address flops and predecoders have settled, so no
@@ -65,7 +68,7 @@ XMP9 clkd d7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 
 * REPLICA BITLINE, PRECHARGE AND CLAMP
 XMP10 RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as a column's precharge
-XMP11 RBL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ holds RBL far above the trip against four cells
+XMP11 RBL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ holds RBL far above the trip against four fast cells
 
 * SENSE ENABLE
 * The trip inverter is the replica's threshold, so SAE fires when RBL is near VDD/2.

@@ -42,11 +42,16 @@ XR14 low2 high3 WLB14 VDD VSS ricbo_decoder_nand2
 XR15 low3 high3 WLB15 VDD VSS ricbo_decoder_nand2
 
 * DUMMY READ WORD LINE
-* Same stage count and gates as a row, so DWL rises with WL[A]; its driver sits on VDD.
+* Same stage count and gates as a row, and a copy of the core's split-gate word-line
+* driver, so DWL rises with WL[A] at every corner; its pull-up sits on VDD.
 XD0 WLEN RD dwlen VDD VSS ricbo_decoder_and2
 XD1 dwlen VDD dwlb VDD VSS ricbo_decoder_nand2
-XMN1 DWL dwlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ as a word-line driver
-XMP1 DWL dwlb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP2 dsel dwlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as the core's driver
+XMN2 dsel dwlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP3 dpgate dsel VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN3 dpgate dsel VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 DWL dpgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN1 DWL dwlb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ricbo_decoder
 
 .subckt ricbo_decoder_inv A Y VDD VSS

@@ -149,6 +149,21 @@ Previous row sensed at ss and -40 C
   was still selected when WLEN rose, and the replica fired SAE on it.
 - Fix: eight inverters in the word-line delay. Read access grows by about four stages.
 
+Slow clamp enable broke test reads
+----------------------------------
+
+- Failed: in the second whole run, the boost at fast_n_slow_p was 192 mV (at least
+  260 mV), with VDDWL 69 mV below VDD before the kick, and at ss weak_cell counted two
+  flips of the skewed cell and 31 flipped neighbours.
+- Cause: CLAMP_N came from a NAND2 of 0.84 um devices and drove the 33 clamp gates, about
+  400 fF, so it took about 5 ns to move. In a test read the clamps were still off when the
+  word line rose, the replica fired SAE, WLEN fell and rose again, and the word line
+  pulsed twice. In the next normal read the clamps were still on.
+- Fix: CLAMP_N and TESTR are buffered (8/16 um on CLAMP_N) and the RBL clamp is 8 um.
+  DWL now has a copy of the core's split-gate driver, so it tracks WL[A]. Boost at
+  fast_n_slow_p is 289.1 to 300.0 mV and at ff 296.1 to 299.9 mV, and weak_cell at ss
+  gives one flip and no neighbour flips (``signoff sim`` of each, schematic).
+
 Whole run out of memory
 -----------------------
 

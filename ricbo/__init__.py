@@ -1,1 +1,0 @@
-"""Measurement code shared by the ricbo benches and the screening model."""

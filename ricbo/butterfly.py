@@ -1,4 +1,3 @@
-"""Signed read SNM of 6T cells from their two half-cell transfer curves."""
 import numpy as np
 
 ROOT2 = np.sqrt(2.0)

@@ -1,4 +1,3 @@
-"""Pearson correlation and least-squares line of one population against another."""
 from collections import namedtuple
 
 import numpy as np

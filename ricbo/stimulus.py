@@ -1,4 +1,3 @@
-"""Cycle sequences of the macro benches, and the PWL text that drives them."""
 from dataclasses import dataclass
 
 ROWS = 16
