@@ -26,7 +26,9 @@ Supply current over the limit
   184.0 uA. The sense amplifier's firing charge (93 fC a firing, offset bench at tt) and
   the bitline swing after SAE (a split of 431 mV at SAE against the 200 mV planned, sense
   bench at tt) are the largest terms left. The row stays on the pending list with its
-  figure until the whole specification is built.
+  figure until the whole specification is built. In the whole run after the clamp and DWL
+  fixes below it is 187.0 uA, and the split at SAE has grown to 667 mV at tt, because DWL
+  now rises as late as WL[A].
 
 Write lost after gating the data clock
 --------------------------------------

@@ -48,25 +48,29 @@ falling edge.
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated
-wire loads, no layout yet), made by `signoff sim signoff/ricbo.toml BENCH --corner tt` at
-the condition of each row. The whole run over every corner is `make test`.
+wire loads, no layout yet). They come from one whole run of `make test` (`signoff run
+signoff/ricbo.toml`, 21 minutes on 8 cores, 101 CPU minutes), which ended SIGNOFF OPEN.
+A range spans the five corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p.
 
-| Row | Specification | tt figure | Bench |
+| Row | Specification | Figure | Bench |
 |---|---|---|---|
-| checkerboard and inverse read back | 512 bits | 512 | march |
-| supply current, 1.8 V, 50 MHz | <= 150 uA | 158.5 uA (not met) | march |
-| read access, 1.62 V, -40 and 125 C | <= 4.0 ns at ss | 1.60 and 1.61 ns at tt | access |
-| field read SNM mean - 3 sigma, 200 cells | >= 60 mV | 318.8 mV | snm_mismatch |
-| Pearson r, boosted against field | >= 0.9 | 0.985 | snm_mismatch |
-| field mean - boosted mean | >= 45 mV | 80.3 mV | snm_mismatch |
-| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 289.6 to 300.4 mV | boost |
-| boosted word-line peak | <= 1.98 V | 1.920 V | boost |
+| checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march |
+| Q held between reads | (architecture) | 0 bits moved at every corner | march |
+| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 187.0 uA, not met | march |
+| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.20 and 2.10 ns | access |
+| bitline split at SAE over offset sigma | >= 6 | 95 to 134 (split 556 to 766 mV, sigma 5.7 to 6.0 mV) | sense_margin |
+| field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch |
+| Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.983 to 0.988 | snm_mismatch |
+| field mean - boosted mean | >= 45 mV | 76.5 to 84.8 mV | snm_mismatch |
+| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 272.1 to 306.0 mV | boost |
+| boosted word-line peak | <= 1.98 V | 1.920 to 1.927 V | boost |
 | skewed cell's field SNM | < 30 mV | 17.5 mV | weak_cell |
-| skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 | weak_cell |
+| skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell |
 
-Rows at the other corners, the sense margin, and the parts not built yet (the screening
-model, the self-test controller, the drawn core) are listed with their reasons in
-signoff/pending.
+The screening model, the self-test controller, the drawn core and the planted faults are
+not built yet. They, and the supply current, are listed with their reasons in
+signoff/pending. A whole-macro transient takes about a minute of model set-up, and the
+march takes 11 to 13 CPU minutes at one corner, above the 5 minute aim.
 
 ## Layout of the repository
 
@@ -93,3 +97,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the 
   then prints signoff/pending. This is the test command that CI runs (`.ci/run`).
 - `make march-flipped` runs the march with one column written inverted and checks that it
   reads fewer than 512 bits back correct. It takes about 11 CPU minutes and is not part of CI.
+  Its recorded run at tt, on a first cut of the sense amplifier before the fixes in
+  doc/design_failures.rst, read 496 of 512 bits back correct. It has not been run on the
+  present cells.
