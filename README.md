@@ -97,6 +97,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the 
   then prints signoff/pending. This is the test command that CI runs (`.ci/run`).
 - `make march-flipped` runs the march with one column written inverted and checks that it
   reads fewer than 512 bits back correct. It takes about 11 CPU minutes and is not part of CI.
-  Its recorded run at tt, on a first cut of the sense amplifier before the fixes in
-  doc/design_failures.rst, read 496 of 512 bits back correct. It has not been run on the
+  Its recorded run at tt, on a first cut of the sense amplifier before the fixes in the
+  design failures note, read 496 of 512 bits back correct. It has not been run on the
   present cells.
