@@ -9,13 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ricbo import stimulus, waveform  # noqa: E402
 from ricbo.spice import read_table  # noqa: E402
 
-STROBE_BEFORE_FALL_NS = 0.2
-
 
 def bits_correct(time, q, vdd, cycles):
     """Count Q bits equal to the ideal memory's word, sampled just before each read's falling edge."""
     reads = stimulus.expected_reads(cycles)
-    at = [(stimulus.rise_ns(index) + stimulus.PERIOD_NS / 2 - STROBE_BEFORE_FALL_NS) * 1e-9 for index, _ in reads]
+    at = [stimulus.strobe_ns(index) * 1e-9 for index, _ in reads]
     bits = waveform.logic(waveform.sample(time, q, at), vdd)
     expect = np.array([[word >> bit & 1 for bit in range(stimulus.BITS)] for _, word in reads])
     return int(np.sum(bits == expect)), len(reads) * stimulus.BITS
@@ -30,7 +28,7 @@ def held_wrong(time, q, vdd, cycles):
         if cycle.read:
             last = memory[index]
         elif last is not None:
-            at = (stimulus.rise_ns(index) + stimulus.PERIOD_NS / 2 - STROBE_BEFORE_FALL_NS) * 1e-9
+            at = stimulus.strobe_ns(index) * 1e-9
             bits = waveform.logic(waveform.sample(time, q, [at])[0], vdd)
             wrong += sum(int(bits[bit] != (last >> bit & 1)) for bit in range(stimulus.BITS))
     return wrong

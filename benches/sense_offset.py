@@ -26,8 +26,6 @@ SAE_FALL = 1.60e-9
 SAMPLE = 1.90e-9
 GRID = 0.1e-9
 
-# Without the kit's compatibility mode, ngspice expands its binned models for every device, and
-# the expansion time grows with the square of the device count.
 # BITLINES AND SAE DRIVER
 BENCH_CELLS = """
 .subckt bitline_pair BL_SOURCE BLB_SOURCE BL BLB

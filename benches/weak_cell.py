@@ -95,7 +95,7 @@ def macro_deck(env, skew, table):
 def flips(time, q, vdd, sequence):
     """Bits that differ from an ideal memory in the reads that follow each test read."""
     reads = stimulus.expected_reads(sequence)
-    at = [(stimulus.rise_ns(index) + stimulus.PERIOD_NS / 2 - 0.2) * 1e-9 for index, _ in reads]
+    at = [stimulus.strobe_ns(index) * 1e-9 for index, _ in reads]
     bits = waveform.logic(waveform.sample(time, q, at), vdd)
     if np.any(bits < 0):
         raise waveform.MeasureError("a Q level is undecided")

@@ -4,6 +4,7 @@ ROWS = 16
 BITS = 16
 PERIOD_NS = 20.0
 EDGE_NS = 0.1
+STROBE_BEFORE_FALL_NS = 0.2
 MASK = (1 << BITS) - 1
 
 
@@ -51,6 +52,11 @@ def expected_reads(cycles):
 def rise_ns(index):
     """Rising clock edge of a cycle; inputs launch at the falling edge half a period before."""
     return index * PERIOD_NS + PERIOD_NS / 2
+
+
+def strobe_ns(index):
+    """Q is read just before the falling edge that ends a cycle."""
+    return rise_ns(index) + PERIOD_NS / 2 - STROBE_BEFORE_FALL_NS
 
 
 def pwl(levels, vdd="{vdd}"):

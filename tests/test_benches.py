@@ -189,5 +189,6 @@ def test_q_must_hold_through_writes():
     time, q = read_outputs(cycles, [2.0] * stimulus.BITS)
     assert march_post.held_wrong(time, q, VDD, cycles) == 0
     rise = stimulus.rise_ns(17) * 1e-9            # the write after the first read of the read-write part
-    q[(time > rise + 2e-9) & (time < rise + 10e-9), 9] = VDD - q[(time > rise + 2e-9) & (time < rise + 10e-9), 9]
+    window = (time > rise + 2e-9) & (time < rise + 10e-9)
+    q[window, 9] = VDD - q[window, 9]
     assert march_post.held_wrong(time, q, VDD, cycles) == 1
