@@ -57,9 +57,9 @@ def top():
 
     lines.append("* CONTROL AND DECODE")
     lines.append("Xcontrol VDD VSS CLK WE TEST A0 A1 A2 A3 rbl clki clkw ar0 ar1 ar2 ar3 rd testr wlen pre_n clamp_n"
-                 " sae wren ricbo_control")
+                 " sae wloff wren ricbo_control")
     lines.append("Xdecoder VDD VSS wlen rd ar0 ar1 ar2 ar3 dwl %s ricbo_decoder" % names("wlb", ROWS))
-    lines.append("Xwlcore VDD VSS testr dwl vddwl %s %s ricbo_wlcore" % (names("wlb", ROWS), names("wl", ROWS)))
+    lines.append("Xwlcore VDD VSS testr dwl wloff vddwl %s %s ricbo_wlcore" % (names("wlb", ROWS), names("wl", ROWS)))
     lines.append("")
 
     lines.append("* ARRAY")

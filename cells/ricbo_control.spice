@@ -1,5 +1,5 @@
 .subckt ricbo_control VDD VSS CLK WE TEST A0 A1 A2 A3 RBL CLKI CLKW AR0 AR1 AR2 AR3 RD TESTR WLEN PRE_N
-+ CLAMP_N SAE WREN
++ CLAMP_N SAE WLOFF WREN
 
 * CLOCK BUFFER
 XMN1 clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ one pin load toward the bench
@@ -78,6 +78,12 @@ XMN13 saeb rblb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XMP13 saeb rblb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMN14 SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 16 amplifiers and the wire
 XMP14 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WORD-LINE TURN-OFF
+* Beside the SAE buffer, so the word lines start to fall as the amplifiers fire. RBL is held
+* above the trip in writes (DWL low) and test reads (clamped), so WLOFF acts only in reads.
+XMN26 WLOFF saeb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ 16 rows of NOR2 and turn-off gates, about 80 fF
+XMP26 WLOFF saeb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * WORD-LINE ENABLE, FALLS AT SAE OR AT THE FALLING EDGE
 XMN15 wlenb clkd nw1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
