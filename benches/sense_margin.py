@@ -39,15 +39,33 @@ def splits(time, sae, bitlines, vdd, sequence):
     return np.array(rows)
 
 
+def bitline_minimum(time, bitlines, sequence):
+    """Lowest level of any bitline during the reads, from each rising edge to the next cycle."""
+    lows = []
+    for index, cycle in enumerate(sequence):
+        if not cycle.read:
+            continue
+        rise = stimulus.rise_ns(index) * 1e-9
+        during = (time >= rise) & (time < rise + stimulus.PERIOD_NS * 1e-9)
+        if np.count_nonzero(during) < 2:
+            raise waveform.MeasureError("the record does not cover the read of cycle %d" % index)
+        lows.append(bitlines[during].min())
+    if not lows:
+        raise waveform.MeasureError("no read in the sequence")
+    return float(min(lows))
+
+
 def main():
     env = spice.environment()
     table = "sense_split.txt"
     spice.run(split_deck(env, table), env["dir"], "sense_split")
     time, columns = spice.read_table(Path(env["dir"]) / table, 1 + 2 * stimulus.BITS)
     split = 1e3 * splits(time, columns[:, 0], columns[:, 1:], env["vdd"], stimulus.sense()).min()
+    lowest = bitline_minimum(time, columns[:, 1:], stimulus.sense())
 
     sigma = sense_offset.offset_sigma_mv(env)
     print("split_mv = %.2f" % split)
+    print("bitline_min_v = %.4f" % lowest)
     print("offset_sigma_mv = %.3f" % sigma)
     print("split_sigmas = %.3f" % (split / sigma))
 

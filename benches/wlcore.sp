@@ -66,7 +66,10 @@ XSEL13 vss wlb13 vdd vss ricbo_wlcore_rowsel
 XSEL14 vss wlb14 vdd vss ricbo_wlcore_rowsel
 XSEL15 vss wlb15 vdd vss ricbo_wlcore_rowsel
 XTEST test_n test vdd vss ricbo_wlcore_rowsel
-XOFF off_n wloff vdd vss ricbo_wlcore_rowsel
+
+* TURN-OFF DRIVER, AS IN THE CONTROL BLOCK
+XOFFP wloff off_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XOFFN wloff off_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * DUMMY WORD LINE
 * Driven on VDD like a word line, with the same load behind 200 ohm of wire.

@@ -11,14 +11,17 @@ from ricbo import waveform  # noqa: E402
 from ricbo.spice import SimulationError, read_table, run  # noqa: E402
 
 BENCH = ROOT / "benches" / "wlcore.sp"
-SIGNALS = ("v(wl0)", "v(vddwl)", "v(xdut.tap2)", "v(xdut.kick)")
+SIGNALS = ("v(wl0)", "v(vddwl)", "v(xdut.tap2)")
 
 # TEST-READ TIMING OF THE BENCH
+# The stress window opens 0.5 ns after VDDWL passes VDD + 0.1 V and closes 0.2 ns before the
+# falling edge at 30 ns, as in the macro's boost bench.
 CYCLE_START = 20e-9
 SELECT = 21e-9
-WINDOW_END = 29.95e-9
+KICK_THRESHOLD = 0.1
+SETTLE = 0.5e-9
+WINDOW_END = 29.8e-9
 STOP = 30.5e-9
-SETTLE = 0.2e-9
 
 
 def circuit():
@@ -50,18 +53,18 @@ def deck(header_path, netlist_path, vdd, temp):
     ])
 
 
-def figures(time, wl, vddwl, tap2, kick, vdd):
+def figures(time, wl, vddwl, tap2, vdd):
     """Boost figures of one test read, from the waveforms of the selected row and the booster."""
-    if not np.all(np.isfinite([wl, vddwl, tap2, kick])):
+    if not np.all(np.isfinite([wl, vddwl, tap2])):
         raise SimulationError("waveforms hold a value that is not finite")
     try:
         kick_time = waveform.crossing(time, tap2, vdd / 2, True, after=SELECT)
-        settled = waveform.crossing(time, kick, 0.99 * vdd, True, after=SELECT) + SETTLE
+        opened = waveform.crossing(time, vddwl, vdd + KICK_THRESHOLD, True, after=SELECT) + SETTLE
     except waveform.MeasureError as error:
         raise SimulationError(str(error)) from error
-    window = (time >= settled) & (time <= WINDOW_END)
+    window = (time >= opened) & (time <= WINDOW_END)
     if np.count_nonzero(window) < 2:
-        raise SimulationError("the kick settles at %.3g s, too late for the stress window" % settled)
+        raise SimulationError("VDDWL rises at %.3g s, too late for the stress window" % opened)
     boost = wl[window] - vdd
     return {
         "boost_low_mv": float(1e3 * boost.min()),

@@ -173,3 +173,25 @@ Whole run out of memory
   and the kernel killed three sense-margin runs.
 - Cause: each whole-macro run holds the expanded kit models of every device instance.
 - Fix: the Makefile runs signoff with at most five jobs.
+
+Slow kick edge at ss
+--------------------
+
+- Failed: in the first whole run the boost at ss read 272 mV at its lowest over the stress
+  window against a settled 306 mV, 12 mV above the 260 mV floor before the core was drawn.
+- Cause: a single 3/1.5 um kick inverter behind the NAND3 lifted the Cc bottom plates over
+  about 1.2 ns at ss, so the window opened while the word line was still rising.
+- Fix: the kick gate is a NAND2 of tap 2 and the early tap, followed by two tapered
+  inverters and a 12/4 um kick inverter. The kick rises in 152 ps (10 to 90 %) at ss on the
+  schematic, and the boost bench at ss reads 305.6 to 307.3 mV over the window
+  (``signoff sim signoff/ricbo.toml boost --corner ss``, schematic).
+
+Bitline swing after SAE
+-----------------------
+
+- Failed: every normal read pulled one bitline of each column down to 0.557 V at tt,
+  because the word line fell only after SAE, WLEN, the predecoder, the row NAND2 and the
+  driver had all switched.
+- Fix: WLOFF, an inverter of the SAE buffer's first stage, acts in each row's driver in the
+  core. The lowest bitline in a normal read at tt is now 0.965 V, with a split of 644 mV
+  at SAE (``signoff sim signoff/ricbo.toml sense_margin --corner tt``, schematic).

@@ -108,3 +108,73 @@ does not exist yet, the row says so.
      - The bench reads each device's delvto first and adds the skew to it. The skew search
        runs at 125 C.
      - weak_cell prints delvto before and after the skew.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole macro was measured by a whole sign-off run on the schematic and
+by reading its waveforms. The findings below came from that reading and from one more
+review of the revised plan. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - The word line stayed up about 380 ps after the replica trip (SAE logic, WLEN,
+       predecoder, row NAND2, driver), so every read swung one bitline of each column by
+       1.25 V at tt.
+     - risks supply_current
+     - WLOFF is taken from the replica trip beside the SAE buffer. In each row's driver it
+       lifts the output pfet's gate through a NOR2 and pulls the word line low. RBL stays
+       above the trip in writes and test reads, so WLOFF acts in normal reads only. The
+       split at SAE is accepted and the sense amplifier is sized for it (R17).
+     - sense_margin prints bitline_min_v (at least 0.9 V wanted at tt); the wlcore bench
+       prints wl_off_ps; march and access at every corner.
+   * - R15
+     - At ss the kick node rose over about 1.2 ns, so the stress window caught the word
+       line still rising and boost_low read 272 mV against a settled 306 mV.
+     - risks boost_low on the extracted core
+     - The kick NAND2 drives two tapered inverters and a 12 um kick inverter.
+     - The boost bench and the core's analog configuration (core_boost) at every corner on
+       the extracted core, with the same stress window in both.
+   * - R16
+     - The core bench loaded its selected driver with 0.5/0.18 pass gates, a third of the
+       cells' gate area.
+     - risks core_boost and snm_boost_shift
+     - The bench loads the selected row and the dummy word line with 16 ricbo_bitcell
+       instances and the array's wire estimate.
+     - core_boost; snm_mismatch takes its boost from the same bench.
+   * - R17
+     - The 4/0.25 latch pair had 6 mV of offset sigma against a split of at least 556 mV,
+       while its firing charge was the largest supply-current term.
+     - risks supply_current
+     - The amplifier is sized for the split it sees, with 15 sigmas of margin at the worst
+       corner.
+     - sense_margin at every corner; sense_offset; march idd_ua at tt.
+   * - R18
+     - The cuts of R14 and R17 reach about 15 of the 40 uA that supply current needs, and
+       the booster's delay line toggled in every normal read.
+     - blocks supply_current
+     - The delay line's input is a NAND2 with TEST, so it stays still in normal reads.
+       Further cuts are chosen from a measured split by block at tt.
+     - march idd_ua at tt; the split by block in the design failures note.
+   * - R19
+     - The model's charge-conservation boost left out MP_TEST's release charge, about
+       28 mV.
+     - blocks the model's boost agreement
+     - The model adds the release charge over the total capacitance, from a block run
+       with the kick held low.
+     - Not built yet. The screening model is on the pending list.
+   * - R20
+     - Interleaved MIM units at the minimum capm spacing broke the bottom-plate spacing of
+       the KLayout deck (capm.2b) and Magic's capm.11.
+     - blocks the core's DRC
+     - Every unit sits on one 4.48 um pitch, and the Cc plates are joined on metal2
+       outside the capm footprints.
+     - DRC (KLayout and Magic) and LVS of the core's analog configuration.

@@ -184,6 +184,33 @@ def test_split_takes_each_column_at_sae(small, large):
     assert split[0, large] == pytest.approx(0.3, abs=0.005)
 
 
+def read_bitlines(cycles, bottoms):
+    """Each read pulls BL0 down linearly to its bottom and lets it recover at the falling edge."""
+    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, STEP)
+    bitlines = np.full((time.size, 2 * stimulus.BITS), VDD)
+    reads = [index for index, cycle in enumerate(cycles) if cycle.read]
+    for index, bottom in zip(reads, bottoms):
+        rise = stimulus.rise_ns(index) * 1e-9
+        falling = (time >= rise) & (time < rise + 1e-9)
+        bitlines[falling, 0] = VDD - (VDD - bottom) * (time[falling] - rise) / 1e-9
+        bitlines[(time >= rise + 1e-9) & (time < rise + 10e-9), 0] = bottom
+    return time, bitlines
+
+
+@pytest.mark.parametrize("bottoms, lowest", [((1.1, 0.9), 0.9), ((0.9, 1.1), 0.9)])
+def test_bitline_minimum_takes_the_lowest_read(bottoms, lowest):
+    cycles = stimulus.sense()
+    time, bitlines = read_bitlines(cycles, bottoms)
+    assert sense_margin.bitline_minimum(time, bitlines, cycles) == pytest.approx(lowest, abs=0.01)
+
+
+def test_bitline_minimum_short_record_fails():
+    cycles = stimulus.sense()
+    time, bitlines = read_bitlines(cycles, (1.0, 1.0))
+    with pytest.raises(waveform.MeasureError):
+        sense_margin.bitline_minimum(time[:100], bitlines[:100], cycles)
+
+
 def test_q_must_hold_through_writes():
     cycles = stimulus.march()
     time, q = read_outputs(cycles, [2.0] * stimulus.BITS)

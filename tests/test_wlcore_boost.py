@@ -15,14 +15,14 @@ VDD = 1.62
 
 
 def waves(boost_start=0.32, boost_end=0.30, lift=0.02):
-    """Test read: tap 2 at 22 ns, kick settled at 22.5 ns, boost ramping from start to end."""
+    """Test read: tap 2 at 22 ns, kick at 22.5 ns, boost ramping from start to end over the window."""
     time = np.linspace(0, 31e-9, 3101)
     tap2 = np.where(time > 22e-9, VDD, 0.0)
-    kick = np.where(time > 22.5e-9, VDD, 0.0)
-    vddwl = np.where(time > 21.5e-9, VDD + lift, VDD)
-    ramp = boost_start + (boost_end - boost_start) * (time - 22.7e-9) / (29.95e-9 - 22.7e-9)
-    wl = np.where(time > 22.7e-9, VDD + ramp, np.where(time > 21e-9, VDD, 0.0))
-    return time, wl, vddwl, tap2, kick
+    vddwl = np.where(time > 22.5e-9, VDD + 0.3, np.where(time > 21.5e-9, VDD + lift, VDD))
+    ramp = boost_start + (boost_end - boost_start) * (time - 23e-9) / (29.8e-9 - 23e-9)
+    wl = np.where(time > 22.5e-9, VDD + np.clip(ramp, min(boost_start, boost_end), max(boost_start, boost_end)),
+                  np.where(time > 21e-9, VDD, 0.0))
+    return time, wl, vddwl, tap2
 
 
 def test_falling_boost():
@@ -44,16 +44,22 @@ def test_sag_sign():
 
 
 def test_no_kick_fails():
-    time, wl, vddwl, tap2, kick = waves()
+    time, wl, vddwl, tap2 = waves()
     with pytest.raises(SimulationError):
-        figures(time, wl, vddwl, tap2, np.zeros_like(kick), VDD)
+        figures(time, wl, np.full_like(vddwl, VDD), tap2, VDD)
+
+
+def test_slow_kick_is_caught_in_the_window():
+    time, wl, vddwl, tap2 = waves(0.30, 0.30)
+    wl = np.where((time > 23.0e-9) & (time < 23.4e-9), VDD + 0.20, wl)
+    assert figures(time, wl, vddwl, tap2, VDD)["boost_low_mv"] == pytest.approx(200, abs=0.5)
 
 
 def test_nan_fails():
-    time, wl, vddwl, tap2, kick = waves()
+    time, wl, vddwl, tap2 = waves()
     wl[100] = np.nan
     with pytest.raises(SimulationError):
-        figures(time, wl, vddwl, tap2, kick, VDD)
+        figures(time, wl, vddwl, tap2, VDD)
 
 
 def test_missing_header_fails(tmp_path):
