@@ -1,14 +1,17 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Each whole-macro ngspice run holds about 3 GB of expanded kit models, so at most five
 # run side by side in the 24 GB that every machine here has.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 GENERATED := cells/ricbo_array.spice cells/ricbo.spice benches/march.sp tests/cases/march_flipped_column.sp
+LAYOUT := build/layout/ricbo_wlcore.gds
 
-.PHONY: all netlists main test pytest signoff march-flipped clean
+.PHONY: all netlists layout layout-png main test pytest signoff march-flipped clean
 
-all: netlists main
+all: netlists layout main
 
 netlists: $(GENERATED)
 
@@ -18,13 +21,28 @@ cells/ricbo_array.spice cells/ricbo.spice: cells/make_netlists.py
 benches/march.sp tests/cases/march_flipped_column.sp: benches/make_decks.py ricbo/stimulus.py
 	$(PYTHON) benches/make_decks.py
 
+# Magic returns 0 even when the script stops part way, so the GDS is checked too.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ricbo_wlcore.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_wlcore.tcl \
+		< /dev/null > build/layout/ricbo_wlcore.log 2>&1
+	@test -s $@ || (tail -20 build/layout/ricbo_wlcore.log; echo "layout: $@ was not written"; exit 1)
+
+layout-png: doc/ricbo_wlcore_layout.png
+
+doc/ricbo_wlcore_layout.png: layout/plot_layout.py $(LAYOUT)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
+
 main: netlists
 	signoff sim signoff/ricbo.toml march --corner tt
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \
