@@ -1,5 +1,5 @@
 # SIZES
-# name {kind w l}; gate contacts face the routing channel
+# Instance name and {kind w l}, as in the schematic
 set sizes {
     XMNORM {pfet 8 0.18}    XMTEST {pfet 16 0.18}
     XD1P {pfet 0.84 0.15}   XD0P {pfet 0.84 0.15}   XD1N {nfet 0.84 0.15}   XD0N {nfet 0.84 0.15}
@@ -20,14 +20,13 @@ set sizes {
 
 # FLOORPLAN
 set row_pitch 5.0           ;# driver row pitch, VSS rail at 0 and VDD rail at the pitch
-set booster_height 20.0     ;# tall booster row, holds the kick inverter
 set cap_pitch 4.48          ;# capm edges 1.48 apart
 set cc_units 5
 set cb_units 19
 set diff_n 0.51             ;# n diffusion bottom, above the substrate tap
 set strap_vss {0.3 1.3}
 set strap_vdd {1.6 2.6}
-set strap_wloff {2.9 3.4}
+set strap_wloff {3.3 3.7}
 set first_column 4.2
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/ricbo_wlcore.gds"}]
@@ -116,14 +115,12 @@ proc devdef {kind w l gate} {
 
 proc size_of {name} {
     global sizes
-    regsub {[0-9]+$} $name {} base
-    if {[dict exists $sizes $name]} { return [dict get $sizes $name] }
-    return [dict get $sizes $base]
+    return [dict get $sizes $name]
 }
 
-# Place a MOS by the edge of its diffusion. An nfet has its gate contact on top and
-# sits on ybottom; a pfet on VDD has its gate contact below and hangs from ytop; a
-# pfet on VDDWL has its gate contact on top and sits on ybottom. Returns geometry.
+# Place a MOS by the edge of its diffusion and return its geometry. A device with its
+# gate contact on top sits on y, one with the contact below hangs from y. Nfets and the
+# pfets on VDDWL have it on top, the pfets on VDD below.
 proc mos {name x y {gate ""}} {
     lassign [size_of $name] kind w l
     if {$gate eq ""} { set gate [expr {$kind eq "nfet" ? "top" : "bottom"}] }
@@ -185,7 +182,7 @@ proc column {pname nname x height} {
     return [list $n $p]
 }
 
-proc jog {n p {nstub 1} {pstub 1}} {
+proc jog {n p {pstub 1}} {
     global diff_n
     set height_top [dict get $p yt]
     set x [dict get $n x]
@@ -194,7 +191,7 @@ proc jog {n p {nstub 1} {pstub 1}} {
     set y1 [expr {$diff_n + 0.05}]
     set y2 [expr {$height_top - 0.11}]
     rect metal1 $jx $y1 [expr {$jx+0.32}] $y2
-    if {$nstub} { rect metal1 [lindex [strip_right $n] 0] $y1 [expr {$jx+0.32}] [expr {$y1+0.33}] }
+    rect metal1 [lindex [strip_right $n] 0] $y1 [expr {$jx+0.32}] [expr {$y1+0.33}]
     if {$pstub} { rect metal1 [lindex [strip_right $p] 0] [expr {$y2-0.33}] [expr {$jx+0.32}] $y2 }
     return [expr {$jx + 0.16}]
 }
@@ -233,7 +230,7 @@ proc nand2 {p1 n1 p2 n2 x height} {
     to_rail $p right $height
     rect metal1 [lindex [strip_right $b] 0] [expr {$ytop-0.44}] [lindex [strip_left $p] 1] [expr {$ytop-0.11}]
     rect metal1 [lindex [strip_right $a] 0] [expr {$diff_n+0.05}] [lindex [strip_left $n] 1] [expr {$diff_n+0.38}]
-    set jx [jog $n $p 1 0]
+    set jx [jog $n $p 0]
     set ym [expr {$ytop - 0.275}]
     via1 [expr {($x+$x2)/2.0}] $ym
     via1 $jx $ym
@@ -241,21 +238,14 @@ proc nand2 {p1 n1 p2 n2 x height} {
     return [list $x $x2 $jx]
 }
 
-# Rails with their taps, and the n-well over the pfets
-proc rails {x1 x2 height {wellx2 ""}} {
-    rect metal1 $x1 -0.24 $x2 0.24
-    rect metal1 $x1 [expr {$height-0.24}] $x2 [expr {$height+0.24}]
-    tap p [expr {$x1+0.1}] [expr {$x2-0.1}] 0
-    tap n [expr {$x1+0.1}] [expr {$x2-0.1}] $height
-}
-
+# N-well
 proc well {x1 x2 y1 y2} { rect nwell $x1 $y1 $x2 $y2 }
 
 # Metal1 to the VDDWL strap on metal3
-proc vddwl_via {x y} {
+proc vddwl_via {x y {dx 0}} {
     via1 $x $y
-    via2 $x [expr {$y+0.5}]
-    rect metal2 [expr {$x-0.16}] $y [expr {$x+0.16}] [expr {$y+0.5}]
+    via2 [expr {$x+$dx}] [expr {$y+0.5}]
+    rect metal2 [expr {$x+$dx-0.16}] $y [expr {$x+0.16}] [expr {$y+0.5}]
 }
 
 # Rail to strap: via1 on the rail, via2 onto the strap beside it
@@ -264,6 +254,23 @@ proc rail_stack {x y} {
     via2 [expr {$x+0.2}] $y
     rect metal2 [expr {$x-0.36}] [expr {$y-0.15}] [expr {$x+0.44}] [expr {$y+0.15}]
 }
+
+# Rail with its tap and its via to the strap
+proc rail {kind x2 y} {
+    global first_column
+    if {$kind eq "p"} {
+        rect metal1 0.4 [expr {$y-0.24}] $x2 [expr {$y+0.24}]
+        tap p [expr {$first_column-0.6}] [expr {$x2-0.15}] $y
+        rail_stack 0.8 $y
+    } else {
+        rect metal1 1.7 [expr {$y-0.24}] $x2 [expr {$y+0.24}]
+        tap n [expr {$first_column-0.6}] [expr {$x2-0.25}] $y
+        rail_stack 2.1 $y
+    }
+}
+
+# Height in the top cell of a point of booster row 2
+proc kick_y {y} { global kick_base; return [expr {$kick_base + $y}] }
 
 # SCRATCH CELL FOR THE GENERATORS
 load ricbo_wlcore_scratch
@@ -294,18 +301,28 @@ foreach stage {XD2 XS1 XF1 XS2 XF2 XS3 XF3 XS4 XF4} {
     lassign [column ${stage}P ${stage}N $x $height] n p
     chain $jx $x $ychan
     set jx [jog $n $p]
-    set tap($stage) $jx
+    set stage_out($stage) $jx
     set previous [list ${stage}P ${stage}N]
 }
 set delay_end $jx
 
 # BOOSTER ROW 2: RELEASE AND KICK
+# The row is as tall as its widest devices, with the channel above the nfets.
+set n_max 0
+set p_max 0
+foreach name {XK1N XK2N XK3N XK4N XK5N XR1N XR2N XK1P XK2P XK3P XK4P XK5P XR1P XR2P} {
+    lassign [size_of $name] kind w l
+    if {$kind eq "nfet"} { set n_max [expr {max($n_max, $w)}] } else { set p_max [expr {max($p_max, $w)}] }
+}
+set y_tap2_local [expr {$diff_n + $n_max + 0.59}]
+set y_early_local [expr {$y_tap2_local + 0.5}]
+set ychan [expr {$y_tap2_local + 1.1}]
+set booster_height [expr {ceil(2.0*($ychan + 0.805 + $p_max + $diff_n))/2.0}]
 load ricbo_wlcore_kick
 set height $booster_height
-set ychan 6.2
 lassign [nand2 XK2P XK2N XK1P XK1N $first_column $height] kick_early kick_tap2 jx
-via1 $kick_early 5.6
-via1 $kick_tap2 5.1
+via1 $kick_early $y_early_local
+via1 $kick_tap2 $y_tap2_local
 set previous {XK1P XK1N}
 set x $kick_tap2
 foreach stage {XK3 XK4 XK5} {
@@ -320,17 +337,17 @@ via1 $kick_out 0.725
 
 # The tap 1 line comes down from row 1 beside the delay line, so the release gate
 # stands to the right of the last delay stage.
-set x [expr {max([next_column $x $jx $previous {XR1P XR1N}], $tap(XF4) + 0.9)}]
+set x [expr {max([next_column $x $jx $previous {XR1P XR1N}], $stage_out(XF4) + 0.9)}]
 set release_in $x
 lassign [column XR1P XR1N $x $height] n p
-via1 $x 5.6
+via1 $x $y_early_local
 set jx [jog $n $p]
 set x [next_column $x $jx {XR1P XR1N} {XR2P XR2N}]
 lassign [column XR2P XR2N $x $height] n p
 chain $jx $x $ychan
 set jx [jog $n $p]
 set release_out $jx
-via1 $release_out 5.1
+via1 $release_out $y_tap2_local
 set kick_end $jx
 
 # DRIVER ROW
@@ -342,12 +359,10 @@ set ytop [expr {$height - $diff_n}]
 set col_a $first_column
 set col_b [expr {$col_a + 1.0}]
 set col_c [expr {$col_b + 1.4}]
-set col_d [expr {$out_x - 2.9}]
-set col_e [expr {$out_x - 1.8}]
+set col_d [expr {$col_c + 1.4}]
+set col_e [expr {$col_d + 1.1}]
 set y_wl 0.725
-set y_wlb 1.835
-set y_wloff 2.33
-set y_pgate 3.32
+set y_wloff 2.5
 
 # NOR2 of the row select and the turn-off
 set an [mos XAN $col_a $diff_n]
@@ -371,12 +386,16 @@ chain $sel_x $col_c 2.7
 set pgate_x [jog $bn $bp]
 
 # Output stage
+# The pull-down and turn-off nfets stand beside the NOR2, so WLB and WLOFF stay short
+# and only WL and the pfet gate cross the row.
 set wn [mos XWN $col_d $diff_n]
 set tn [mos XTN $col_e $diff_n]
 to_rail $wn left 0
 to_rail $tn right 0
 rect metal1 [lindex [strip_right $wn] 0] [expr {$diff_n+0.05}] [lindex [strip_left $tn] 1] [expr {$diff_n+0.38}]
 set wp [mos XWP $out_x 0.5 top]
+set y_wlb [expr {[dict get $wn gy] + 0.05}]
+set y_pgate [dict get $wp gy]
 
 # Tracks
 via1 [expr {$col_a - 0.22}] $y_wl
@@ -384,7 +403,7 @@ via1 $sel_x $y_wl
 rect metal2 [expr {$col_a-0.38}] [expr {$y_wl-0.13}] [expr {$sel_x+0.16}] [expr {$y_wl+0.13}]
 
 via1 $col_a $y_wlb
-rect metal1 [expr {$col_d-0.16}] 1.675 [expr {$col_d+0.16}] 1.995
+rect metal1 [expr {$col_d-0.16}] [expr {$y_wlb-0.16}] [expr {$col_d+0.16}] [expr {$y_wlb+0.16}]
 via1 $col_d $y_wlb
 rect metal2 0 [expr {$y_wlb-0.13}] [expr {$col_d+0.16}] [expr {$y_wlb+0.13}]
 
@@ -433,25 +452,22 @@ box 0um 0um 0um 0um
 getcell ricbo_wlcore_kick child 0 0 parent 0um [f $kick_base]um
 identify kick
 
+# Headers stacked in the VDDWL well under row 0
+set test_bottom [expr {-1.7 - [lindex [size_of XMTEST] 1]}]
+set norm_bottom [expr {$test_bottom - 1.5 - [lindex [size_of XMNORM] 1]}]
+set bottom [expr {min($kick_base, $norm_bottom) - 1.8}]
+
+# Capacitor column, Cc at the bottom beside the kick inverter
+set cap_base [expr {$kick_base - 1.0}]
+set cap_top_y [expr {$cap_base + ($cc_units + $cb_units - 1)*$cap_pitch}]
+set link_y [expr {max($top + 0.9, $cap_top_y + 2.2)}]
+
 # Straps
-set bottom [expr {$kick_base - 4.0}]
 rect metal3 [lindex $strap_vss 0] [expr {$kick_base-0.3}] [lindex $strap_vss 1] [expr {$top+0.3}]
 rect metal3 [lindex $strap_vdd 0] [expr {$bottom-0.6}] [lindex $strap_vdd 1] [expr {$top-$row_pitch+0.3}]
 rect metal3 [lindex $strap_wloff 0] 1.5 [lindex $strap_wloff 1] [expr {$top-1.5}]
 
 # Rails, taps and wells, drawn once for the rows on either side
-proc rail {kind x2 y} {
-    global first_column
-    if {$kind eq "p"} {
-        rect metal1 0.4 [expr {$y-0.24}] $x2 [expr {$y+0.24}]
-        tap p [expr {$first_column-0.6}] [expr {$x2-0.15}] $y
-        rail_stack 0.8 $y
-    } else {
-        rect metal1 1.7 [expr {$y-0.24}] $x2 [expr {$y+0.24}]
-        tap n [expr {$first_column-0.6}] [expr {$x2-0.25}] $y
-        rail_stack 2.1 $y
-    }
-}
 set booster_end [expr {max($delay_end, $kick_end) + 0.6}]
 for {set i 0} {$i <= $rows} {incr i 2} {
     set y [expr {$i*$row_pitch}]
@@ -462,73 +478,79 @@ for {set i 0} {$i <= $rows} {incr i 2} {
         well [expr {$first_column-0.8}] [expr {$col_c+0.6}] [expr {$y-2.4}] [expr {$y+2.4}]
         tap n [expr {$out_x-0.25}] [expr {$out_x+0.25}] $y
         at metal1 $out_x $y 0.25 0.16
-        vddwl_via $out_x $y
+        vddwl_via $out_x $y -0.235
     }
 }
 rail n $booster_end [expr {-$row_pitch}]
 rail p [expr {$kick_end+0.6}] $kick_base
 well [expr {$first_column-0.8}] [expr {$booster_end+0.15}] [expr {$kick_base+7.2}] [expr {-$row_pitch+2.1}]
-well [expr {$out_x-0.56}] [expr {$out_x+0.56}] [expr {$kick_base-4.2}] $top
+well [expr {$out_x-0.56}] [expr {$out_x+0.56}] [expr {$bottom-0.2}] $top
 
 # Booster wiring between the rows (row 1 is upside down)
-proc kick_y {y} { global kick_base; return [expr {$kick_base + $y}] }
-set y_early [kick_y 5.6]
-set y_tap2 [kick_y 5.1]
-via1 $tap(XD2) -3.9
-rect metal2 [expr {$tap(XD2)-0.13}] $y_early [expr {$tap(XD2)+0.13}] -3.9
-rect metal2 [expr {$kick_early-0.13}] [expr {$y_early-0.13}] [expr {$tap(XD2)+0.13}] [expr {$y_early+0.13}]
+set y_early [kick_y $y_early_local]
+set y_tap2 [kick_y $y_tap2_local]
+via1 $stage_out(XD2) -3.9
+rect metal2 [expr {$stage_out(XD2)-0.13}] $y_early [expr {$stage_out(XD2)+0.13}] -3.9
+rect metal2 [expr {$kick_early-0.13}] [expr {$y_early-0.13}] [expr {$stage_out(XD2)+0.13}] [expr {$y_early+0.13}]
 via1 $kick_early $y_early
 
-via1 $tap(XF4) -3.9
-rect metal2 [expr {$tap(XF4)-0.13}] $y_tap2 [expr {$tap(XF4)+0.13}] -3.9
-rect metal2 [expr {$kick_tap2-0.13}] [expr {$y_tap2-0.13}] [expr {$tap(XF4)+0.13}] [expr {$y_tap2+0.13}]
+via1 $stage_out(XF4) -3.9
+rect metal2 [expr {$stage_out(XF4)-0.13}] $y_tap2 [expr {$stage_out(XF4)+0.13}] -3.9
+rect metal2 [expr {$kick_tap2-0.13}] [expr {$y_tap2-0.13}] [expr {$stage_out(XF4)+0.13}] [expr {$y_tap2+0.13}]
 via1 $kick_tap2 $y_tap2
 
-via1 $tap(XF3) -1.95
-rect metal2 [expr {$tap(XF3)-0.13}] -2.08 [expr {$release_in+0.13}] -1.82
+via1 $stage_out(XF3) -1.95
+rect metal2 [expr {$stage_out(XF3)-0.13}] -2.08 [expr {$release_in+0.13}] -1.82
 rect metal2 [expr {$release_in-0.13}] $y_early [expr {$release_in+0.13}] -1.95
 via1 $release_in $y_early
 
 # Inputs to the delay line
 rect metal2 0 -2.08 [expr {$delay_test+0.16}] -1.82
 rect metal2 0 -3.13 [expr {$delay_dwlf+0.16}] -2.87
-via2 3.6 -1.95
+via2 3.6 -1.95 ;# TEST to metal3 for MP_NORM
 
 # HEADERS ON VDDWL
-set y_release [kick_y 5.1]
-set mt [mos XMTEST $out_x -17.7 top]
-set mn [mos XMNORM $out_x -27.2 top]
+set y_release [kick_y $y_tap2_local]
+set mt [mos XMTEST $out_x $test_bottom top]
+set mn [mos XMNORM $out_x $norm_bottom top]
 # The VDDWL strap runs over its own well, so the well and not the substrate sees it.
-set vddwl_x1 [expr {$out_x-0.45}]
-set vddwl_x2 [expr {$out_x+0.25}]
-rect metal3 $vddwl_x1 [expr {$bottom+0.3}] $vddwl_x2 [expr {$top+1.5}]
-foreach y {-4.5 -7.5 -10.5 -13.5 -16.5 -21.5 -24.5} {
-    vddwl_via [expr {$out_x-0.235}] $y
-}
-foreach y {-3.0 -6.0 -9.0 -12.0 -15.0 -17.2 -20.0 -23.0 -26.0} {
-    via1 [expr {$out_x+0.235}] $y
-    rect metal2 [expr {$out_x+0.235}] [expr {$y-0.13}] [expr {$out_x+0.9}] [expr {$y+0.13}]
+set vddwl_x1 [expr {$out_x-0.56}]
+set vddwl_x2 [expr {$out_x-0.06}]
+rect metal3 $vddwl_x1 [expr {$bottom+0.3}] $vddwl_x2 [expr {$link_y+0.6}]
+# Sources to the strap on the left, drains to VDD on the right, staggered
+set tap_y [dict get $mt yt]
+foreach m [list $mt $mn] {
+    set ytop [dict get $m yt]
+    set ybottom [dict get $m yb]
+    for {set y [expr {$ytop - 1.3}]} {$y >= $ybottom + 0.5} {set y [expr {$y - 3.0}]} {
+        via1 [expr {$out_x+0.235}] $y
+        rect metal2 [expr {$out_x+0.235}] [expr {$y-0.13}] [expr {$out_x+0.9}] [expr {$y+0.13}]
+    }
+    for {set y [expr {$ytop - 2.8}]} {$y >= $ybottom + 0.3} {set y [expr {$y - 3.0}]} {
+        vddwl_via [expr {$out_x-0.235}] $y
+        if {$m eq $mt && abs($y - ($ytop+$ybottom)/2.0) < abs($tap_y - ($ytop+$ybottom)/2.0)} { set tap_y $y }
+    }
 }
 rect metal2 [expr {$out_x+0.6}] [expr {$bottom-0.4}] [expr {$out_x+0.9}] -2.87
 via2 [expr {$out_x+0.75}] [expr {$bottom-0.3}]
 rect metal3 [lindex $strap_vdd 0] [expr {$bottom-0.6}] [expr {$out_x+0.95}] [expr {$bottom-0.0}]
 # A tap beside MP_TEST keeps its drain within the latch-up distance of a well tap.
-well [expr {$out_x-1.45}] [expr {$out_x-0.5}] -13.0 -11.0
-rect nsd [expr {$out_x-1.25}] -12.6 [expr {$out_x-0.75}] -11.4
-rect nsc [expr {$out_x-1.085}] -12.45 [expr {$out_x-0.915}] -11.55
-rect locali [expr {$out_x-1.085}] -12.53 [expr {$out_x-0.915}] -11.47
-rect mcon [expr {$out_x-1.085}] -12.45 [expr {$out_x-0.915}] -11.55
-rect metal1 [expr {$out_x-1.15}] -12.6 [expr {$out_x-0.12}] -11.4
+well [expr {$out_x-1.45}] [expr {$out_x-0.5}] [expr {$tap_y-1.0}] [expr {$tap_y+1.0}]
+rect nsd [expr {$out_x-1.25}] [expr {$tap_y-0.6}] [expr {$out_x-0.75}] [expr {$tap_y+0.6}]
+rect nsc [expr {$out_x-1.085}] [expr {$tap_y-0.45}] [expr {$out_x-0.915}] [expr {$tap_y+0.45}]
+rect locali [expr {$out_x-1.085}] [expr {$tap_y-0.53}] [expr {$out_x-0.915}] [expr {$tap_y+0.53}]
+rect mcon [expr {$out_x-1.085}] [expr {$tap_y-0.45}] [expr {$out_x-0.915}] [expr {$tap_y+0.45}]
+rect metal1 [expr {$out_x-1.15}] [expr {$tap_y-0.6}] [expr {$out_x-0.12}] [expr {$tap_y+0.6}]
 tap n [expr {$out_x-0.25}] [expr {$out_x+0.25}] [expr {$bottom+0.3}]
 at metal1 $out_x [expr {$bottom+0.3}] 0.25 0.16
 rect metal1 [expr {$out_x-0.35}] [expr {$bottom+0.14}] [expr {$out_x-0.12}] [dict get $mn yb]
-vddwl_via $out_x [expr {$bottom+0.3}]
+vddwl_via $out_x [expr {$bottom+0.3}] -0.235
 
 # MP_TEST gate from the release inverter
 at metal1 $out_x [dict get $mt gy] 0.16 0.16
 via1 $out_x [dict get $mt gy]
 via1 $release_out $y_release
-set release_x [expr {$out_x - 1.6}]
+set release_x [expr {$out_x - 1.75}]
 rect metal2 [expr {$release_out-0.13}] [expr {$y_release-0.13}] [expr {$release_x+0.13}] [expr {$y_release+0.13}]
 rect metal2 [expr {$release_x-0.13}] $y_release [expr {$release_x+0.13}] [dict get $mt gy]
 rect metal2 [expr {$release_x-0.13}] [expr {[dict get $mt gy]-0.13}] $out_x [expr {[dict get $mt gy]+0.13}]
@@ -536,9 +558,9 @@ rect metal2 [expr {$release_x-0.13}] [expr {[dict get $mt gy]-0.13}] $out_x [exp
 # MP_NORM gate from TEST
 set y_norm [dict get $mn gy]
 rect metal3 3.41 $y_norm 3.79 -1.95
-rect metal3 3.41 [expr {$y_norm-0.19}] [expr {$out_x-1.0}] [expr {$y_norm+0.19}]
-via2 [expr {$out_x-1.0}] $y_norm
-rect metal2 [expr {$out_x-1.0}] [expr {$y_norm-0.13}] $out_x [expr {$y_norm+0.13}]
+rect metal3 3.41 [expr {$y_norm-0.19}] [expr {$out_x-1.1}] [expr {$y_norm+0.19}]
+via2 [expr {$out_x-1.1}] $y_norm
+rect metal2 [expr {$out_x-1.1}] [expr {$y_norm-0.13}] $out_x [expr {$y_norm+0.13}]
 at metal1 $out_x $y_norm 0.16 0.16
 via1 $out_x $y_norm
 
@@ -546,7 +568,6 @@ via1 $out_x $y_norm
 # One column on the uniform pitch, Cc at the bottom beside the kick inverter.
 set cap_def [devdef mim 3 3 ""]
 set cap_x -2.6
-set cap_base [expr {$kick_base - 1.0}]
 set lane_x -1.21
 for {set k 0} {$k < $cc_units + $cb_units} {incr k} {
     set y [expr {$cap_base + $k*$cap_pitch}]
@@ -564,23 +585,22 @@ for {set k 0} {$k < $cc_units + $cb_units} {incr k} {
         rect metal4 [expr {$cap_x-1.23}] [expr {$y-$cap_pitch+1.2}] [expr {$cap_x-0.23}] [expr {$y-1.2}]
     }
 }
-set cap_top_y $y
 set kick_top [expr {$cap_base + ($cc_units-1)*$cap_pitch}]
-set kick_y [expr {$kick_base - 0.75}]
-rect metal2 [expr {$lane_x-0.24}] [expr {$kick_y-0.13}] [expr {$lane_x+0.24}] $kick_top
-rect metal2 [expr {$lane_x-0.24}] [expr {$kick_y-0.13}] [expr {$kick_out+0.13}] [expr {$kick_y+0.13}]
-rect metal2 [expr {$kick_out-0.13}] [expr {$kick_y-0.13}] [expr {$kick_out+0.13}] [kick_y 0.725]
+set kick_track [expr {$kick_base - 0.75}]
+rect metal2 [expr {$lane_x-0.24}] [expr {$kick_track-0.13}] [expr {$lane_x+0.24}] $kick_top
+rect metal2 [expr {$lane_x-0.24}] [expr {$kick_track-0.13}] [expr {$kick_out+0.13}] [expr {$kick_track+0.13}]
+rect metal2 [expr {$kick_out-0.13}] [expr {$kick_track-0.13}] [expr {$kick_out+0.13}] [kick_y 0.725]
 
 # VDDWL from the top plates over the column end to the strap
-rect metal4 [expr {$cap_x-1.23}] [expr {$cap_top_y+1.2}] [expr {$cap_x-0.23}] [expr {$top+1.5}]
-rect metal4 [expr {$cap_x-1.23}] [expr {$top+0.9}] [expr {$out_x+0.2}] [expr {$top+1.5}]
-via3 [expr {$out_x-0.1}] [expr {$top+1.2}]
+rect metal4 [expr {$cap_x-1.23}] [expr {$cap_top_y+1.2}] [expr {$cap_x-0.23}] [expr {$link_y+0.6}]
+rect metal4 [expr {$cap_x-1.23}] $link_y [expr {$out_x+0.2}] [expr {$link_y+0.6}]
+via3 [expr {$out_x-0.31}] [expr {$link_y+0.3}]
 
 # PORTS
 set ports {VDD VSS TEST DWLF WLOFF VDDWL}
 label_at VDD metal3 2.1 [expr {$top/2.0}]
 label_at VSS metal3 0.8 [expr {$top/2.0}]
-label_at WLOFF metal3 3.0 [expr {$top/2.0}]
+label_at WLOFF metal3 3.5 [expr {$top/2.0}]
 label_at VDDWL metal3 [expr {($vddwl_x1+$vddwl_x2)/2.0}] [expr {$top/2.0 + 2.5}]
 label_at TEST metal2 0.1 -1.95
 label_at DWLF metal2 0.1 -3.0
@@ -588,17 +608,18 @@ for {set i 0} {$i < $rows} {incr i} {
     label_at WLB$i metal2 0.1 $wlb_y($i)
     label_at WL$i metal2 [expr {$out_x+0.76}] $wl_y($i)
 }
+for {set i 0} {$i < $rows} {incr i} { lappend ports WLB$i }
+for {set i 0} {$i < $rows} {incr i} { lappend ports WL$i }
 set n 0
-foreach name [concat $ports [lmap i [lsort -integer [array names wlb_y]] {set _ WLB$i}] \
-        [lmap i [lsort -integer [array names wl_y]] {set _ WL$i}]] {
+foreach name $ports {
     port $name index [incr n]
 }
 
 # OUTPUT
 select top cell
-puts "ROW_PITCH $row_pitch OUT_X $out_x BBOX [box values]"
+puts "row pitch $row_pitch um, output column at $out_x um, box [box values]"
 drc catchup
-puts "DRC_COUNT [drc list count total]"
+puts "Magic DRC count (default style): [drc list count total]"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
