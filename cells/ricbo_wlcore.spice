@@ -71,9 +71,10 @@ XCC2 VDDWL kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCC3 VDDWL kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCC4 VDDWL kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* RESERVOIR CAPACITOR CB, 19 UNITS
-* Cc/Ctot sets the kick, and 19 units trim it to 282 mV at 1.62 V. MP_TEST adds about
-* 28 mV of gate charge as it turns off, for 310 mV in all.
+* RESERVOIR CAPACITOR CB, 18 UNITS
+* Cc/Ctot sets the kick, and MP_TEST adds about 28 mV of gate charge as it turns off. 18
+* units rather than 19 make up for the drawn VDDWL wiring (about 90 fF with the plate
+* fringe and the well), which took 20 mV off the extracted boost.
 XCB0 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB1 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB2 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -92,7 +93,6 @@ XCB14 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB15 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB16 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB17 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB18 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * WORD-LINE DRIVERS
 * The output nfet takes WLB directly, and the output pfet takes WLB through a NOR2 and an
