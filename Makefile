@@ -7,7 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # run side by side in the 24 GB that every machine here has.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 GENERATED := cells/ricbo_array.spice cells/ricbo.spice benches/march.sp tests/cases/march_flipped_column.sp
-LAYOUT := build/layout/ricbo_wlcore.gds
+WLCORE_GDS := build/layout/ricbo_wlcore.gds
+BITCELL_GDS := build/layout/ricbo_halfcell.gds build/layout/ricbo_bitcell.gds
+LAYOUT := $(WLCORE_GDS) $(BITCELL_GDS)
 
 .PHONY: all netlists layout layout-png main test pytest signoff march-flipped clean
 
@@ -24,17 +26,30 @@ benches/march.sp tests/cases/march_flipped_column.sp: benches/make_decks.py ricb
 # Magic returns 0 even when the script stops part way, so the GDS is checked too.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/ricbo_wlcore.tcl
+$(WLCORE_GDS): layout/ricbo_wlcore.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_wlcore.tcl \
 		< /dev/null > build/layout/ricbo_wlcore.log 2>&1
 	@test -s $@ || (tail -20 build/layout/ricbo_wlcore.log; echo "layout: $@ was not written"; exit 1)
 
-layout-png: doc/ricbo_wlcore_layout.png
+# One script writes the half-cell and the bitcell that places it twice.
+$(BITCELL_GDS) &: layout/ricbo_bitcell.tcl
+	mkdir -p build/layout
+	rm -f $(BITCELL_GDS)
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_bitcell.tcl \
+		< /dev/null > build/layout/ricbo_bitcell.log 2>&1
+	@for gds in $(BITCELL_GDS); do \
+		test -s $$gds || { tail -20 build/layout/ricbo_bitcell.log; echo "layout: $$gds was not written"; exit 1; }; \
+	done
 
-doc/ricbo_wlcore_layout.png: layout/plot_layout.py $(LAYOUT)
-	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
+layout-png: doc/ricbo_wlcore_layout.png doc/ricbo_bitcell_layout.png
+
+doc/ricbo_wlcore_layout.png: layout/plot_layout.py $(WLCORE_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(WLCORE_GDS) $@
+
+doc/ricbo_bitcell_layout.png: layout/plot_layout.py build/layout/ricbo_bitcell.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ricbo_bitcell.gds $@ 500
 
 main: netlists
 	signoff sim signoff/ricbo.toml march --corner tt

@@ -23,7 +23,9 @@ while not layer.at_end():
     node.visible = (node.source_layer, node.source_datatype) in shown
     layer.next()
 
-box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
-height = 1000
+box = view.active_cellview().cell.dbbox()
+margin = min(2.0, 0.1 * max(box.width(), box.height()))
+box = box.enlarged(margin, margin)
+height = int(sys.argv[3]) if len(sys.argv) > 3 else 1000
 width = int(height * box.width() / box.height())
 view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
