@@ -5,7 +5,9 @@ ricbo word-line core, one normal read and one test read
 
 * ARRAY WORD-LINE LOAD
 * One word line of the array's own cells with their bitlines held at VDD, as the clamp holds
-* them in a test read, and the array's wire estimate.
+* them in a test read. Drawn cells carry their own word-line wiring, so wlwire is zero here.
+* A run on schematic cells sets it to the array's wire estimate.
+.param wlwire=0
 .subckt ricbo_wlcore_wordline wl bl blb vdd vss
 XC0 bl blb wl vdd vss ricbo_bitcell
 XC1 bl blb wl vdd vss ricbo_bitcell
@@ -23,12 +25,12 @@ XC12 bl blb wl vdd vss ricbo_bitcell
 XC13 bl blb wl vdd vss ricbo_bitcell
 XC14 bl blb wl vdd vss ricbo_bitcell
 XC15 bl blb wl vdd vss ricbo_bitcell
-Cwire wl vss 10f
+Cwire wl vss {wlwire}
 .ends
 
-* Unselected rows only leak, so they carry the wire estimate alone.
+* Unselected rows only leak, so they carry the array's wire estimate alone.
 .subckt ricbo_wlcore_unselected wl vss
-Cwire wl vss 10f
+Cwire wl vss 27f
 .ends
 
 * ROW SELECT, AS THE DECODER'S NAND2 OUTPUT

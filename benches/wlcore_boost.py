@@ -6,11 +6,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "cells"))
 
+from make_netlists import WORDLINE_WIRE_FF  # noqa: E402
 from ricbo import waveform  # noqa: E402
 from ricbo.spice import SimulationError, read_table, run  # noqa: E402
 
 BENCH = ROOT / "benches" / "wlcore.sp"
+NO_WIRE = ".param wlwire=0"
 SIGNALS = ("v(wl0)", "v(vddwl)", "v(xdut.tap2)")
 
 # TEST-READ TIMING OF THE BENCH
@@ -25,11 +28,18 @@ STOP = 30.5e-9
 
 
 def circuit():
-    """Core, loads and stimulus of the wlcore bench, without its title and control block."""
+    """Core, loads and stimulus of the wlcore bench, without its title and control block.
+
+    The population runs on schematic cells, so the loaded word line gets the array's wire
+    estimate, which the drawn cells of the core's own configuration carry themselves.
+    """
     text = BENCH.read_text()
     body = text.split("\n", 1)[1]
     if ".control" not in body:
         raise SimulationError("%s has no control block" % BENCH)
+    if body.count(NO_WIRE) != 1:
+        raise SimulationError("%s does not set the word-line wire once with '%s'" % (BENCH, NO_WIRE))
+    body = body.replace(NO_WIRE, ".param wlwire=%gf" % WORDLINE_WIRE_FF)
     return body.split(".control", 1)[0]
 
 

@@ -71,10 +71,11 @@ XCC2 VDDWL kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCC3 VDDWL kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCC4 VDDWL kick sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* RESERVOIR CAPACITOR CB, 18 UNITS
-* Cc/Ctot sets the kick, and MP_TEST adds about 28 mV of gate charge as it turns off. 18
+* RESERVOIR CAPACITOR CB, 17 UNITS
+* Cc/Ctot sets the kick, and MP_TEST adds about 28 mV of gate charge as it turns off. 17
 * units rather than 19 make up for the drawn VDDWL wiring (about 90 fF with the plate
-* fringe and the well), which took 20 mV off the extracted boost.
+* fringe and the well) and the drawn cells' word-line wiring, which took 34 mV off the
+* extracted boost at ff.
 XCB0 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB1 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB2 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -92,7 +93,6 @@ XCB13 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB14 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB15 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCB16 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCB17 VDDWL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * WORD-LINE DRIVERS
 * The output nfet takes WLB directly, and the output pfet takes WLB through a NOR2 and an

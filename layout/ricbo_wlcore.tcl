@@ -22,7 +22,7 @@ set sizes {
 set row_pitch 5.0           ;# driver row pitch, VSS rail at 0 and VDD rail at the pitch
 set cap_pitch 4.48          ;# capm edges 1.48 apart
 set cc_units 5
-set cb_units 18
+set cb_units 17
 set diff_n 0.51             ;# n diffusion bottom, above the substrate tap
 set strap_vss {0.3 1.3}
 set strap_vdd {1.6 2.6}

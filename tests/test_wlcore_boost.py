@@ -65,3 +65,19 @@ def test_nan_fails():
 def test_missing_header_fails(tmp_path):
     with pytest.raises(SimulationError):
         measure_boost(tmp_path / "nothing.spice", ROOT / "cells" / "ricbo_wlcore.spice", tmp_path)
+
+
+def test_population_word_line_carries_the_wire_estimate():
+    import wlcore_boost
+    lines = wlcore_boost.circuit().splitlines()
+    assert ".param wlwire=%gf" % wlcore_boost.WORDLINE_WIRE_FF in lines
+    assert wlcore_boost.NO_WIRE not in lines
+
+
+def test_bench_without_its_wire_parameter_fails(tmp_path, monkeypatch):
+    import wlcore_boost
+    bench = tmp_path / "wlcore.sp"
+    bench.write_text("title\n" + wlcore_boost.BENCH.read_text().split("\n", 1)[1].replace(wlcore_boost.NO_WIRE, ""))
+    monkeypatch.setattr(wlcore_boost, "BENCH", bench)
+    with pytest.raises(SimulationError):
+        wlcore_boost.circuit()
