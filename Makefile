@@ -4,9 +4,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Each whole-macro ngspice run holds about 3 GB of expanded kit models, so at most five
 # run side by side in the 24 GB that every machine here has.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
-GENERATED := cells/ricbo_array.spice cells/ricbo.spice benches/march.sp tests/cases/march_flipped_column.sp
+GENERATED := cells/ricbo_array.spice cells/ricbo.spice benches/march.sp benches/input_edges.sp \
+	tests/cases/march_flipped_column.sp
 
-.PHONY: all netlists main test pytest signoff march-flipped clean
+.PHONY: all netlists main test pytest signoff march-flipped crossings crossing-runs input-edges \
+	input-edge-runs weak-right clean
 
 all: netlists main
 
@@ -15,7 +17,7 @@ netlists: $(GENERATED)
 cells/ricbo_array.spice cells/ricbo.spice: cells/make_netlists.py
 	$(PYTHON) cells/make_netlists.py
 
-benches/march.sp tests/cases/march_flipped_column.sp: benches/make_decks.py ricbo/stimulus.py
+benches/march.sp benches/input_edges.sp tests/cases/march_flipped_column.sp: benches/make_decks.py ricbo/stimulus.py ricbo/deck.py
 	$(PYTHON) benches/make_decks.py
 
 main: netlists
@@ -40,6 +42,66 @@ march-flipped: netlists
 	signoff sim signoff/ricbo.toml march_flipped --corner tt | tee build/march_flipped.txt
 	@$(PYTHON) -c "import re, sys; found = re.findall(r'bits_correct=([0-9]+)', open('build/march_flipped.txt').read()); \
 		sys.exit(0 if found and int(found[-1]) < 512 else 'march-flipped: the flipped column was not caught')"
+
+# RUNS OUTSIDE CI
+# Each run leaves BENCH.CORNER.txt (what signoff sim printed), its run folder and
+# BENCH.CORNER.status (the exit code) in its own folder. A failed run is kept and reported
+# by the summary, which fails the target, and the other runs go on. Two runs side by side at
+# most, because a whole-macro run holds about 3 GB.
+CROSSINGS := crossings/ricbo_crossings.toml
+CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_vdd ss_rc_low ff_rc_high
+CROSSING_BENCHES := wlcore boost snm_mismatch sense_offset access
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
+INPUT_EDGE_RUNS := build/input_edges/input_edges.ff.status build/input_edges/input_edges.ss.status
+WEAK_RIGHT_RUNS := build/weak_right/weak_cell_right.tt.status
+RUN_SOURCES := $(GENERATED) $(wildcard cells/*.spice benches/*.sp benches/*.py ricbo/*.py) signoff/ricbo.toml
+
+# Test mode is allowed at 1.62 V only, and the boost rows hold at 1.62 V and 25 C, so the
+# boost benches take the crossing's transistors and passives at that supply and temperature.
+AT_wlcore := --at vdd=1.62 --at temp=25
+AT_boost := --at vdd=1.62 --at temp=25
+
+# $(1) configuration, $(2) bench, $(3) corner
+define run-bench
+	@rm -rf $(@D)/$(2).$(3) $@
+	@echo "== signoff sim $(1) $(2) --corner $(3) $(AT_$(2))"
+	@signoff sim $(1) $(2) --corner $(3) $(AT_$(2)) --out $(@D)/$(2).$(3) > $(@D)/$(2).$(3).txt 2>&1; \
+		status=$$?; echo $$status > $@; \
+		if [ $$status -ne 0 ]; then echo "FAILED: $(2) at $(3), exit $$status, see $(@D)/$(2).$(3).txt"; fi
+endef
+
+# $(1) status files
+define summarize
+	@failed=0; for status in $(1); do \
+		run=$${status%.status}; \
+		echo "== $$(basename $$run): exit $$(cat $$status)"; \
+		grep -v "^Not a sign-off" $$run.txt | cut -c1-2000; \
+		[ "$$(cat $$status)" = 0 ] || failed=$$((failed + 1)); \
+	done; \
+	if [ $$failed -ne 0 ]; then echo "$$failed run(s) FAILED"; exit 1; fi
+endef
+
+build/crossings/%.status: $(CROSSINGS) $(RUN_SOURCES)
+	@mkdir -p $(@D)
+	$(call run-bench,$(CROSSINGS),$(basename $*),$(patsubst .%,%,$(suffix $*)))
+
+build/input_edges/%.status build/weak_right/%.status: $(RUN_SOURCES)
+	@mkdir -p $(@D)
+	$(call run-bench,signoff/ricbo.toml,$(basename $*),$(patsubst .%,%,$(suffix $*)))
+
+crossing-runs: $(CROSSING_RUNS)
+input-edge-runs: $(INPUT_EDGE_RUNS)
+
+crossings: netlists
+	@$(MAKE) --no-print-directory -j2 crossing-runs
+	$(call summarize,$(CROSSING_RUNS))
+
+input-edges: netlists
+	@$(MAKE) --no-print-directory -j2 input-edge-runs
+	$(call summarize,$(INPUT_EDGE_RUNS))
+
+weak-right: netlists $(WEAK_RIGHT_RUNS)
+	$(call summarize,$(WEAK_RIGHT_RUNS))
 
 clean:
 	rm -rf build

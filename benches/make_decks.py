@@ -61,9 +61,37 @@ wrdata boost_wl.txt v(clk) v(xdut.wl15) v(xdut.vddwl) v(q0) v(q1)
 """ % (len(cycles) * stimulus.PERIOD_NS)
 
 
+def input_edges_deck():
+    cycles = stimulus.input_edges()
+    levels = stimulus.pins(cycles)
+    # TEST is ignored on writes, so it is raised with WE to give the TEST flop an edge in
+    # every write. A test read is left out because ff runs at 1.98 V, where test mode is not allowed.
+    levels["test"] = [cycle.write for cycle in cycles]
+    outputs = " ".join("v(q%d)" % bit for bit in range(stimulus.BITS))
+    offsets = " ".join("%d" % offset for offset in stimulus.LAUNCH_OFFSETS_PS)
+    return ("input_edges: adjacent rows with inverse words, every input edge moved about the falling clock edge\n"
+            + BANNER + ".param launch_ps=0\n" + macro(cycles, "../cells/ricbo.spice", levels=levels, launch="launch_ps") + """
+.control
+set num_threads=1
+* One ngspice process for every offset. reset drops the solver option, so the option and
+* the save list are given again after it.
+foreach offset %s
+  alterparam launch_ps = $offset
+  reset
+  option klu
+  save v(clk) %s
+  tran 0.2n %gn
+  wrdata input_edges_q_$offset.txt v(clk) %s
+end
+.endc
+.end
+""" % (offsets, outputs, len(cycles) * stimulus.PERIOD_NS, outputs))
+
+
 if __name__ == "__main__":
     (ROOT / "benches" / "access.sp").write_text(access_deck())
     (ROOT / "benches" / "boost.sp").write_text(boost_deck())
+    (ROOT / "benches" / "input_edges.sp").write_text(input_edges_deck())
     (ROOT / "benches" / "march.sp").write_text(march_deck("march: checkerboard and inverse through the macro"))
     (ROOT / "tests" / "cases" / "march_flipped_column.sp").write_text(
         march_deck("march with column 5 written inverted in the read-write part", flip_column=5,

@@ -1,3 +1,4 @@
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -80,13 +81,13 @@ def cycles():
     return sequence
 
 
-def macro_deck(env, skew, table):
+def macro_deck(env, skew, table, half="left"):
     sequence = cycles()
     outputs = " ".join("v(q%d)" % bit for bit in range(stimulus.BITS))
     lines = ["* weak_cell: whole macro with one skewed cell",
              ".include %s" % env["header"], ".include %s" % env["netlist"],
              macro(sequence, str(ROOT / "cells" / "ricbo.spice")), ".control", "set num_threads=1", "option klu"]
-    lines += skew_lines("xdut.xarray.xc%d_%d.xleft" % (ROW, COLUMN), skew)
+    lines += skew_lines("xdut.xarray.xc%d_%d.x%s" % (ROW, COLUMN, half), skew)
     lines += ["save v(clk) " + outputs, "tran 0.2n %gn" % (len(sequence) * stimulus.PERIOD_NS),
               "wrdata %s v(clk) %s" % (table, outputs), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -110,7 +111,7 @@ def flips(time, q, vdd, sequence):
     return weak, neighbours
 
 
-def main():
+def main(half="left"):
     env = spice.environment()
     skew, weak_snm, unskewed_snm = find_skew(env)
     print("skew_mv = %.2f" % (1e3 * skew))
@@ -120,7 +121,7 @@ def main():
         raise spice.SimulationError("the skewed cell's field SNM %.1f mV is outside %s" % (weak_snm, TARGET_MV))
 
     table = "weak_q.txt"
-    log = spice.run(macro_deck(env, skew, table), env["dir"], "weak_macro")
+    log = spice.run(macro_deck(env, skew, table, half), env["dir"], "weak_macro")
     for line in log.splitlines():
         if line.startswith("delvto_"):
             print(line)
@@ -131,8 +132,13 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    # The skew search runs on a pair of bare half-cells, so its skew holds for either half.
+    parser.add_argument("--half", choices=("left", "right"), default="left",
+                        help="half-cell of the weak cell that takes the skew")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.half)
     except (spice.SimulationError, waveform.MeasureError, ValueError) as error:
         print("weak_cell: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -3,9 +3,9 @@ from ricbo import stimulus
 INPUTS = ["we", "test", "a0", "a1", "a2", "a3"] + ["d%d" % bit for bit in range(stimulus.BITS)]
 
 
-def macro(cycles, include, flip_column=None, flip_from=0):
+def macro(cycles, include, flip_column=None, flip_from=0, levels=None, launch=None):
     """Supplies, buffered stimulus, the macro and its Q loads."""
-    levels = stimulus.pins(cycles)
+    levels = levels or stimulus.pins(cycles)
     if flip_column is not None:
         # Deliberate test case: one column's D is inverted from cycle flip_from on
         key = "d%d" % flip_column
@@ -22,7 +22,7 @@ def macro(cycles, include, flip_column=None, flip_from=0):
     lines.append("Vclk clk_ideal 0 %s" % stimulus.clock(len(cycles)))
     lines.append("Xbclk clk_ideal 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4")
     for name in INPUTS:
-        lines.append("V%s %s_ideal 0 %s" % (name, name, stimulus.pwl(levels[name])))
+        lines.append("V%s %s_ideal 0 %s" % (name, name, stimulus.pwl(levels[name], launch=launch)))
         lines.append("Xb%s %s_ideal 0 0 vbench vbench %s sky130_fd_sc_hd__buf_2" % (name, name, name))
     lines.append("")
 

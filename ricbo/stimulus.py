@@ -6,6 +6,7 @@ PERIOD_NS = 20.0
 EDGE_NS = 0.1
 STROBE_BEFORE_FALL_NS = 0.2
 MASK = (1 << BITS) - 1
+LAUNCH_OFFSETS_PS = (-100, 0, 100, 200, 300)
 
 
 @dataclass(frozen=True)
@@ -59,15 +60,19 @@ def strobe_ns(index):
     return rise_ns(index) + PERIOD_NS / 2 - STROBE_BEFORE_FALL_NS
 
 
-def pwl(levels, vdd="{vdd}"):
-    """PWL points for one pin: level k is launched at the start of cycle k with EDGE_NS edges."""
+def pwl(levels, vdd="{vdd}", launch=None):
+    """PWL points for one pin: level k is launched at the start of cycle k with EDGE_NS edges,
+    moved by the deck parameter named in launch (ps) where one is given."""
+    def instant(ns):
+        return "%gn" % ns if launch is None else "{%ge-9+%s*1e-12}" % (ns, launch)
+
     points = ["0 %s" % (vdd if levels[0] else "0")]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             start = index * PERIOD_NS
             before = vdd if levels[index - 1] else "0"
             after = vdd if levels[index] else "0"
-            points.append("%gn %s %gn %s" % (start, before, start + EDGE_NS, after))
+            points.append("%s %s %s %s" % (instant(start), before, instant(start + EDGE_NS), after))
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -105,6 +110,14 @@ def access():
 def boost():
     """Checkerboard into the far row, a test read of it, then a normal read."""
     return [Cycle(True, 15, checkerboard(15)), Cycle(False, 15, test=True), Cycle(False, 15)]
+
+
+def input_edges():
+    """Adjacent rows 7 and 8 (every address bit differs) written with inverse words and read back, then the same with the words swapped."""
+    cycles = []
+    for first in (0x5555, 0xAAAA):
+        cycles += [Cycle(True, 7, first), Cycle(True, 8, first ^ MASK), Cycle(False, 7), Cycle(False, 8)]
+    return cycles
 
 
 def sense():

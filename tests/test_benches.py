@@ -160,6 +160,22 @@ def test_weak_cell_stresses_both_stored_states():
     assert sorted(stored) == [0, 1]
 
 
+@pytest.mark.parametrize("half, other", [("left", "right"), ("right", "left")])
+def test_weak_cell_skews_the_chosen_half(half, other):
+    env = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+    deck = weak_cell.macro_deck(env, 0.1, "weak_q.txt", half)
+    cell = "xdut.xarray.xc%d_%d" % (weak_cell.ROW, weak_cell.COLUMN)
+    assert "alter @m.%s.x%s.xpd.msky130_fd_pr__nfet_01v8[delvto]" % (cell, half) in deck
+    assert "alter @m.%s.x%s.xpg.msky130_fd_pr__nfet_01v8[delvto]" % (cell, half) in deck
+    assert ".x%s." % other not in deck
+
+
+def test_weak_cell_skews_the_left_half_by_default():
+    env = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+    assert weak_cell.macro_deck(env, 0.1, "weak_q.txt") == weak_cell.macro_deck(env, 0.1, "weak_q.txt", "left")
+    assert ".xleft.xpd" in weak_cell.macro_deck(env, 0.1, "weak_q.txt")
+
+
 # SENSE SPLIT
 
 @pytest.mark.parametrize("small, large", [(0, 1), (1, 0)])
