@@ -85,7 +85,11 @@ build/crossings/%.status: $(CROSSINGS) $(RUN_SOURCES)
 	@mkdir -p $(@D)
 	$(call run-bench,$(CROSSINGS),$(basename $*),$(patsubst .%,%,$(suffix $*)))
 
-build/input_edges/%.status build/weak_right/%.status: $(RUN_SOURCES)
+build/input_edges/%.status: $(RUN_SOURCES)
+	@mkdir -p $(@D)
+	$(call run-bench,signoff/ricbo.toml,$(basename $*),$(patsubst .%,%,$(suffix $*)))
+
+build/weak_right/%.status: $(RUN_SOURCES)
 	@mkdir -p $(@D)
 	$(call run-bench,signoff/ricbo.toml,$(basename $*),$(patsubst .%,%,$(suffix $*)))
 

@@ -81,7 +81,8 @@ foreach offset %s
   option klu
   save v(clk) %s
   tran 0.2n %gn
-  wrdata input_edges_q_$offset.txt v(clk) %s
+  set table = "input_edges_q_{$offset}.txt"
+  wrdata $table v(clk) %s
 end
 .endc
 .end
