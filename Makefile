@@ -56,10 +56,12 @@ INPUT_EDGE_RUNS := build/input_edges/input_edges.ff.status build/input_edges/inp
 WEAK_RIGHT_RUNS := build/weak_right/weak_cell_right.tt.status
 RUN_SOURCES := $(GENERATED) $(wildcard cells/*.spice benches/*.sp benches/*.py ricbo/*.py) signoff/ricbo.toml
 
-# Test mode is allowed at 1.62 V only, and the boost rows hold at 1.62 V and 25 C, so the
-# boost benches take the crossing's transistors and passives at that supply and temperature.
+# Benches whose rows name a supply and temperature run there, with the crossing's
+# transistors and passives, as a whole run does at the locked corners. This also keeps
+# TEST at 1.62 V, the only supply where test mode is allowed.
 AT_wlcore := --at vdd=1.62 --at temp=25
 AT_boost := --at vdd=1.62 --at temp=25
+AT_snm_mismatch := --at vdd=1.62 --at temp=125
 
 # $(1) configuration, $(2) bench, $(3) corner
 define run-bench
