@@ -36,7 +36,7 @@ test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# Recorded outside CI: about 11 CPU minutes at tt
+# Recorded outside CI: about 16 CPU minutes at tt
 march-flipped: netlists
 	mkdir -p build
 	signoff sim signoff/ricbo.toml march_flipped --corner tt | tee build/march_flipped.txt
@@ -49,7 +49,8 @@ march-flipped: netlists
 # by the summary, which fails the target, and the other runs go on. Two runs side by side at
 # most, because a whole-macro run holds about 3 GB.
 CROSSINGS := crossings/ricbo_crossings.toml
-CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_vdd ss_rc_low ff_rc_high
+CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_vdd ss_rc_low ff_rc_high fast_n_slow_p_cold \
+	slow_n_fast_p_hot
 CROSSING_BENCHES := wlcore boost snm_mismatch sense_offset access
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
 INPUT_EDGE_RUNS := build/input_edges/input_edges.ff.status build/input_edges/input_edges.ss.status

@@ -81,7 +81,8 @@ march takes 11 to 13 CPU minutes at one corner, above the 5 minute aim.
 | ricbo/ | measurement code shared by the benches: signed butterfly margin, correlation fit, waveform measures, offset search, stimulus |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | pytest tests of the measurement code; tests/cases holds test inputs we wrote |
-| doc/ | design review and design failures |
+| crossings/ | the crossing-corner configuration, which includes signoff/ricbo.toml and is run outside CI |
+| doc/ | design review, design failures, and the crossing corners and input edges |
 
 ## Tools
 
@@ -96,7 +97,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the 
 - `make test` runs the pytest tests and `signoff run` on every configuration in signoff/,
   then prints signoff/pending. This is the test command that CI runs (`.ci/run`).
 - `make march-flipped` runs the march with one column written inverted and checks that it
-  reads fewer than 512 bits back correct. It takes about 11 CPU minutes and is not part of CI.
-  Its recorded run at tt, on a first cut of the sense amplifier before the fixes in the
-  design failures note, read 496 of 512 bits back correct. It has not been run on the
-  present cells.
+  reads fewer than 512 bits back correct. It took 16 CPU minutes at tt on the present cells
+  and is not part of CI.
+- `make crossings` runs the core, boost, SNM population, sense-amplifier offset and access
+  benches once at each crossing corner of crossings/ricbo_crossings.toml, two at a time,
+  into build/crossings/. `make input-edges` runs the input-edge sweep at ff and ss, and
+  `make weak-right` runs weak_cell with the skew on the right half-cell at tt. None of them
+  is part of CI. Each prints every run's figures and fails if any run failed, after the
+  others have finished. The recorded results of all four targets are in the note "Crossing
+  corners and input edges".
