@@ -44,8 +44,10 @@ does not exist yet, the row says so.
      - risks the function rows and the fail map
      - A, WE, TEST and D are captured by rising-edge flip-flops, and precharge starts only
        after WLEN falls.
-     - The march bench at every corner. The input-edge sweep variant at ff and ss and the
-       co-simulation with bridge delays are not built yet.
+     - The march bench at every corner. The input-edge sweep at ff and ss, from 100 ps
+       before to 300 ps after the falling edge (make input-edges, recorded in the note
+       "Crossing corners and input edges"). The co-simulation with bridge delays is not
+       built yet.
    * - R5
      - A precharge device wide enough to clamp the bitlines in a test read switches
        0.5 to 0.85 pF a cycle and breaks the supply-current limit.
@@ -59,7 +61,10 @@ does not exist yet, the row says so.
      - risks snm_field
      - Corners named by their data: fast_n_slow_p (kit sf) at 1.62 V and 125 C, and
        slow_n_fast_p (kit fs) at 1.62 V and -40 C.
-     - snm_mismatch and march at both corners. The crossings run is not recorded yet.
+     - snm_mismatch and march at both corners. The crossings run (make crossings) has
+       both skews at their other temperature end, where the access and sense-amplifier
+       benches run, recorded in the note "Crossing corners and input edges". The SNM
+       population keeps its rows' 125 C there, and the march is not run there yet.
    * - R7
      - Read all, read-write, read all gave 768 bits against a locked 512.
      - blocks the function rows
@@ -73,8 +78,9 @@ does not exist yet, the row says so.
      - risks weak_cell_flips
      - weak_cell runs checkerboard, test read, read, then the inverse, test read, read,
        and counts the skewed cell once.
-     - weak_cell at every corner, skew on the left half-cell. The run with the skew on
-       the right half-cell is not built yet.
+     - weak_cell at every corner, skew on the left half-cell, and weak_cell_right at tt
+       with the skew on the right half-cell (make weak-right, recorded in the note
+       "Crossing corners and input edges").
    * - R9
      - With Q reset to 0, writing and reading 0 gives no Q edge, and the access measure
        fails.
@@ -87,7 +93,9 @@ does not exist yet, the row says so.
        with slow transistors.
      - risks boost_low at the crossings
      - Cp under 25 % of Ctot and a nominal boost of 310 mV.
-     - The crossings run of the boost bench is not recorded yet.
+     - The boost and core benches at the crossings, ss with res and cap low and ff with
+       res and cap high among them (make crossings, schematic, recorded in the note
+       "Crossing corners and input edges"). The extracted core is not run there yet.
    * - R11
      - TEST at 1.98 V lifts the word line to about 2.35 V for 9 ns a row.
      - degrades the product
