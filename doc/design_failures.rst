@@ -195,3 +195,74 @@ Bitline swing after SAE
 - Fix: WLOFF, an inverter of the SAE buffer's first stage, acts in each row's driver in the
   core. The lowest bitline in a normal read at tt is now 0.965 V, with a split of 644 mV
   at SAE (``signoff sim signoff/ricbo.toml sense_margin --corner tt``, schematic).
+
+Core layout: labels, shared rails and metal1 notches
+----------------------------------------------------
+
+- Failed: the first builds of the core's layout script had port labels that LVS could not
+  find, overlapping contacts between mirrored driver rows, 640 metal1 notch errors
+  (met1.2 and m1.2), the WLOFF strap 0.15 um from the VDD strap (met3.2), MP_TEST's drain
+  more than 15 um from a well tap (LU.3), and a VDDWL link over a capacitor's bottom-plate
+  strip (met4.2) once the booster row grew shorter.
+- Cause: labels over metal drawn only in the row subcell; both neighbouring rows drew the
+  shared rail's tap on offset contact grids; via pads wider than the jogs and stubs they
+  sat on; the straps placed by hand rather than from the size table.
+- Fix: a pad of the label's metal in the top cell under each label; rails, taps, wells
+  and rail vias drawn once in the top cell; jogs 0.32 um wide and stubs 0.33 um tall
+  centred on the vias; a well tap beside MP_TEST; straps and the VDDWL link placed from
+  the size table. Both decks then found no violation and LVS matched.
+
+Slow word-line turn-off in the drawn core
+-----------------------------------------
+
+- Failed: with the turn-off nfet beside the output pfet, WLOFF crossed every row and
+  carried 91 fF of wiring, and the word line fell 937 ps after WLOFF at ss against 531 ps
+  on the schematic (core bench).
+- Fix: the pull-down and turn-off nfets sit beside the NOR2, so WLOFF stays in a short
+  track. WLOFF carries 42 fF of wiring.
+
+VDDWL wiring over its budget
+----------------------------
+
+- Failed: the extracted VDDWL carries 87.5 fF of wiring against about 30 fF budgeted for
+  its well and strap, and the extracted boost at ff fell to 272.6 mV with 19 Cb units.
+  The drawn cells' word-line wiring (1.7 fF a cell against the 0.6 fF a cell of the old
+  estimate) then took it to 266.4 mV.
+- Cause: Magic extracts about 1.3 fF of plate fringe and top plate to substrate on every
+  MIM unit (about 31 fF), the well adds 11.6 fF, the top-plate bridges 4.6 fF, and the
+  word lines and pfet gates inside the well about 15 fF.
+- Fix: Cb is 17 units. The extracted core bench gives 280.5 to 295.2 mV over the five
+  corners (``signoff run signoff/ricbo_wlcore.toml --only spec``). The array's wire
+  estimates in the macro now come from the extracted bitcell (27 fF a word line, 11 fF a
+  bitline).
+
+Bitcell layout
+--------------
+
+- Failed: the first bitcell build had 24 Magic DRC errors in the half-cell and 52 in the
+  bitcell, and the next held only the pass gate in the half-cell.
+- Cause: ``magic::gencell`` at a box does not put the device's origin there, and
+  ``cellname list self`` returned the scratch cell after the first device, so later
+  devices were drawn into it.
+- Fix: each device is drawn in a scratch cell and placed by its origin with ``getcell``,
+  and the half-cell is loaded by name. Two metal1 notches were closed, and the n-well
+  reaches the cell edge so that mirrored cells share it.
+
+SNM population without the bitcell
+----------------------------------
+
+- Failed: snm_mismatch stopped with "unknown subckt ... ricbo_bitcell" at every corner
+  once the core bench loaded its word line with ricbo_bitcell instances.
+- Cause: the SNM bench builds its boost run from the core bench and did not list the
+  bitcell among its cells.
+- Fix: ricbo_bitcell is in the bench's cell list.
+
+Input-edge deck after reset
+---------------------------
+
+- Failed: after ``reset`` between offsets, ngspice left KLU for its sparse solver, and
+  ``wrdata input_edges_q_$offset.txt`` wrote one file for every offset.
+- Cause: reset restores the default options, and ngspice read ``$offset.txt`` as one
+  variable name.
+- Fix: ``option klu`` and the save list are given again after each reset, and the table
+  name is set from ``{$offset}``.
