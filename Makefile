@@ -86,6 +86,9 @@ CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_vdd ss_rc_low ff_rc_high fast_
 	slow_n_fast_p_hot
 CROSSING_BENCHES := wlcore boost snm_mismatch sense_offset access
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
+# The march also runs at the skew corners' other temperature ends, where the cells' read
+# and write margins are not the locked worst cases.
+CROSSING_RUNS += build/crossings/march.fast_n_slow_p_cold.status build/crossings/march.slow_n_fast_p_hot.status
 INPUT_EDGE_RUNS := build/input_edges/input_edges.ff.status build/input_edges/input_edges.ss.status
 WEAK_RIGHT_RUNS := build/weak_right/weak_cell_right.tt.status
 RUN_SOURCES := $(GENERATED) $(LAYOUT) $(wildcard cells/*.spice benches/*.sp benches/*.py ricbo/*.py) signoff/ricbo.toml
