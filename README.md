@@ -72,11 +72,31 @@ not built yet. They, and the supply current, are listed with their reasons in
 signoff/pending. A whole-macro transient takes about a minute of model set-up, and the
 march takes 11 to 13 CPU minutes at one corner, above the 5 minute aim.
 
+## Drawn core
+
+The booster and its 16 word-line drivers (ricbo_wlcore) are drawn by layout/ricbo_wlcore.tcl
+from the kit's device generators. The drivers stand in one column at a 5.0 um row pitch,
+each with its NOR2, inverter, output pair and turn-off nfet, and the word lines leave on the
+side that faces the array. The delay line, release and kick gates sit in two booster rows at
+the end of the column, and MP_TEST and MP_NORM are stacked in the VDDWL n-well beside them,
+under the first driver row. The 22 MIM
+units of Cc (5) and Cb (17) stand in one column on a 4.48 um pitch, the Cc plates joined on
+metal2. The array's cell (ricbo_bitcell, two mirrored half-cells, 6.2 by 3.6 um) is drawn by
+layout/ricbo_bitcell.tcl, so the core's own configuration loads its word line with extracted
+cells. `make layout` writes the GDS into build/layout/.
+
+![ricbo_wlcore layout](doc/ricbo_wlcore_layout.png)
+
+Every whole-macro bench simulates the core's extracted netlist. The array in those benches
+is still the schematic cell with wire estimates taken from the extracted bitcell, because
+the weak-cell and SNM benches address the cell's devices by their schematic names.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; ricbo_array.spice and ricbo.spice are typed out by make_netlists.py |
+| layout/ | Magic scripts of the drawn core and bitcell, and the script of the layout pictures |
 | benches/ | ngspice decks (march, access and boost are typed out by make_decks.py), their post-scripts, and the command benches for populations and searches |
 | ricbo/ | measurement code shared by the benches: signed butterfly margin, correlation fit, waveform measures, offset search, stimulus |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
