@@ -91,7 +91,7 @@ def nominal_deck(environment):
         "VSA VDD SUPPLY 0",
         "XLINES BL_SOURCE BLB_SOURCE BL BLB bitline_pair",
         "XCHAIN VDD SAE_SOURCE SAE sae_chain",
-        "XSA SUPPLY 0 SAE BL BLB Q ricbo_senseamp",
+        "XSA SUPPLY 0 SAE SAE BL BLB Q ricbo_senseamp",
         "XFLOP 0 Q 0 0 VDD VDD CAPTURED sky130_fd_sc_hd__dfxtp_1",
         "CWIRE Q 0 5f",
         ".ic v(xsa.hold)=0",
@@ -124,7 +124,7 @@ def mismatch_deck(environment):
         instances += [
             "XLINES%d BL_SOURCE BLB_SOURCE BL%d BLB%d bitline_pair" % (n, n, n),
             "RSAE%d SAE_SOURCE SAE%d 1k" % (n, n),
-            "XSA%d VDD 0 SAE%d BL%d BLB%d Q%d ricbo_senseamp" % ((n,) * 5),
+            "XSA%d VDD 0 SAE%d SAE%d BL%d BLB%d Q%d ricbo_senseamp" % ((n,) * 6),
             "CQ%d Q%d 0 7f" % (n, n),
         ]
     initial = ["  ".join("v(xsa%d.hold)=0" % n for n in range(start, min(start + 10, SAMPLES)))

@@ -57,7 +57,7 @@ def top():
 
     lines.append("* CONTROL AND DECODE")
     lines.append("Xcontrol VDD VSS CLK WE TEST A0 A1 A2 A3 rbl clki clkw ar0 ar1 ar2 ar3 rd testr wlen pre_n clamp_n"
-                 " sae wloff wren ricbo_control")
+                 " sae wloff wren isolate ricbo_control")
     lines.append("Xdecoder VDD VSS wlen rd ar0 ar1 ar2 ar3 dwl %s ricbo_decoder" % names("wlb", ROWS))
     lines.append("Xwlcore VDD VSS testr dwl wloff vddwl %s %s ricbo_wlcore" % (names("wlb", ROWS), names("wl", ROWS)))
     lines.append("")
@@ -70,7 +70,7 @@ def top():
     for column in range(COLUMNS):
         lines.append("Xcolumn%d VDD VSS clkw D%d pre_n clamp_n wren bl%d blb%d ricbo_column"
                      % (column, column, column, column))
-        lines.append("Xsense%d VDD VSS sae bl%d blb%d Q%d ricbo_senseamp" % (column, column, column, column))
+        lines.append("Xsense%d VDD VSS sae isolate bl%d blb%d Q%d ricbo_senseamp" % (column, column, column, column))
     lines.append(".ends ricbo")
     return "\n".join(lines) + "\n"
 

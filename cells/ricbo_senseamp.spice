@@ -1,8 +1,8 @@
-.subckt ricbo_senseamp VDD VSS SAE BL BLB Q
+.subckt ricbo_senseamp VDD VSS SAE ISOLATE BL BLB Q
 
 * ISOLATION
-XMPIL BL SAE SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; near minimum, small turn-off charge on the latch node
-XMPIR BLB SAE SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to XMPIL
+XMPIL BL ISOLATE SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; near minimum, small turn-off charge on the latch node
+XMPIR BLB ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to XMPIL
 
 * LATCH
 XMNL SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets the offset, kit sigma Vt 4.5 mV
@@ -13,8 +13,7 @@ XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * FOOT DELAY
 * The foot follows SAE through two inverters so that it turns on only after the isolation devices are off.
-* On the falling edge the isolation devices open about two gate delays before the foot is off, which
-* only pulls the bitline that is already low, at the end of the cycle.
+* ISOLATE falls four stages after SAE, so the foot is off before the sense nodes meet the bitlines.
 XMNE1 FIRE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; fast fall on SAE rise
 XMPE1 FIRE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; turns the foot off early on SAE fall
 XMNE2 FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; foot gate off
@@ -27,8 +26,8 @@ XMPSET SET SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd
 XMNRST RESET SBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSET
 XMPRST RESET SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPSET
 * FIRING WINDOW
-* SET and RESET reach the SR latch only while SAE is high, because a write drags one sense
-* node down through its open isolation device. The gates sit behind the inverters, so the
+* SET and RESET reach the SR latch only while SAE is high, so that a sense node that follows
+* its bitline outside the firing never moves Q. The gates sit behind the inverters, so the
 * sense nodes keep their load.
 XMNG GATE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two NOR inputs
 XMPG GATE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; balanced edges
