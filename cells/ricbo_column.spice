@@ -4,9 +4,9 @@
 XD D CLK dq dqb VDD VSS ricbo_dff
 
 * PRECHARGE AND EQUALISER
-XMP1 BL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ restores 35 fF in well under the low half cycle
-XMP2 BLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3 BL PRE_N BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ equaliser
+XMP1 BL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ restores a written bitline within the low half cycle
+XMP2 BLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMP3 BL PRE_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ equaliser
 
 * TEST CLAMP
 * Static during a test read, so its width costs no charge in normal cycles.
