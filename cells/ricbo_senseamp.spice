@@ -9,7 +9,7 @@ XMNL SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMNR SBLB SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XMNL
 XMPL SBL SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns on after the NMOS pair has decided, speed only
 XMPR SBLB SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMPL
-XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the pair's width, as before
+XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a slower foot left resolved latches too late for Q at ss
 
 * FOOT DELAY
 * The foot follows SAE through two inverters so that it turns on only after the isolation devices are off.
@@ -17,7 +17,7 @@ XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMNE1 FIRE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; fast fall on SAE rise
 XMPE1 FIRE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; turns the foot off early on SAE fall
 XMNE2 FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; foot gate off
-XMPE2 FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; foot gate on in about 20 ps
+XMPE2 FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; foot gate on in 20 ps
 
 * SR LATCH
 * Inverters buffer the sense nodes so that their load does not depend on the stored bit.
@@ -56,9 +56,9 @@ XMPB2 HOLD_B HOLD NB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 p
 
 * Q BUFFER
 * A NOR of HOLD_B and RESET_G, so that a read of 0 reaches Q one stage after RESET_G.
-XMNQ1 Q HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; flop D plus wire, about 7 fF
-XMNQ2 Q RESET_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNQ1
-XMPQ1 NQ RESET_G VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair, sized to the access slack at ss
-XMPQ2 Q HOLD_B NQ VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair
+XMNQ1 Q HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; flop D plus wire, about 7 fF
+XMNQ2 Q RESET_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; mirror of XMNQ1
+XMPQ1 NQ RESET_G VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, Q must settle 0.4 ns after a late decision at ss
+XMPQ2 Q HOLD_B NQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
 
 .ends ricbo_senseamp
