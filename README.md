@@ -50,15 +50,18 @@ falling edge.
 Every figure below is from the schematic (transistors with junction areas and estimated
 wire loads, no layout yet). They come from one whole run of `make test` (`signoff run
 signoff/ricbo.toml`, 21 minutes on 8 cores, 101 CPU minutes), which ended SIGNOFF OPEN.
-A range spans the five corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p.
+A range spans the five corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p. The first
+five rows were measured again after the sense isolation change, one bench at one corner at
+a time with `signoff sim` of the benches of signoff/ricbo.toml, and no whole run has been
+made since.
 
 | Row | Specification | Figure | Bench |
 |---|---|---|---|
 | checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march |
 | Q held between reads | (architecture) | 0 bits moved at every corner | march |
-| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 187.0 uA, not met | march |
-| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.20 and 2.10 ns | access |
-| bitline split at SAE over offset sigma | >= 6 | 95 to 134 (split 556 to 766 mV, sigma 5.7 to 6.0 mV) | sense_margin |
+| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 139.4 uA | march |
+| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.21 and 2.10 ns | access |
+| bitline split at SAE over offset sigma | >= 6 | 65.9 to 83.0 (split 614 to 743 mV, sigma 8.95 to 9.54 mV) | sense_margin |
 | field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch |
 | Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.983 to 0.988 | snm_mismatch |
 | field mean - boosted mean | >= 45 mV | 76.5 to 84.8 mV | snm_mismatch |
@@ -68,8 +71,7 @@ A range spans the five corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p.
 | skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell |
 
 The screening model, the self-test controller, the drawn core and the planted faults are
-not built yet. They, and the supply current, are listed with their reasons in
-signoff/pending. A whole-macro transient takes about a minute of model set-up, and the
+not built yet. They are listed with their reasons in signoff/pending. A whole-macro transient takes about a minute of model set-up, and the
 march takes 11 to 13 CPU minutes at one corner, above the 5 minute aim.
 
 ## Layout of the repository
