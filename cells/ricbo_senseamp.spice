@@ -5,11 +5,11 @@ XMPIL BL ISOLATE SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 XMPIR BLB ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to XMPIL
 
 * LATCH
-XMNL SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the offset, kept inside the offset bench's 39 mV sweep
+XMNL SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the offset, sigma 9.5 mV at tt against splits above 600 mV
 XMNR SBLB SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XMNL
 XMPL SBL SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns on after the NMOS pair has decided, speed only
 XMPR SBLB SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMPL
-XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a slower foot left resolved latches too late for Q at ss
+XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; at 1 um, resolved latches reached Q too late at ss
 
 * FOOT DELAY
 * The foot follows SAE through two inverters so that it turns on only after the isolation devices are off.
