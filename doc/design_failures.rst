@@ -15,20 +15,54 @@ Supply current over the limit
   discharging bitline of every column falls by about 1.3 V. Each bitline also carries
   the junctions of the 8 um test clamp and the 2 um write driver.
 - Attempt 2: precharge devices from 1.5 to 1.0 um, together with the first gated SR latch
-  described under "Q changes during writes": 159.6 uA, no better. The split by block at tt put 33 uA in the control
-  block (clock buffer and PRE_N), 51 to 74 uA in the columns (bitlines and data flops) and
-  35 to 53 uA in the sense amplifiers.
+  described under "Q changes during writes": 159.6 uA, no better. The split by block at
+  tt put 33 uA in the control block (clock buffer and PRE_N), 51 to 74 uA in the columns
+  (bitlines and data flops) and 35 to 53 uA in the sense amplifiers.
 - Attempt 3: the 16 data flops on a clock gated by WE, so they stay still in reads:
   184.0 uA against 188.6 uA just before, with the sense amplifier of its final first cut
   and the Q hold fix (both march runs at tt). The amplifier alone went from 158.5 to
   188.6 uA between its early and final first cuts and the Q hold fix.
-- Status: not met after three recorded attempts; best figure 158.5 uA (attempt 1), now
-  184.0 uA. The sense amplifier's firing charge (93 fC a firing, offset bench at tt) and
-  the bitline swing after SAE (a split of 431 mV at SAE against the 200 mV planned, sense
-  bench at tt) are the largest terms left. The row stays on the pending list with its
-  figure until the whole specification is built. In the whole run after the clamp and DWL
+- Status after attempt 3: not met; best figure 158.5 uA (attempt 1), then 184.0 uA. The
+  sense amplifier's firing charge (93 fC a firing, offset bench at tt) and the bitline
+  swing after SAE (a split of 431 mV at SAE against the 200 mV planned, sense bench at tt)
+  were the largest terms left. In the whole run after the clamp and DWL
   fixes below it is 187.0 uA, and the split at SAE has grown to 667 mV at tt, because DWL
   now rises as late as WL[A].
+- Attempt 4: the word-line turn-off (WLOFF) and the delay line gated by TEST. The march
+  at tt drew 183.1 uA, a cut of 4 uA only.
+- Split by block at tt (scratch deck with each block on its own supply, rows 0 to 3
+  written, then read and written with the inverse in turn, schematic):
+
+  ============================ ========== ========== ==========
+  Block                        Attempt 4  Attempt 5  Final
+  ============================ ========== ========== ==========
+  control                      34.6       37.5       34.9
+  decoder                      6.2        6.2        6.2
+  wlcore                       5.9        5.9        5.9
+  array                        4.2        4.1        4.2
+  columns (precharge, flops)   58.7       58.7       53.6
+  sense amplifiers             70.5       34.0       31.6
+  macro                        180.1      146.3      136.3
+  ============================ ========== ========== ==========
+
+  In write cycles the amplifiers drew 58 uA in the SR-latch input inverters and 16 uA in
+  the latch: a write dragged one sense node to about 0.8 V through its open isolation
+  device, which left those inverters half on and opened a path from VDD through the latch
+  into the write driver.
+- Attempt 5: ISOLATE, a new signal from the control block, drives the isolation devices.
+  It rises with SAE, stays high through every write cycle, and falls four stages after
+  SAE, so each foot is off before the sense nodes meet the bitlines again. 148.9 uA.
+- Attempt 6: latch pair 4/0.25 to 2/0.25 um, latch pfets 2 to 1 um, foot 2 to 1 um, Q
+  buffer 0.65/2 to 0.42/1.26 um, precharge 1 to 0.6 um, PRE_N and SAE drivers halved.
+  135.1 uA, but sense_margin at ss failed: in 13 of 100 instances Q was still below 0.9 VDD
+  0.4 ns after the decision, because the smaller foot slowed regeneration and the smaller
+  Q pfet slowed Q.
+- Fix (attempt 7): as attempt 6 with the foot, its driver and the Q buffer at their old
+  sizes. The march at tt draws 139.4 uA with 512 of 512 bits and no Q change between
+  reads, and reads 512 of 512 at the other four corners. Read access at ss is 2.215 and
+  2.105 ns, and the split over offset sigma is 65.9 to 83.0 over the corners (offset sigma
+  8.95 to 9.54 mV). Each figure is from ``signoff sim`` of one bench at one corner on the
+  schematic.
 
 Write lost after gating the data clock
 --------------------------------------
