@@ -24,7 +24,9 @@ does not exist yet, the row says so.
        25 % of Ctot. The model's boost will carry a C_WL term.
      - The wlcore block bench prints the VDDWL sag before the kick and a run with the
        kick held low. The boost bench prints VDDWL just before the kick on the whole
-       macro. The planted fault (MP_TEST gated from raw DWL) is not built yet.
+       macro. The planted fault release_from_raw_dwlf (MP_TEST released from raw DWLF in
+       the schematic and the layout script) fails core_boost at every corner in the
+       core's analog configuration (168 to 208 mV on the extracted core).
    * - R2
      - Weak cells sit far out in the tail, so plain sampling of the model finds none and
        detection becomes 0/0.
