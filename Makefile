@@ -120,9 +120,12 @@ define summarize
 	if [ $$failed -ne 0 ]; then echo "$$failed run(s) FAILED"; exit 1; fi
 endef
 
-build/crossings/%.status: $(CROSSINGS) $(RUN_SOURCES)
+# The core's bench runs in the core's own configuration, whose cells are drawn.
+CONFIG_wlcore := crossings/ricbo_wlcore_crossings.toml
+
+build/crossings/%.status: $(CROSSINGS) $(CONFIG_wlcore) $(RUN_SOURCES)
 	@mkdir -p $(@D)
-	$(call run-bench,$(CROSSINGS),$(basename $*),$(patsubst .%,%,$(suffix $*)))
+	$(call run-bench,$(or $(CONFIG_$(basename $*)),$(CROSSINGS)),$(basename $*),$(patsubst .%,%,$(suffix $*)))
 
 build/input_edges/%.status: $(RUN_SOURCES)
 	@mkdir -p $(@D)

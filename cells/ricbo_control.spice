@@ -80,9 +80,15 @@ XMN14 SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 XMP14 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * SENSE ISOLATION
-* ISOLATE rises with SAE, stays high through writes so that no write driver drags a sense
-* node, and falls four stages after SAE so that every foot is off before the sense nodes
-* meet the bitlines again.
+* ISOLATE rises with SAE, stays high while a write cycle's precharge is off so that no
+* write driver drags a sense node, and falls four stages after SAE so that every foot is
+* off before the sense nodes meet the bitlines again. It opens in every precharge, after a
+* write too, because a sense node left low (at power-up, or isolated through writes) would
+* share its charge onto a floating bitline at the next read.
+XMN53 nwrite weq nw4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ NAND2 of the captured WE and PRE_N
+XMN54 nw4 PRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP53 nwrite weq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP54 nwrite PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN27 saed1 saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP27 saed1 saeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN28 saed2 saed1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -93,10 +99,10 @@ XMN40 saed4 saed3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMP40 saed4 saed3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP50 ISOLATE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ 32 isolation gates, about 45 fF, as fast as SAE
 XMP51 ISOLATE saed4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP52 ISOLATE RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ a write cycle, long before WREN
+XMP52 ISOLATE nwrite VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ closes in 0.15 ns, well before WREN
 XMN50 ISOLATE saeb ni1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN51 ni1 saed4 ni2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN52 ni2 RD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN52 ni2 nwrite VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * WORD-LINE TURN-OFF
 * Beside the SAE buffer, so the word lines start to fall as the amplifiers fire. RBL is held

@@ -188,3 +188,59 @@ review of the revised plan. No limit was eased.
      - Every unit sits on one 4.48 um pitch, and the Cc plates are joined on metal2
        outside the capm footprints.
      - DRC (KLayout and Magic) and LVS of the core's analog configuration.
+
+Review of the sense isolation
+-----------------------------
+
+The supply-current work added a control signal, ISOLATE, that drives the sense
+amplifiers' isolation devices in place of SAE. It rises with SAE, keeps the sense nodes off
+the bitlines while a write cycle's precharge is off, and falls four stages after SAE. The
+change, with the word-line turn-off, went to one reviewer who had no part in it and who
+worked by reading and hand calculation only. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The first cut held ISOLATE high for the whole of every write cycle, gated by the
+       captured WE alone. After power-up with the WE flop in write, a sense node left
+       low stays isolated through any number of writes, and at the first read it shares
+       its charge onto a floating bitline, 0.45 to 0.52 V at 1.62 V. The split at SAE
+       could then fall to 4 to 10 offset sigmas.
+     - degrades the product
+     - ISOLATE is gated by a NAND2 of the captured WE and PRE_N, so the isolation opens
+       in every precharge, after writes too, and the sense nodes are restored with the
+       bitlines.
+     - Hand case only. The benches start from an operating point with CLK low, so no
+       bench reproduces the power-up state.
+   * - S2
+     - A 0.84 um pfet raised ISOLATE at the start of a write, reaching 1.3 V about
+       0.73 ns after CLK, while the written bitline passed 0.9 V at about 0.6 ns. The
+       sense node on the 0 side followed its bitline to about 1.5 V and held there for
+       the cycle, leaving its SR-latch input inverter close to half on.
+     - risks supply_current
+     - The pfet is 3 um, and the NAND2 of S1 takes the captured WE ahead of its
+       complement.
+     - march idd_ua at tt.
+   * - S3
+     - The delay chain behind ISOLATE's fall starts at saeb, beside the heavily loaded
+       SAE stage, so at ff the isolation opens only about 10 ps after the foot is off,
+       not four stages later.
+     - degrades the product
+     - Not taken. The SR gate closes about 30 ps after the foot, the sense node moves by
+       less than the RESET inverter's trip in that window, and the cost is a few fC a
+       column a read.
+     - march at every corner (Q held between reads).
+   * - S4
+     - saeb now drives about 16 um of gate from a 0.84 um nfet, which adds 40 to 55 ps
+       from the replica trip to SAE and 0.12 to 0.15 V of bitline swing.
+     - degrades the product
+     - Not taken. The split over offset sigma stays above 60 at every corner, and read
+       access has 1.8 ns of slack at ss.
+     - sense_margin and access at every corner.
