@@ -28,7 +28,7 @@ benches/march.sp benches/input_edges.sp tests/cases/march_flipped_column.sp: ben
 # Magic returns 0 even when the script stops part way, so the GDS is checked too.
 layout: $(LAYOUT)
 
-$(WLCORE_GDS): layout/ricbo_wlcore.tcl
+$(WLCORE_GDS): layout/ricbo_wlcore.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_wlcore.tcl \
@@ -36,7 +36,7 @@ $(WLCORE_GDS): layout/ricbo_wlcore.tcl
 	@test -s $@ || (tail -20 build/layout/ricbo_wlcore.log; echo "layout: $@ was not written"; exit 1)
 
 # One script writes the half-cell and the bitcell that places it twice.
-$(BITCELL_GDS) &: layout/ricbo_bitcell.tcl
+$(BITCELL_GDS) &: layout/ricbo_bitcell.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $(BITCELL_GDS)
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_bitcell.tcl \

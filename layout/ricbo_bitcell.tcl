@@ -19,46 +19,12 @@ set x_inverter 2.4
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 # DRAWING HELPERS
-proc f {v} { format %.3f $v }
+source [file join [file dirname [info script]] draw.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-
-proc at {layer x y hw hh} {
-    rect $layer [expr {$x-$hw}] [expr {$y-$hh}] [expr {$x+$hw}] [expr {$y+$hh}]
-}
-
-proc via1 {x y} {
-    at metal1 $x $y 0.16 0.16
-    at metal2 $x $y 0.16 0.16
-    at via1 $x $y 0.13 0.13
-}
-
-proc via2 {x y} {
-    at metal2 $x $y 0.24 0.15
-    at metal3 $x $y 0.19 0.19
-    at via2 $x $y 0.14 0.14
-}
-
-# Labels need a shape of their own in the top cell. Ports take their order from the labels.
-proc label_at {name layer x y} {
-    at $layer $x $y 0.1 0.1
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $name c $layer
+# Ports take their order from the labels.
+proc port_at {name layer x y} {
+    label_at $name $layer $x $y
     port make
-}
-
-# Substrate or well tap strip with a contact row, local interconnect and metal1
-proc tap {kind x1 x2 y} {
-    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
-    rect $d $x1 [expr {$y-0.205}] $x2 [expr {$y+0.205}]
-    rect $c [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
-    rect locali [expr {$x1+0.04}] [expr {$y-0.085}] [expr {$x2-0.04}] [expr {$y+0.085}]
-    rect mcon [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
 }
 
 # DEVICES
@@ -158,12 +124,12 @@ via2 $x_pass $y_wordline
 rect metal3 0 [expr {$y_wordline-0.2}] $width [expr {$y_wordline+0.2}]
 
 # Ports
-label_at IN metal1 $x_inverter [expr {($y_in_low+$y_in_high)/2.0}]
-label_at OUT metal1 $jog_x [expr {$diff_n+1.2}]
-label_at BL metal2 $x_bitline [expr {$height/2.0}]
-label_at WL metal3 [expr {$width/2.0}] $y_wordline
-label_at VDD metal1 0.15 $height
-label_at VSS metal1 0.15 0
+port_at IN metal1 $x_inverter [expr {($y_in_low+$y_in_high)/2.0}]
+port_at OUT metal1 $jog_x [expr {$diff_n+1.2}]
+port_at BL metal2 $x_bitline [expr {$height/2.0}]
+port_at WL metal3 [expr {$width/2.0}] $y_wordline
+port_at VDD metal1 0.15 $height
+port_at VSS metal1 0.15 0
 
 # BITCELL
 # The input vias of the two halves sit at the two gate contacts, one per side, so the
@@ -191,11 +157,11 @@ via1 $right_jog $y_in_low
 via1 $x_inverter $y_in_low
 rect metal2 $x_inverter [expr {$y_in_low-0.13}] $right_jog [expr {$y_in_low+0.13}]
 
-label_at BL metal2 $x_bitline [expr {$height/2.0}]
-label_at BLB metal2 [expr {2*$width - $x_bitline}] [expr {$height/2.0}]
-label_at WL metal3 $width $y_wordline
-label_at VDD metal1 $width $height
-label_at VSS metal1 $width 0
+port_at BL metal2 $x_bitline [expr {$height/2.0}]
+port_at BLB metal2 [expr {2*$width - $x_bitline}] [expr {$height/2.0}]
+port_at WL metal3 $width $y_wordline
+port_at VDD metal1 $width $height
+port_at VSS metal1 $width 0
 
 # OUTPUT
 file mkdir $out_dir
