@@ -44,3 +44,34 @@ proc tap {kind x1 x2 y} {
     rect locali [expr {$x1+0.04}] [expr {$y-0.085}] [expr {$x2-0.04}] [expr {$y+0.085}]
     rect mcon [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
 }
+
+# Diffusion bottom and top, generator origin and gate-contact height of a MOS whose
+# diffusion edge is at y: a device with its gate contact on top sits on y, one with the
+# contact below hangs from y.
+proc mos_frame {kind w y gate} {
+    set shift [expr {$kind eq "nfet" ? 0.155 : 0.18}]
+    set pad [expr {$kind eq "nfet" ? 0.275 : 0.32}]
+    if {$gate eq "top"} {
+        set yb $y
+        set yt [expr {$y + $w}]
+        set oy [expr {$yb + $w/2.0 + $shift}]
+        set gy [expr {$yt + $pad}]
+    } else {
+        set yt $y
+        set yb [expr {$y - $w}]
+        set oy [expr {$yb + $w/2.0 - $shift}]
+        set gy [expr {$yb - $pad}]
+    }
+    return [list $yb $yt $oy $gy]
+}
+
+# Generator parameters of a MOS with no guard ring and its gate contact on one side
+proc mos_params {kind w l gate} {
+    set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    dict set p topc [expr {$gate eq "top"}]
+    dict set p botc [expr {$gate eq "bottom"}]
+    return $p
+}

@@ -33,25 +33,8 @@ proc port_at {name layer x y} {
 proc mos {name x y gate} {
     global sizes
     lassign [dict get $sizes $name] kind w l
-    set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p guard 0
-    dict set p topc [expr {$gate eq "top"}]
-    dict set p botc [expr {$gate eq "bottom"}]
-    set shift [expr {$kind eq "nfet" ? 0.155 : 0.18}]
-    set pad [expr {$kind eq "nfet" ? 0.275 : 0.32}]
-    if {$gate eq "top"} {
-        set yb $y
-        set yt [expr {$y + $w}]
-        set oy [expr {$yb + $w/2.0 + $shift}]
-        set gy [expr {$yt + $pad}]
-    } else {
-        set yt $y
-        set yb [expr {$y - $w}]
-        set oy [expr {$yb + $w/2.0 - $shift}]
-        set gy [expr {$yb - $pad}]
-    }
+    set p [mos_params $kind $w $l $gate]
+    lassign [mos_frame $kind $w $y $gate] yb yt oy gy
     load ricbo_bitcell_scratch
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name {*}$p

@@ -50,12 +50,7 @@ proc devdef {kind w l gate} {
         dict set p bot_surround 0.14
         set generator sky130::sky130_fd_pr__cap_mim_m3_1
     } else {
-        set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p guard 0
-        dict set p topc [expr {$gate eq "top"}]
-        dict set p botc [expr {$gate eq "bottom"}]
+        set p [mos_params $kind $w $l $gate]
         set generator sky130::sky130_fd_pr__${kind}_01v8
     }
     set instance gen[dict size $defs]
@@ -80,19 +75,7 @@ proc mos {name x y {gate ""}} {
     lassign [size_of $name] kind w l
     if {$gate eq ""} { set gate [expr {$kind eq "nfet" ? "top" : "bottom"}] }
     set def [devdef $kind $w $l $gate]
-    set shift [expr {$kind eq "nfet" ? 0.155 : 0.18}]
-    set pad [expr {$kind eq "nfet" ? 0.275 : 0.32}]
-    if {$gate eq "top"} {
-        set yb $y
-        set yt [expr {$y + $w}]
-        set oy [expr {$yb + $w/2.0 + $shift}]
-        set gy [expr {$yt + $pad}]
-    } else {
-        set yt $y
-        set yb [expr {$y - $w}]
-        set oy [expr {$yb + $w/2.0 - $shift}]
-        set gy [expr {$yb - $pad}]
-    }
+    lassign [mos_frame $kind $w $y $gate] yb yt oy gy
     box 0um 0um 0um 0um
     getcell $def child 0 0 parent [f $x]um [f $oy]um
     identify $name
