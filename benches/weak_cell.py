@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ricbo import butterfly, spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import macro  # noqa: E402
+from ricbo.deck import MAX_STEP, macro  # noqa: E402
 
 ROW, COLUMN = 5, 6          # an inner cell, with neighbours on every side
 FIELD_TEMP = 125.0
@@ -88,7 +88,7 @@ def macro_deck(env, skew, table, half="left"):
              ".include %s" % env["header"], ".include %s" % env["netlist"],
              macro(sequence, str(ROOT / "cells" / "ricbo.spice")), ".control", "set num_threads=1", "option klu"]
     lines += skew_lines("xdut.xarray.xc%d_%d.x%s" % (ROW, COLUMN, half), skew)
-    lines += ["save v(clk) " + outputs, "tran 0.2n %gn" % (len(sequence) * stimulus.PERIOD_NS),
+    lines += ["save v(clk) " + outputs, "tran 0.2n %gn 0 %s" % (len(sequence) * stimulus.PERIOD_NS, MAX_STEP),
               "wrdata %s v(clk) %s" % (table, outputs), ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -64,6 +64,12 @@ Supply current over the limit
   8.95 to 9.54 mV). Each figure is from ``signoff sim`` of one bench at one corner on the
   schematic.
 
+- Status after the step bound (see "Sense latch resolved at coarse time steps"): the
+  figures above were taken with ngspice's own step control. With every whole-macro step
+  bounded at 0.05 ns the march at tt on the extracted core draws 150.71 uA, so the row is
+  missed by 0.71 uA after seven recorded attempts and stays on the pending list with that
+  figure.
+
 Write lost after gating the data clock
 --------------------------------------
 
@@ -300,3 +306,30 @@ Input-edge deck after reset
   variable name.
 - Fix: ``option klu`` and the save list are given again after each reset, and the table
   name is set from ``{$offset}``.
+
+Sense latch resolved at coarse time steps
+-----------------------------------------
+
+- Failed: in the whole run of commit 1eb8cd2 (extracted core) the march at ss read 496 of
+  512 bits: in the read at cycle 32, Q kept the previous read's word. At the crossing
+  fast_n_slow_p_cold (sf, 1.62 V, -40 C) the access bench found no falling Q edge in one
+  read, and the march there read 368 of 512 bits, nine reads giving the inverse word.
+- Cause: numerical. With ngspice's own step control the steps reached several hundred
+  picoseconds, while the sense latch regenerates in about 50 ps, and the latch resolved
+  whole words the wrong way. The same decks on the same cells read every bit right with
+  the largest step bounded: the access deck at fast_n_slow_p_cold and -40 C gave
+  2.023 ns with a 0.05 ns bound and 1.998 ns with 0.025 ns, the march at ss read 512 of
+  512 bits with 0.05 ns (SAE driver 1.5/3 um), and the march at fast_n_slow_p_cold 512 of
+  512 bits with 0.1 ns (SAE driver 2/4 um). Each deck was run by hand in a copy of its
+  ``signoff sim`` run folder, on the extracted core.
+- Fix: every whole-macro transient (march, access, boost, input edges, weak cell) bounds
+  its step at 0.05 ns. This costs about 1.3 times the CPU time of the march.
+- The SAE driver, cut from 2/4 to 1.5/3 um in the supply-current attempts, is back at
+  2/4 um: its sharper edge draws less crowbar current in the 32 inverters that SAE drives.
+  At tt with ngspice's own step the march drew 149.43 uA with it against 149.95 uA with the
+  cut driver, and 512 of 512 bits at ss.
+- The bound moved the supply current at tt (march, extracted core, SAE 2/4 um) from
+  149.43 uA at ngspice's own step to 149.89 uA with 0.1 ns and 150.71 uA with 0.05 ns. The
+  cut driver gave 150.99 uA with 0.05 ns. The row is therefore missed by about 0.7 uA at
+  the step that reads every bit right, and it is back on the pending list with that
+  figure.

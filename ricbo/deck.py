@@ -1,5 +1,11 @@
 from ricbo import stimulus
 
+# Largest time step of every whole-macro transient. The sense latch regenerates in about
+# 50 ps, and with ngspice's own step control (steps up to several hundred picoseconds) it
+# resolved whole words the wrong way at some corners (doc/design_failures.rst, "Sense
+# latch resolved at coarse time steps").
+MAX_STEP = "0.05n"
+
 INPUTS = ["we", "test", "a0", "a1", "a2", "a3"] + ["d%d" % bit for bit in range(stimulus.BITS)]
 
 
