@@ -8,10 +8,9 @@ bench once at six of them, outside CI. We also swept the input edges about the f
 clock edge, ran the weak cell with its skew on the right half-cell, and ran the march with
 one column written inverted.
 
-Every figure in this note is from the schematic: transistors with junction areas and
-estimated wire loads. The core is not extracted on this branch, so the boost figures
-below are not yet the extracted-core figures that the specification asks for. All runs
-used the cells of commit 884d451, which no later commit on this branch changes.
+Each section names its runs and says which parts were extracted. In short: the drawn
+core is simulated from its extracted netlist wherever a bench holds it, and every other
+block is schematic (transistors with junction areas and estimated wire loads).
 
 Crossing corners
 ----------------
@@ -73,73 +72,76 @@ temperature runs there, as a whole run does at the locked corners:
 - access at 1.62 V and both -40 and 125 C, which signoff takes from the read_access row
   by itself.
 - sense_offset, which has no row, at the corner's own supply and temperature.
+- march, at the two skew crossings only, at the corner's own supply and temperature.
 
 The cold and hot ends of the crossings therefore reach the access and sense-amplifier
 benches, and the other benches take the crossing's transistors and passives.
 
 A failed run prints FAILED with its exit code as soon as it ends, the other runs go on,
-and the target then prints every run's figures and row verdicts and fails. The first
-four corners were run on commit 3cc292a, and snm_mismatch at every corner and the two
-skew corners on commit b7289bc. The benches and cells are the same in both commits,
-apart from the fix to snm_mismatch under "Failures at the crossings". The last
-``make crossings`` found all 30 runs done, exit 0 at each and 48 rows met, and every
-figure below is from the schematic.
+and the target then prints every run's figures and row verdicts and fails.
+
+The runs recorded here are on commit 2f4d8b5 and its cells: the SAE driver at 2/4 um,
+every whole-macro transient bounded at 0.05 ns steps (see the design failures note,
+"Sense latch resolved at coarse time steps"), and the drawn core. Every bench that holds
+the core (wlcore, boost, access, march, and the core run inside snm_mismatch) simulated
+its extracted netlist (Magic extraction of build/layout/ricbo_wlcore.gds). The array, the
+columns, the sense amplifiers, the control block and the decoder are schematic. The
+sense_offset bench holds no core, and its figures are from the schematic amplifier.
+
+The runs were made one target at a time (``make build/crossings/BENCH.CORNER.status``)
+rather than by one ``make crossings``: three runs made four at a time beside other runs
+were killed by the kernel for want of memory (access at ff_rc_high, sense_offset at both
+skew crossings) and were made again, and the march runs were made again after the step
+bound. Each figure below is from the last run of its bench at its corner.
 
 Results
 -------
 
-The boost benches meet boost_low, boost_high and boost_ceiling at every crossing. The
-lowest boost is at ss_rc_low, the crossing of R10 in the design review, with 295.2 mV on
-the core bench and 296.2 mV on the whole macro, 35 mV above the 260 mV floor.
+The boost benches meet boost_low, boost_high and boost_ceiling at every crossing on the
+extracted core. The lowest boost is at ss_rc_low, the crossing of R10 in the design
+review, with 278.0 mV on the core bench and 278.9 mV on the whole macro, 18 mV above the
+260 mV floor.
 
-.. list-table:: Word-line boost at 1.62 V and 25 C, schematic (mV, V for the peak)
+.. list-table:: Word-line boost at 1.62 V and 25 C, extracted core (mV, V for the peak)
    :header-rows: 1
 
    * - Corner
-     - wlcore boost_low
-     - wlcore boost_high
+     - wlcore core_boost
      - boost boost_low
      - boost boost_high
      - boost wl_peak_v
    * - ss_cold_nominal_rc
-     - 300.0
-     - 300.3
-     - 301.5
-     - 302.8
-     - 1.924
+     - 287.1
+     - 288.5
+     - 289.9
+     - 1.911
    * - ff_hot_low_vdd
-     - 298.9
-     - 300.8
-     - 299.9
-     - 302.9
-     - 1.924
+     - 289.7
+     - 289.7
+     - 291.2
+     - 1.912
    * - ss_rc_low
-     - 295.2
-     - 295.4
-     - 296.2
-     - 297.5
-     - 1.918
+     - 278.0
+     - 278.9
+     - 280.1
+     - 1.901
    * - ff_rc_high
-     - 302.4
-     - 304.1
-     - 303.5
-     - 306.5
-     - 1.928
+     - 297.8
+     - 298.0
+     - 299.4
+     - 1.920
    * - fast_n_slow_p_cold
-     - 297.2
-     - 297.4
-     - 299.6
-     - 301.0
-     - 1.922
+     - 285.9
+     - 287.6
+     - 289.0
+     - 1.910
    * - slow_n_fast_p_hot
-     - 301.9
-     - 303.4
-     - 302.8
-     - 305.6
-     - 1.927
+     - 291.1
+     - 291.0
+     - 292.1
+     - 1.913
    * - Limit
      - >= 260
-     -
      - >= 260
      - <= 350
      - <= 1.98
@@ -148,10 +150,9 @@ The 200-cell population meets every SNM row at every crossing, the stretch row o
 Pearson r included. Its cells hold no kit resistor or capacitor, so the field figures
 depend on the transistors alone, and the passives move only the boost that the
 population takes from the core bench. Because the field population runs at 125 C, the
-two skew crossings repeat the locked skew corners here, and they give the same 276.6 and
-357.7 mV as the recorded whole run.
+two skew crossings repeat the locked skew corners here.
 
-.. list-table:: Cell population, 200 cells, field at 1.62 V and 125 C, boosted at 25 C, schematic
+.. list-table:: Cell population, 200 cells, field at 1.62 V and 125 C, boosted at 25 C with the extracted core's boost
    :header-rows: 1
 
    * - Corner
@@ -161,34 +162,34 @@ two skew crossings repeat the locked skew corners here, and they give the same 2
      - boost used (mV)
    * - ss_cold_nominal_rc
      - 334.6
-     - 0.9835
-     - 78.2
-     - 298.5
+     - 0.9839
+     - 74.6
+     - 286.9
    * - ff_hot_low_vdd
      - 302.7
-     - 0.9880
-     - 75.8
-     - 298.9
+     - 0.9883
+     - 72.8
+     - 289.7
    * - ss_rc_low
      - 334.6
-     - 0.9837
-     - 76.6
-     - 293.4
+     - 0.9843
+     - 71.8
+     - 277.9
    * - ff_rc_high
      - 302.7
-     - 0.9879
-     - 76.9
-     - 302.3
+     - 0.9880
+     - 75.4
+     - 297.8
    * - fast_n_slow_p_cold
      - 276.6
-     - 0.9851
-     - 72.9
-     - 295.7
+     - 0.9854
+     - 70.0
+     - 285.9
    * - slow_n_fast_p_hot
      - 357.7
-     - 0.9856
-     - 81.9
-     - 301.8
+     - 0.9860
+     - 78.4
+     - 291.1
    * - Limit
      - >= 60
      - >= 0.9 (0.95 stretch)
@@ -198,35 +199,35 @@ two skew crossings repeat the locked skew corners here, and they give the same 2
 Read access stays under 2.3 ns against the 4.0 ns limit. The read_access row is locked
 at the ss corner only, so these figures are compared with it as a guide.
 
-.. list-table:: Read access at 1.62 V, schematic (ns)
+.. list-table:: Read access at 1.62 V, extracted core, 0.05 ns steps (ns)
    :header-rows: 1
 
    * - Corner
      - -40 C
      - 125 C
    * - ss_cold_nominal_rc
-     - 2.236
-     - 2.123
+     - 2.265
+     - 2.202
    * - ff_hot_low_vdd
-     - 1.505
-     - 1.490
+     - 1.557
+     - 1.528
    * - ss_rc_low
-     - 2.232
-     - 2.124
+     - 2.268
+     - 2.202
    * - ff_rc_high
-     - 1.505
-     - 1.491
+     - 1.557
+     - 1.528
    * - fast_n_slow_p_cold
-     - 1.919
-     - 1.742
+     - 1.990
+     - 1.801
    * - slow_n_fast_p_hot
-     - 1.795
-     - 1.829
+     - 1.838
+     - 1.873
 
-The sense amplifier's offset sigma stays near 6 mV. The bench drives the amplifier from
-its own bitline resistors and capacitors, not the kit's, so the two ss corners give the
-same figures. No row is set on this bench. The bitline split over offset sigma is judged
-by sense_margin, which was not run at the crossings.
+The sense amplifier's offset sigma stays between 8.75 and 9.51 mV. The bench drives the
+amplifier from its own bitline resistors and capacitors, not the kit's, so the two ss
+corners give the same figures. No row is set on this bench. The bitline split over offset
+sigma is judged by sense_margin, which was not run at the crossings.
 
 .. list-table:: Sense amplifier, 100 instances, at the corner's own supply and temperature, schematic
    :header-rows: 1
@@ -238,57 +239,48 @@ by sense_margin, which was not run at the crossings.
      - SAE to Q (ps)
      - firing charge (fC)
    * - ss_cold_nominal_rc
-     - 5.72
-     - 16.7
-     - 206
-     - 485
-     - 78.8
+     - 8.95
+     - 26.9
+     - 204
+     - 483
+     - 73.4
    * - ff_hot_low_vdd
-     - 5.60
-     - 16.5
-     - 144
-     - 326
-     - 91.9
+     - 9.28
+     - 28.6
+     - 139
+     - 321
+     - 87.7
    * - ss_rc_low
-     - 5.72
-     - 16.7
-     - 206
-     - 485
-     - 78.8
+     - 8.95
+     - 26.9
+     - 204
+     - 483
+     - 73.4
    * - ff_rc_high
-     - 5.88
-     - 16.6
-     - 108
-     - 248
-     - 123.1
+     - 9.51
+     - 28.7
+     - 104
+     - 244
+     - 116.8
    * - fast_n_slow_p_cold
-     - 5.56
-     - 16.2
-     - 177
-     - 419
-     - 78.5
-   * - slow_n_fast_p_hot
-     - 5.78
-     - 16.5
+     - 8.75
+     - 26.0
      - 174
-     - 400
-     - 89.5
+     - 417
+     - 72.8
+   * - slow_n_fast_p_hot
+     - 9.41
+     - 28.7
+     - 167
+     - 394
+     - 84.4
+
+MARCH_SECTION
 
 Failures at the crossings
 -------------------------
 
-Every bench worked and met its rows at every crossing once the one failure below was
-fixed. No cell was changed.
-
-- snm_mismatch failed at the first four crossings on commit 3cc292a and gave no figure
-  (``make crossings``, exit 1 at each). ngspice stopped with "unknown subckt ...
-  ricbo_bitcell" in the bench's core run. Since commit 884d451 the core bench loads its
-  word line with ricbo_bitcell instances, and the SNM bench, which builds its boost run
-  from the core bench, did not list ricbo_bitcell among its cells. The same failure occurs
-  at the locked tt corner (``signoff sim signoff/ricbo.toml snm_mismatch --corner tt``),
-  so a whole run on commit 884d451 fails the four SNM rows. Commit 4444c1d adds
-  ricbo_bitcell to the bench's cell list, and the SNM figures above are from commit
-  b7289bc, which holds that fix.
+FAILURES_SECTION
 
 Input edges
 -----------
@@ -298,14 +290,15 @@ Rows 7 and 8 differ in every address bit. The bench writes them with inverse wor
 four reads give 64 bits. Every input edge (A, WE, TEST and D, each through its kit buffer
 from a source with 100 ps edges) is launched at the falling clock edge plus an offset,
 and one ngspice process runs every offset with alterparam and reset. TEST is raised with
-WE in every write, where the macro ignores it, so that the TEST flop sees edges as well. A test read is left out because ff runs at 1.98 V, where test mode is
-not allowed.
+WE in every write, where the macro ignores it, so that the TEST flop sees edges as well.
+A test read is left out because ff runs at 1.98 V, where test mode is not allowed.
 
 ``make input-edges`` runs ``signoff sim signoff/ricbo.toml input_edges --corner ff`` and
-the same at ss (commit a56cec3). Every offset read every bit back correct at both
-corners.
+the same at ss. The runs recorded here are on commit 2f4d8b5 (the cells and 0.05 ns step
+bound of the crossings above, extracted core). Every offset read every bit back correct
+at both corners.
 
-.. list-table:: Bits read back correct out of 64, schematic
+.. list-table:: Bits read back correct out of 64, extracted core
    :header-rows: 1
 
    * - Corner
@@ -327,19 +320,20 @@ corners.
      - 64
      - 64
 
-Each offset costs about 1.7 minutes, because reset loads the circuit again, and a corner
-about 9 minutes.
+Each offset costs a few minutes, because reset loads the circuit again; a corner took
+about 15 minutes beside other runs.
 
 Weak cell, skew on the right half-cell
 --------------------------------------
 
 ``make weak-right`` runs ``signoff sim signoff/ricbo.toml weak_cell_right --corner tt``
-(commit a56cec3), which is weak_cell with ``--half right``. The skew search is the same
+(commit 2f4d8b5, extracted core, 0.05 ns step bound), which is weak_cell with
+``--half right``. The skew search is the same
 as for the left half, because it runs on a pair of bare half-cells, and the skew is then
 added to the pull-down and pass gate of the right half-cell of the cell at row 5,
 column 6.
 
-.. list-table:: Weak cell with the right half-cell skewed, schematic
+.. list-table:: Weak cell with the right half-cell skewed, extracted core
    :header-rows: 1
 
    * - Figure
@@ -372,10 +366,41 @@ commit 884d451, schematic) read 496 of 512 bits back correct, so the march bench
 the flipped column. Its supply current over the read-write part was 182.4 uA, and no
 Q bit moved between reads. The run took 16 CPU minutes.
 
+Word-line peak with TEST above 1.62 V
+-------------------------------------
+
+Test mode is allowed at 1.62 V only. ``make test-overstress`` (``signoff sim
+signoff/ricbo.toml boost --corner tt --at vdd=1.8,1.98``, commit 2f4d8b5, extracted core)
+records what TEST would do at the higher supplies, where the boost rows are expected to
+fail:
+
+.. list-table:: Boosted read at tt and 25 C above the test supply, extracted core
+   :header-rows: 1
+
+   * - Supply
+     - boost_low (mV)
+     - boost_high (mV)
+     - wl_peak_v (V)
+   * - 1.8 V
+     - 322.2
+     - 322.9
+     - 2.124
+   * - 1.98 V
+     - 353.8
+     - 355.2
+     - 2.335
+   * - Limit at 1.62 V
+     - >= 260
+     - <= 350
+     - <= 1.98
+
+The peak exceeds the 1.98 V ceiling at both supplies, and boost_high exceeds 350 mV at
+1.98 V, so the restriction of test mode to 1.62 V stands.
+
 Not run
 -------
 
-- The boost and core rows on the extracted core, at any corner.
-- sense_margin, march and weak_cell at the crossings.
+- sense_margin and weak_cell at the crossings.
 - The input-edge sweep with a test read, and at the skew corners.
-- The word-line peak with TEST at 1.8 and 1.98 V (R11).
+- The access deck at 0.025 ns steps at every crossing: it was run at fast_n_slow_p_cold
+  and -40 C only (see the design failures note).

@@ -96,15 +96,18 @@ does not exist yet, the row says so.
      - risks boost_low at the crossings
      - Cp under 25 % of Ctot and a nominal boost of 310 mV.
      - The boost and core benches at the crossings, ss with res and cap low and ff with
-       res and cap high among them (make crossings, schematic, recorded in the note
-       "Crossing corners and input edges"). The extracted core is not run there yet.
+       res and cap high among them, on the extracted core (make crossings, recorded in
+       the note "Crossing corners and input edges"): lowest boost 278.0 mV at ss with res
+       and cap low.
    * - R11
      - TEST at 1.98 V lifts the word line to about 2.35 V for 9 ns a row.
      - degrades the product
      - Test mode is restricted to 1.62 V in the datasheet, and the controller asserts TEST
        only in a started self-test. A second enable pin was not taken because the
        specification names one test pin.
-     - The make target for the word-line peak at 1.8 and 1.98 V is not built yet.
+     - make test-overstress records the word-line peak with TEST at tt: 2.124 V at 1.8 V
+       and 2.335 V at 1.98 V on the extracted core, above the 1.98 V ceiling at both
+       (note "Crossing corners and input edges").
    * - R12
      - The kit multiplies nfet threshold mismatch by a size factor, so a 1/0.15 latch has
        about 33 mV offset sigma, only 6.1 sigma at a 200 mV split.
