@@ -69,7 +69,7 @@ test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# Recorded outside CI: about 16 CPU minutes at tt
+# Recorded outside CI: about 25 minutes at tt with the 0.05 ns step bound
 march-flipped: netlists layout
 	mkdir -p build
 	signoff sim signoff/ricbo.toml march_flipped --corner tt | tee build/march_flipped.txt

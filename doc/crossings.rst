@@ -80,9 +80,10 @@ benches, and the other benches take the crossing's transistors and passives.
 A failed run prints FAILED with its exit code as soon as it ends, the other runs go on,
 and the target then prints every run's figures and row verdicts and fails.
 
-The runs recorded here are on commit 2f4d8b5 and its cells: the SAE driver at 2/4 um,
-every whole-macro transient bounded at 0.05 ns steps (see the design failures note,
-"Sense latch resolved at coarse time steps"), and the drawn core. Every bench that holds
+The runs recorded here used the cells and bench decks of commit 2f4d8b5 (some were made
+from the working tree just before it was committed, with the same cells and decks): the
+SAE driver at 2/4 um, every whole-macro transient bounded at 0.05 ns steps (see the
+design failures note, "Sense latch resolved at coarse time steps"), and the drawn core. Every bench that holds
 the core (wlcore, boost, access, march, and the core run inside snm_mismatch) simulated
 its extracted netlist (Magic extraction of build/layout/ricbo_wlcore.gds). The array, the
 columns, the sense amplifiers, the control block and the decoder are schematic. The
@@ -275,12 +276,49 @@ sigma is judged by sense_margin, which was not run at the crossings.
      - 394
      - 84.4
 
-MARCH_SECTION
+The march ran at the two skew crossings, at their own supply and temperature, on
+commit 4367aa5 (the cells of 2f4d8b5, extracted core, 0.05 ns steps). At
+slow_n_fast_p_hot it read 512 of 512 bits. At fast_n_slow_p_cold it read 496: the read
+of row 10 at cycle 36 gave the previous read's word in all 16 columns, and Q kept it into
+the next write (16 bits moved between reads). The supply current printed at these
+corners is a guide only, because the row is locked at tt.
+
+.. list-table:: March at the skew crossings, extracted core, 0.05 ns steps
+   :header-rows: 1
+
+   * - Corner
+     - bits read back correct
+     - Q bits moved between reads
+     - supply current (uA)
+   * - fast_n_slow_p_cold (sf, 1.62 V, -40 C)
+     - 496 of 512
+     - 16
+     - 126.7
+   * - slow_n_fast_p_hot (fs, 1.62 V, 125 C)
+     - 512 of 512
+     - 0
+     - 158.7
+
+``make crossings`` fails on both march runs: on the missed bits at fast_n_slow_p_cold,
+and at slow_n_fast_p_hot because ``signoff sim`` judges the supply-current row at the
+corner it runs, where 158.7 uA is over 150 uA.
 
 Failures at the crossings
 -------------------------
 
-FAILURES_SECTION
+- The march at fast_n_slow_p_cold reads 496 of 512 bits (above). The same deck with
+  column 0's internal nodes saved shows the cause: at cycle 36 the bitlines split the
+  right way (BL 1.65 V, BLB 1.45 V 11.6 ns into the cycle) and the sense nodes start the
+  right way (SBL 1.66 V, SBLB 1.55 V), but when the foot turns on both sense nodes fall
+  together to about 1 V, and the latch then regenerates the wrong way. With slow PMOS at
+  -40 C the latch's PMOS pair hardly holds the high node while the fast NMOS pair pulls
+  both down, so the decision is made late, in a common-mode fall, where the result turns
+  with the time step (512 of 512 bits with 0.1 ns steps). The same deck with the latch
+  PMOS pair at 2 um instead of 1 um, run by hand, also read 496 of 512, the same read
+  failing, so that size alone does not mend it. Not fixed: the crossing stays on the
+  pending list.
+- Three runs made four at a time beside other runs were killed by the kernel for want of
+  memory and were made again (see above).
 
 Input edges
 -----------
@@ -362,9 +400,10 @@ March with one column inverted
 ------------------------------
 
 ``make march-flipped`` (``signoff sim signoff/ricbo.toml march_flipped --corner tt``,
-commit 884d451, schematic) read 496 of 512 bits back correct, so the march bench sees
-the flipped column. Its supply current over the read-write part was 182.4 uA, and no
-Q bit moved between reads. The run took 16 CPU minutes.
+commit 4367aa5, extracted core, 0.05 ns steps) read 496 of 512 bits back correct, so the
+march bench sees the flipped column. Its supply current over the read-write part was
+150.16 uA, and no Q bit moved between reads. The run took 25 minutes of wall time beside
+three other whole-macro runs.
 
 Word-line peak with TEST above 1.62 V
 -------------------------------------

@@ -90,6 +90,11 @@ Supply current over the limit
   the step that is used, and it is back on the pending list with that figure.
 - Not fixed: the march at fast_n_slow_p_cold with SAE 2/4 um read 512 of 512 bits with a
   0.1 ns bound but 496 of 512 with 0.05 ns: the read of row 10 after the write of row 9
-  (cycle 36) gave the previous read's word. A result that turns with the step points to a
-  marginal decision at this crossing, not to the solver alone. Its cause is not found yet;
-  the crossing is on the pending list.
+  (cycle 36) gave the previous read's word. The deck rerun with column 0's internal
+  nodes saved shows the sense nodes starting the right way (SBL 1.66 V, SBLB 1.55 V), then
+  falling together to about 1 V once the foot turns on, and the latch regenerating the
+  wrong way: with slow PMOS at -40 C the latch PMOS pair hardly holds the high node
+  against the fast NMOS pair, so the decision is made late, in a common-mode fall, where
+  it turns with the time step. Restoring the latch PMOS pair to 2 um (cut from 2 to 1 um
+  in attempt 6) did not mend it: 496 of 512, the same read failing (deck run by hand).
+  Not fixed; the crossing is on the pending list.

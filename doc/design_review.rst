@@ -66,7 +66,8 @@ does not exist yet, the row says so.
      - snm_mismatch and march at both corners. The crossings run (make crossings) has
        both skews at their other temperature end, where the access and sense-amplifier
        benches run, recorded in the note "Crossing corners and input edges". The SNM
-       population keeps its rows' 125 C there, and the march is not run there yet.
+       population keeps its rows' 125 C there. The march there reads 512 of 512 bits at
+       slow_n_fast_p_hot and 496 at fast_n_slow_p_cold, which is on the pending list.
    * - R7
      - Read all, read-write, read all gave 768 bits against a locked 512.
      - blocks the function rows
@@ -147,8 +148,9 @@ review of the revised plan. No limit was eased.
        lifts the output pfet's gate through a NOR2 and pulls the word line low. RBL stays
        above the trip in writes and test reads, so WLOFF acts in normal reads only. The
        split at SAE is accepted and the sense amplifier is sized for it (R17).
-     - sense_margin prints bitline_min_v (at least 0.9 V wanted at tt); the wlcore bench
-       prints wl_off_ps; march and access at every corner.
+     - sense_margin prints bitline_min_v: 0.761 V at tt in the CI run of commit 4367aa5
+       (extracted core), short of the 0.9 V wanted; the wlcore bench prints wl_off_ps;
+       march and access at every corner.
    * - R15
      - At ss the kick node rose over about 1.2 ns, so the stress window caught the word
        line still rising and boost_low read 272 mV against a settled 306 mV.

@@ -47,32 +47,48 @@ falling edge.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated
-wire loads, no layout yet). They come from one whole run of `make test` (`signoff run
-signoff/ricbo.toml`, 21 minutes on 8 cores, 101 CPU minutes), which ended SIGNOFF OPEN.
-A range spans the five corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p. The first
-five rows were measured again after the sense isolation change, one bench at one corner at
-a time with `signoff sim` of the benches of signoff/ricbo.toml, and no whole run has been
-made since.
+Every figure below comes from one whole run of `.ci/run` (`make test`) on a fresh clone of
+commit 4367aa5, with an empty HOME: 45.8 minutes of wall time on 8 cores and 217 CPU
+minutes. It ended SIGNOFF OPEN for signoff/ricbo.toml (every failed row on the pending
+list) and SIGNOFF PASS for signoff/ricbo_wlcore.toml. A range spans the five corners tt,
+ss, ff, fast_n_slow_p and slow_n_fast_p. "Extracted core" means that the word-line core
+(booster and drivers) was simulated from its extracted layout and every other block from
+its schematic (transistors with junction areas and wire loads estimated from the
+extracted bitcell). Every whole-macro transient bounds its time step at 0.05 ns.
 
-| Row | Specification | Figure | Bench |
-|---|---|---|---|
-| checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march |
-| Q held between reads | (architecture) | 0 bits moved at every corner | march |
-| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 139.4 uA | march |
-| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.21 and 2.10 ns | access |
-| bitline split at SAE over offset sigma | >= 6 | 65.9 to 83.0 (split 614 to 743 mV, sigma 8.95 to 9.54 mV) | sense_margin |
-| field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch |
-| Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.983 to 0.988 | snm_mismatch |
-| field mean - boosted mean | >= 45 mV | 76.5 to 84.8 mV | snm_mismatch |
-| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 272.1 to 306.0 mV | boost |
-| boosted word-line peak | <= 1.98 V | 1.920 to 1.927 V | boost |
-| skewed cell's field SNM | < 30 mV | 17.5 mV | weak_cell |
-| skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell |
+| Row | Specification | Figure | Bench | Netlist |
+|---|---|---|---|---|
+| checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march | extracted core |
+| Q held between reads | (architecture) | 0 bits moved at every corner | march | extracted core |
+| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 150.71 uA, missed, on the pending list | march | extracted core |
+| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.265 and 2.202 ns | access | extracted core |
+| bitline split at SAE over offset sigma | >= 6 | 38.8 to 46.5 (split 362 to 431 mV, sigma 8.95 to 9.54 mV) | sense_margin | extracted core |
+| field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch | schematic cells, boost from the extracted core |
+| Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.9836 to 0.9887 | snm_mismatch | as above |
+| field mean - boosted mean | >= 45 mV | 69.9 to 78.4 mV | snm_mismatch | as above |
+| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 280.4 to 298.5 mV | boost | extracted core |
+| boosted word-line peak | <= 1.98 V | 1.902 to 1.919 V | boost | extracted core |
+| core boost, drawn core alone | >= 260 mV | 280.5 to 295.2 mV | wlcore (ricbo_wlcore.toml) | extracted core |
+| skewed cell's field SNM | < 30 mV | 17.5 mV | weak_cell | schematic cell |
+| skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell | extracted core |
 
-The screening model, the self-test controller, the drawn core and the planted faults are
-not built yet. They are listed with their reasons in signoff/pending. A whole-macro transient takes about a minute of model set-up, and the
-march takes 11 to 13 CPU minutes at one corner, above the 5 minute aim.
+The drawn core has no DRC error in either deck, its LVS matches, and both of its planted
+faults are caught (a Cc unit's bottom plate on VSS by LVS, MP_TEST released from raw DWLF
+by core_boost, 168.1 mV). In a normal read at tt the lower bitline falls to 0.761 V
+(sense_margin), short of the 0.9 V that the design review aimed at.
+
+Not met or not built: supply current is 0.71 uA over its limit after seven recorded
+attempts (design failures note). The screening model, the self-test controller and its
+flow, the datasheet, and two planted faults are not built yet. The march at the crossing
+of fast NMOS, slow PMOS, 1.62 V and -40 C, outside the locked corners, reads 496 of 512
+bits (note "Crossing corners and input edges"). All of these are listed with their
+reasons in signoff/pending, which CI prints.
+
+CI took 45.8 minutes against an aim of 30. The five march runs take about 28 minutes each
+side by side, because the 0.05 ns step bound costs about 1.3 times the CPU time of
+ngspice's own step control and five whole-macro runs share the memory bandwidth; the
+whole run recorded before the core was drawn, with ngspice's own steps, took 21 minutes for
+signoff/ricbo.toml.
 
 ## Drawn core
 
@@ -119,12 +135,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the 
 - `make test` runs the pytest tests and `signoff run` on every configuration in signoff/,
   then prints signoff/pending. This is the test command that CI runs (`.ci/run`).
 - `make march-flipped` runs the march with one column written inverted and checks that it
-  reads fewer than 512 bits back correct. It took 16 CPU minutes at tt on the present cells
-  and is not part of CI.
+  reads fewer than 512 bits back correct. It took 25 minutes at tt on the present cells,
+  beside other runs, and is not part of CI.
 - `make crossings` runs the core, boost, SNM population, sense-amplifier offset and access
   benches once at each crossing corner of crossings/ricbo_crossings.toml, two at a time,
   into build/crossings/. `make input-edges` runs the input-edge sweep at ff and ss, and
   `make weak-right` runs weak_cell with the skew on the right half-cell at tt. None of them
   is part of CI. Each prints every run's figures and fails if any run failed, after the
-  others have finished. The recorded results of all four targets are in the note "Crossing
-  corners and input edges".
+  others have finished. `make test-overstress` runs the boost bench at tt with TEST at 1.8
+  and 1.98 V, where test mode is not allowed. The recorded results of these targets are in
+  the note "Crossing corners and input edges".
