@@ -64,7 +64,250 @@ Supply current over the limit
   8.95 to 9.54 mV). Each figure is from ``signoff sim`` of one bench at one corner on the
   schematic.
 
-- Status after the step bound (see "Sense latch resolved at coarse time steps
+- Status after the step bound (see "Sense latch resolved at coarse time steps"): the
+  figures above were taken with ngspice's own step control. With every whole-macro step
+  bounded at 0.05 ns the march at tt on the extracted core draws 150.71 uA, so the row is
+  missed by 0.71 uA after seven recorded attempts and stays on the pending list with that
+  figure.
+
+Write lost after gating the data clock
+--------------------------------------
+
+- Failed: with the data flops on a clock gated by WE, the access bench at tt, 1.62 V and
+  -40 C read row 0 back as the word of row 15, so the write of row 0 had used the old data.
+- Cause: WREN was taken from clkd, which moved earlier once CLKI lost the 16 data flops,
+  while the gated clock reached the flops later. A write driver pulled the old bitline
+  down before the new data arrived, and with precharge off it stayed down.
+- Fix: WREN is taken from WLEN, two stages later. The access bench then passed at both
+  temperatures.
+
+Mismatch seed of our own ignored
+--------------------------------
+
+- Failed: an ``.option seed`` placed after the signoff header had no effect.
+- Cause: ngspice keeps the first seed it reads and only warns about the second, and the
+  header already fixes one.
+- Fix: the mismatch benches use the header's seed and add their own only when the header
+  has none.
+
+Temperature option ignored
+--------------------------
+
+- Failed: ``.options temp=25`` after the header left the run at the header's 125 C.
+- Cause: the header's ``.temp`` card takes precedence over the option.
+- Fix: the benches use ``.temp`` and check the "Doing analysis at TEMP" line of the log.
+
+Whole-macro transient too slow
+------------------------------
+
+- Failed: the first march deck, with a 50 ps print step, forced ngspice to at most 50 ps
+  a time step and would have taken about an hour.
+- Cause: ngspice caps the time step at the print step when no maximum is given.
+- Fix: a 0.2 ns print step, with the time step left to the truncation-error control,
+  and the KLU solver. The march then took 11.4 CPU minutes at tt, still above the
+  5 minute aim. Each kit transistor instance also costs model set-up, so the short
+  whole-macro decks take about a minute each before their first time step.
+
+Word line drooped through unselected drivers
+--------------------------------------------
+
+- Failed: with l = 0.15 um on the PMOS devices on VDDWL, the boost drooped 22 mV at tt
+  and 1.8 V, and 241 mV at ff, 1.98 V and 125 C, over the stress window (wlcore bench).
+- Cause: the 15 unselected drivers see 0.3 V of gate drive above VDD with their drains at
+  0 V, and leak 32 nA/um at tt and 290 nA/um at ff.
+- Fix: l = 0.18 um on every PMOS on VDDWL. Droop is now 2 mV or less at 1.62 V.
+
+Boosted word line overshot at deselect
+--------------------------------------
+
+- Failed: a driver with one shared gate lifted the boosted word line by 45 mV at deselect,
+  to a peak of 1.985 to 1.993 V against at most 1.98 V.
+- Cause: the PMOS gate-drain charge flows through its own on-resistance while WLB rises,
+  and the bump does not shrink with width.
+- Fix: a split-gate driver. The NMOS takes WLB directly and the PMOS takes it through two
+  inverters on VDD. The bump is now 5 mV or less, at about 50 ps more select delay.
+
+Delay-line taps too slow
+------------------------
+
+- Failed: inverters with both devices at l = 0.6 um gave 600 ps edges and a 900 ps gap
+  between the taps at ss.
+- Fix: pairs of a long-NMOS inverter and a minimum restoring inverter.
+
+Sense amplifier favoured the previous bit
+-----------------------------------------
+
+- Failed: a NAND SR latch wired straight to the latch nodes read +34 mV as 0.
+- Cause: the gate capacitance that the SR latch puts on each latch node depended on the
+  stored bit.
+- Fix: inverters between the latch nodes and the SR latch.
+
+Sense amplifier regenerated slowly
+----------------------------------
+
+- Failed: SAE to SET took 285 ps at tt with a 2/0.5 NMOS and 1/0.35 PMOS latch.
+- Cause: long channels give little gain for their capacitance where the latch splits.
+- Fix: a 4/0.25 NMOS pair (the same gate area, so the same offset) and a 2/0.15 PMOS pair,
+  which gives 158 ps.
+
+Q changes during writes
+-----------------------
+
+- Failed: a write drags one sense node of every amplifier down through its open isolation
+  device, so the SR latch behind it is set or reset, and Q moves in write cycles. The
+  march does not count it, because it samples Q after reads only, and now prints
+  q_held_wrong, the Q bits that move between reads. A split of the supply current by block
+  (tt, one write and one read cycle, scratch deck) showed 53 uA in the amplifiers during a
+  write.
+- Cause: the SR latch's inputs are plain inverters of the sense nodes.
+- Attempt 1: SET and RESET as NOR gates with the foot's FIRE_B. The foot fired later, the
+  offset run saw decisions that alternated with the previous firing, and the march at tt
+  read 488 of 512 bits (q_held_wrong 16, 159.6 uA).
+- Attempt 2: a GATE_B inverter of its own and the NOR's sense-node PMOS at VDD. The offset
+  run worked, but the offset mean moved to 3.1 mV, sigma to 7.3 mV and resolve to 204 ps,
+  against -0.2 mV, 5.5 mV and 158 ps. The node between the NOR's series PMOS holds a
+  charge that still depends on past decisions.
+- Fix (attempt 3): SET and RESET keep their inverters on the sense nodes, and each is
+  gated behind them by a NOR with GATE_B, an inverter of SAE of its own. The sense nodes
+  keep their load. The offset run at tt gave a mean of 1.0 mV, sigma 6.0 mV and a resolve
+  of 139 ps, with Q 321 ps after SAE, and the march at tt read 512 of 512 bits with
+  q_held_wrong 0 (188.6 uA).
+
+Command benches expanded the kit models slowly
+----------------------------------------------
+
+- Failed: a command bench's own ngspice run took about 4 minutes to expand 2500 devices.
+- Cause: a command bench does not get signoff's start-up file, so ngspice ran without its
+  HSPICE-compatible mode and expansion grew with the square of the device count.
+- Fix: ricbo/spice.py writes the start-up file into each run folder.
+
+Previous row sensed at ss and -40 C
+-----------------------------------
+
+- Failed: in the first whole run (``signoff run``), the access bench at ss, 1.62 V and
+  -40 C read row 0 back as the word of row 15, the row read just before.
+- Cause: WLEN rose four inverters after CLKI, while the new address needed its flop, an
+  inverter and a predecoder stage to reach the WLEN gate. At the slow corner the old row
+  was still selected when WLEN rose, and the replica fired SAE on it.
+- Fix: eight inverters in the word-line delay. Read access grows by about four stages.
+
+Slow clamp enable broke test reads
+----------------------------------
+
+- Failed: in the second whole run, the boost at fast_n_slow_p was 192 mV (at least
+  260 mV), with VDDWL 69 mV below VDD before the kick, and at ss weak_cell counted two
+  flips of the skewed cell and 31 flipped neighbours.
+- Cause: CLAMP_N came from a NAND2 of 0.84 um devices and drove the 33 clamp gates, about
+  400 fF, so it took about 5 ns to move. In a test read the clamps were still off when the
+  word line rose, the replica fired SAE, WLEN fell and rose again, and the word line
+  pulsed twice. In the next normal read the clamps were still on.
+- Fix: CLAMP_N and TESTR are buffered (8/16 um on CLAMP_N) and the RBL clamp is 8 um.
+  DWL now has a copy of the core's split-gate driver, so it tracks WL[A]. Boost at
+  fast_n_slow_p is 289.1 to 300.0 mV and at ff 296.1 to 299.9 mV, and weak_cell at ss
+  gives one flip and no neighbour flips (``signoff sim`` of each, schematic).
+
+Whole run out of memory
+-----------------------
+
+- Failed: the first whole run on 8 cores had eight ngspice processes of about 3 GB each
+  and the kernel killed three sense-margin runs.
+- Cause: each whole-macro run holds the expanded kit models of every device instance.
+- Fix: the Makefile runs signoff with at most five jobs.
+
+Slow kick edge at ss
+--------------------
+
+- Failed: in the first whole run the boost at ss read 272 mV at its lowest over the stress
+  window against a settled 306 mV, 12 mV above the 260 mV floor before the core was drawn.
+- Cause: a single 3/1.5 um kick inverter behind the NAND3 lifted the Cc bottom plates over
+  about 1.2 ns at ss, so the window opened while the word line was still rising.
+- Fix: the kick gate is a NAND2 of tap 2 and the early tap, followed by two tapered
+  inverters and a 12/4 um kick inverter. The kick rises in 152 ps (10 to 90 %) at ss on the
+  schematic, and the boost bench at ss reads 305.6 to 307.3 mV over the window
+  (``signoff sim signoff/ricbo.toml boost --corner ss``, schematic).
+
+Bitline swing after SAE
+-----------------------
+
+- Failed: every normal read pulled one bitline of each column down to 0.557 V at tt,
+  because the word line fell only after SAE, WLEN, the predecoder, the row NAND2 and the
+  driver had all switched.
+- Fix: WLOFF, an inverter of the SAE buffer's first stage, acts in each row's driver in the
+  core. The lowest bitline in a normal read at tt is now 0.965 V, with a split of 644 mV
+  at SAE (``signoff sim signoff/ricbo.toml sense_margin --corner tt``, schematic).
+
+Core layout: labels, shared rails and metal1 notches
+----------------------------------------------------
+
+- Failed: the first builds of the core's layout script had port labels that LVS could not
+  find, overlapping contacts between mirrored driver rows, 640 metal1 notch errors
+  (met1.2 and m1.2), the WLOFF strap 0.15 um from the VDD strap (met3.2), MP_TEST's drain
+  more than 15 um from a well tap (LU.3), and a VDDWL link over a capacitor's bottom-plate
+  strip (met4.2) once the booster row grew shorter.
+- Cause: labels over metal drawn only in the row subcell; both neighbouring rows drew the
+  shared rail's tap on offset contact grids; via pads wider than the jogs and stubs they
+  sat on; the straps placed by hand rather than from the size table.
+- Fix: a pad of the label's metal in the top cell under each label; rails, taps, wells
+  and rail vias drawn once in the top cell; jogs 0.32 um wide and stubs 0.33 um tall
+  centred on the vias; a well tap beside MP_TEST; straps and the VDDWL link placed from
+  the size table. Both decks then found no violation and LVS matched.
+
+Slow word-line turn-off in the drawn core
+-----------------------------------------
+
+- Failed: with the turn-off nfet beside the output pfet, WLOFF crossed every row and
+  carried 91 fF of wiring, and the word line fell 937 ps after WLOFF at ss against 531 ps
+  on the schematic (core bench).
+- Fix: the pull-down and turn-off nfets sit beside the NOR2, so WLOFF stays in a short
+  track. WLOFF carries 42 fF of wiring.
+
+VDDWL wiring over its budget
+----------------------------
+
+- Failed: the extracted VDDWL carries 87.5 fF of wiring against about 30 fF budgeted for
+  its well and strap, and the extracted boost at ff fell to 272.6 mV with 19 Cb units.
+  The drawn cells' word-line wiring (1.7 fF a cell against the 0.6 fF a cell of the old
+  estimate) then took it to 266.4 mV.
+- Cause: Magic extracts about 1.3 fF of plate fringe and top plate to substrate on every
+  MIM unit (about 31 fF), the well adds 11.6 fF, the top-plate bridges 4.6 fF, and the
+  word lines and pfet gates inside the well about 15 fF.
+- Fix: Cb is 17 units. The extracted core bench gives 280.5 to 295.2 mV over the five
+  corners (``signoff run signoff/ricbo_wlcore.toml --only spec``). The array's wire
+  estimates in the macro now come from the extracted bitcell (27 fF a word line, 11 fF a
+  bitline).
+
+Bitcell layout
+--------------
+
+- Failed: the first bitcell build had 24 Magic DRC errors in the half-cell and 52 in the
+  bitcell, and the next held only the pass gate in the half-cell.
+- Cause: ``magic::gencell`` at a box does not put the device's origin there, and
+  ``cellname list self`` returned the scratch cell after the first device, so later
+  devices were drawn into it.
+- Fix: each device is drawn in a scratch cell and placed by its origin with ``getcell``,
+  and the half-cell is loaded by name. Two metal1 notches were closed, and the n-well
+  reaches the cell edge so that mirrored cells share it.
+
+SNM population without the bitcell
+----------------------------------
+
+- Failed: snm_mismatch stopped with "unknown subckt ... ricbo_bitcell" at every corner
+  once the core bench loaded its word line with ricbo_bitcell instances.
+- Cause: the SNM bench builds its boost run from the core bench and did not list the
+  bitcell among its cells.
+- Fix: ricbo_bitcell is in the bench's cell list.
+
+Input-edge deck after reset
+---------------------------
+
+- Failed: after ``reset`` between offsets, ngspice left KLU for its sparse solver, and
+  ``wrdata input_edges_q_$offset.txt`` wrote one file for every offset.
+- Cause: reset restores the default options, and ngspice read ``$offset.txt`` as one
+  variable name.
+- Fix: ``option klu`` and the save list are given again after each reset, and the table
+  name is set from ``{$offset}``.
+
+Sense latch resolved at coarse time steps
 -----------------------------------------
 
 - Failed: in the whole run of commit 1eb8cd2 (extracted core) the march at ss read 496 of
