@@ -12,7 +12,7 @@ WLCORE_GDS := build/layout/ricbo_wlcore.gds
 BITCELL_GDS := build/layout/ricbo_halfcell.gds build/layout/ricbo_bitcell.gds
 LAYOUT := $(WLCORE_GDS) $(BITCELL_GDS)
 
-.PHONY: all netlists layout layout-png main test pytest signoff march-flipped crossings crossing-runs \
+.PHONY: all netlists layout layout-png plots main test pytest signoff march-flipped crossings crossing-runs \
 	input-edges input-edge-runs weak-right test-overstress clean
 
 all: netlists layout main
@@ -52,6 +52,10 @@ doc/ricbo_wlcore_layout.png: layout/plot_layout.py $(WLCORE_GDS)
 
 doc/ricbo_bitcell_layout.png: layout/plot_layout.py build/layout/ricbo_bitcell.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ricbo_bitcell.gds $@ 500
+
+# Datasheet plots from the run folders of the last whole run of signoff/ricbo.toml
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ricbo/spec --corner tt
 
 main: netlists
 	signoff sim signoff/ricbo.toml march --corner tt

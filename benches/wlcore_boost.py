@@ -22,6 +22,7 @@ SIGNALS = ("v(wl0)", "v(vddwl)", "v(xdut.tap2)")
 CYCLE_START = 20e-9
 SELECT = 21e-9
 KICK_THRESHOLD = 0.1
+MIN_LIFT = 0.01
 SETTLE = 0.5e-9
 WINDOW_END = 29.8e-9
 STOP = 30.5e-9
@@ -69,7 +70,13 @@ def figures(time, wl, vddwl, tap2, vdd):
         raise SimulationError("waveforms hold a value that is not finite")
     try:
         kick_time = waveform.crossing(time, tap2, vdd / 2, True, after=SELECT)
-        opened = waveform.crossing(time, vddwl, vdd + KICK_THRESHOLD, True, after=SELECT) + SETTLE
+        # A boost below twice the threshold (a lost Cc unit, say) opens the window at half
+        # its own lift, so that it is measured and fails its row rather than voiding the run.
+        lift = float(vddwl[time >= kick_time].max()) - vdd
+        if lift < MIN_LIFT:
+            raise SimulationError("VDDWL rises by %.1f mV after the kick: no kick" % (1e3 * lift))
+        threshold = min(KICK_THRESHOLD, lift / 2)
+        opened = waveform.crossing(time, vddwl, vdd + threshold, True, after=SELECT) + SETTLE
     except waveform.MeasureError as error:
         raise SimulationError(str(error)) from error
     window = (time >= opened) & (time <= WINDOW_END)

@@ -341,3 +341,38 @@ Sense latch resolved at coarse time steps
   it turns with the time step. Restoring the latch PMOS pair to 2 um (cut from 2 to 1 um
   in attempt 6) did not mend it: 496 of 512, the same read failing (deck run by hand).
   Not fixed; the crossing is on the pending list.
+
+Co-simulation past its time-out
+-------------------------------
+
+- Failed: the first bist_cosim run at tt (``signoff sim signoff/ricbo.toml bist_cosim
+  --corner tt``, extracted core) had not finished its 51 cycles after the bench's 40
+  minutes, against about 20 minutes for the 64 cycles of the march.
+- Cause: once an XSPICE device (the d_cosim controller and its bridges) is in a circuit,
+  ngspice lowers the transient truncation tolerance trtol from 7 to 1 for the whole
+  circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log), so every analog step
+  shrinks.
+- Fix: the deck sets the control variable xtrtol to 7, the value of every other deck. The
+  0.05 ns step bound stays.
+
+Screening model stopped by a weak boost
+---------------------------------------
+
+- Failed: with Cc drawn and netlisted as one unit (the planted fault cc_single_unit), the
+  model bench stopped with "no rising crossing of 1.72 V" instead of printing a detection
+  figure, and a stopped run does not count as a caught fault.
+- Cause: the core's boost measure opens the stress window 0.5 ns after VDDWL passes
+  VDD + 0.1 V, and a boost of about 90 mV never gets there.
+- Fix: the window opens at half the lift where the lift is below 0.2 V, and a lift below
+  10 mV still stops the run as no kick. Boosts of 0.2 V and more keep the window and the
+  figures they had. With the fault the model then reads 0 % detection at tt (boost 86 mV
+  in the model, 92 mV in the transient).
+
+Trapezoidal integration without the step bound
+----------------------------------------------
+
+- Tried for CI time: the march with method=trap and ngspice's own step control, by hand in
+  copies of a run folder (extracted core). It read 0 of 512 bits at tt (155.7 uA), 329 at
+  ss and 128 at fast_n_slow_p_cold, in 17 to 19 minutes each with four runs side by side,
+  against about 24 minutes for the gear runs with the 0.05 ns bound.
+- Not taken. Every whole-macro deck keeps gear and the 0.05 ns bound.

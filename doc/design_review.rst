@@ -21,7 +21,7 @@ does not exist yet, the row says so.
      - blocks boost_low and the model's boost agreement
      - A delay line from the far end of DWL turns MP_TEST off once WL[A] is within 1 %
        of VDD (tap 1) and fires the kick at least 100 ps later (tap 2). Cp is kept under
-       25 % of Ctot. The model's boost will carry a C_WL term.
+       25 % of Ctot. The model's boost carries a C_WL term.
      - The wlcore block bench prints the VDDWL sag before the kick and a run with the
        kick held low. The boost bench prints VDDWL just before the kick on the whole
        macro. The planted fault release_from_raw_dwlf (MP_TEST released from raw DWLF in
@@ -32,8 +32,14 @@ does not exist yet, the row says so.
        detection becomes 0/0.
      - blocks model_detection
      - Importance sampling around the most probable weak point, at least 1000 effective
-       weak samples, a 95 % lower bound printed.
-     - Not built yet. The model and its estimator test are pending.
+       weak samples, a 95 % lower bound printed. The weak point turned out to lie about
+       48 sigma out, so the samples are drawn along lines through it (line sampling),
+       which covers both lobes.
+     - tests/test_model_statistics.py: the estimator on a bivariate normal with r = 0.9
+       and weak at 5 sigma against the closed form, both lobes in either order, and a
+       population with no weak cell, which must fail. The model bench prints
+       weak_effective and detected_low95_pct at every corner and stops below 1000
+       effective samples.
    * - R3
      - An unsigned butterfly square is never negative, so a cell whose lobe has gone
        reads 0 and no flip threshold can be set below it.
@@ -48,8 +54,8 @@ does not exist yet, the row says so.
        after WLEN falls.
      - The march bench at every corner. The input-edge sweep at ff and ss, from 100 ps
        before to 300 ps after the falling edge (make input-edges, recorded in the note
-       "Crossing corners and input edges"). The co-simulation with bridge delays is not
-       built yet.
+       "Crossing corners and input edges"). bist_cosim at every corner, with the
+       controller in d_cosim launching the pins through bridges of 30 ps and kit buffers.
    * - R5
      - A precharge device wide enough to clamp the bitlines in a test read switches
        0.5 to 0.85 pF a cycle and breaks the supply-current limit.
@@ -108,7 +114,9 @@ does not exist yet, the row says so.
        specification names one test pin.
      - make test-overstress records the word-line peak with TEST at tt: 2.124 V at 1.8 V
        and 2.335 V at 1.98 V on the extracted core, above the 1.98 V ceiling at both
-       (note "Crossing corners and input edges").
+       (note "Crossing corners and input edges"). The datasheet restricts test mode to
+       1.62 V. bist_rtl checks on every clock edge that TEST is never high outside a
+       pass or in a write cycle.
    * - R12
      - The kit multiplies nfet threshold mismatch by a size factor, so a 1/0.15 latch has
        about 33 mV offset sigma, only 6.1 sigma at a 200 mV split.
@@ -183,9 +191,11 @@ review of the revised plan. No limit was eased.
      - The model's charge-conservation boost left out MP_TEST's release charge, about
        28 mV.
      - blocks the model's boost agreement
-     - The model adds the release charge over the total capacitance, from a block run
-       with the kick held low.
-     - Not built yet. The screening model is on the pending list.
+     - The model adds the release charge over the total capacitance, Q_rel taken from
+       the VDDWL step at MP_TEST's release in the booster's block run.
+     - model_boost_agreement at every corner (the model bench prints q_release_fc and
+       model_boost_mv beside core_boost_mv). The planted fault cc_single_unit (Cc drawn
+       and netlisted as one unit) fails model_detection.
    * - R20
      - Interleaved MIM units at the minimum capm spacing broke the bottom-plate spacing of
        the KLayout deck (capm.2b) and Magic's capm.11.
@@ -193,6 +203,16 @@ review of the revised plan. No limit was eased.
      - Every unit sits on one 4.48 um pitch, and the Cc plates are joined on metal2
        outside the capm footprints.
      - DRC (KLayout and Magic) and LVS of the core's analog configuration.
+   * - R21
+     - A co-simulation of the controller with both patterns at five corners, 96 cycles
+       of whole-macro transient each, would take CI past its time on a 2-core machine.
+     - blocks every landing on such a machine
+     - The controller takes a pattern input and keeps its fail bits over passes, so one
+       map covers both stored states. The co-simulation at every corner runs the
+       checkerboard pass only, with the skewed cell placed where the checkerboard stores
+       its weak state, and the Icarus bench runs both patterns.
+     - bist_cosim at every corner; bist_rtl with both patterns; the CI time in the
+       README.
 
 Review of the sense isolation
 -----------------------------

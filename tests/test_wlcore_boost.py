@@ -49,6 +49,14 @@ def test_no_kick_fails():
         figures(time, wl, np.full_like(vddwl, VDD), tap2, VDD)
 
 
+def test_small_boost_is_measured():
+    time, wl, vddwl, tap2 = waves(0.06, 0.06)
+    vddwl = np.where(time > 22.5e-9, VDD + 0.06, vddwl)
+    result = figures(time, wl, vddwl, tap2, VDD)
+    assert result["boost_low_mv"] == pytest.approx(60, abs=0.5)
+    assert result["boost_high_mv"] == pytest.approx(60, abs=0.5)
+
+
 def test_slow_kick_is_caught_in_the_window():
     time, wl, vddwl, tap2 = waves(0.30, 0.30)
     wl = np.where((time > 23.0e-9) & (time < 23.4e-9), VDD + 0.20, wl)

@@ -1,0 +1,151 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from ricbo import spice, stimulus, waveform  # noqa: E402
+from ricbo.deck import MAX_STEP  # noqa: E402
+import weak_cell  # noqa: E402
+
+SOURCES = [ROOT / "benches" / "bist_cosim.sv", ROOT / "rtl" / "ricbo_bist.sv"]
+PROGRAM = "bist_cosim"
+TABLE = "bist_cosim_map.txt"
+
+# The weak cell's left half-cell has the weaker pull-down, so the cell is weak while q holds
+# 0. Row 5 holds 0xAAAA in the checkerboard, which stores 0 in column 6.
+WEAK_ROW, WEAK_COLUMN = weak_cell.ROW, weak_cell.COLUMN
+EXPECTED_MAP = 1 << WEAK_ROW
+
+# TESTER TIMING
+# Reset is released before the first falling edge, and start is held across the second
+# cycle's rising and falling edges. One checkerboard pass is 48 cycles.
+RESET_RELEASE_NS = 15.0
+START_NS = (25.0, 45.0)
+CYCLES = 51
+BRIDGE_DELAY = "30p"
+
+CONTROLLER_INPUTS = ["clk_logic", "rst_n", "start", "pattern"] + ["q%d_logic" % bit for bit in range(15, -1, -1)]
+PINS = ["a3", "a2", "a1", "a0", "we", "test"] + ["d%d" % bit for bit in range(15, -1, -1)]
+RESULTS = ["fail%d" % bit for bit in range(15, -1, -1)] + ["done"]
+
+
+def compile_controller(folder):
+    missing = [str(path) for path in SOURCES if not path.exists()]
+    if missing:
+        raise spice.SimulationError("missing source: %s" % ", ".join(missing))
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(Path(folder) / PROGRAM)] + [str(path) for path in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not (Path(folder) / PROGRAM).exists():
+        raise spice.SimulationError("iverilog failed: %s" % (result.stdout + result.stderr).strip())
+
+
+def level_pwl(points):
+    """PWL of a tester pin from (time in ns, level) pairs, with 100 ps edges."""
+    text = ["0 %s" % ("{vdd}" if points[0][1] else "0")]
+    for (_, before), (at, after) in zip(points, points[1:]):
+        text.append("%gn %s %gn %s" % (at, "{vdd}" if before else "0", at + stimulus.EDGE_NS,
+                                        "{vdd}" if after else "0"))
+    return "pwl(" + " ".join(text) + ")"
+
+
+def deck(env, skew):
+    stop = CYCLES * stimulus.PERIOD_NS
+    data = " ".join("d%d" % bit for bit in range(stimulus.BITS))
+    outputs = " ".join("q%d" % bit for bit in range(stimulus.BITS))
+    results = " ".join("v(%s)" % name for name in RESULTS)
+    lines = [
+        "* bist_cosim: self-test controller in d_cosim with the whole macro",
+        ".include %s" % env["header"],
+        ".include %s" % env["netlist"],
+        ".csparam vddc={vdd}",
+        ".include %s" % (ROOT / "cells" / "ricbo.spice"),
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "",
+        "* TESTER: CLOCK, RESET, START, PATTERN",
+        "Vclk clk_ideal 0 %s" % stimulus.clock(CYCLES),
+        "Xbclk clk_ideal 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
+        "Vrst rst_ideal 0 %s" % level_pwl([(0, False), (RESET_RELEASE_NS, True)]),
+        "Vstart start_ideal 0 %s" % level_pwl([(0, False), (START_NS[0], True), (START_NS[1], False)]),
+        "Vpattern pattern_ideal 0 0",
+        "",
+        "* BRIDGES INTO THE CONTROLLER",
+        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=%s fall_delay=%s" % (BRIDGE_DELAY, BRIDGE_DELAY),
+        ".model to_pin dac_bridge out_low=0 out_high={vdd} t_rise=%s t_fall=%s" % (BRIDGE_DELAY, BRIDGE_DELAY),
+        "Ain [clk rst_ideal start_ideal pattern_ideal %s] [%s] to_logic"
+        % (" ".join("q%d" % bit for bit in range(15, -1, -1)), " ".join(CONTROLLER_INPUTS)),
+        "",
+        "* CONTROLLER",
+        '.model controller d_cosim simulation="ivlng" sim_args=["%s"]' % PROGRAM,
+        "Abist [%s] [%s] controller" % (" ".join(CONTROLLER_INPUTS),
+                                       " ".join(name + "_logic" for name in PINS + RESULTS)),
+        "",
+        "* CONTROLLER OUTPUTS TO THE MACRO PINS THROUGH KIT BUFFERS",
+        "Aout [%s] [%s] to_pin" % (" ".join(name + "_logic" for name in PINS + RESULTS),
+                                   " ".join(name + "_ideal" for name in PINS) + " " + " ".join(RESULTS)),
+    ]
+    lines += ["Xb%s %s_ideal 0 0 vbench vbench %s sky130_fd_sc_hd__buf_2" % (name, name, name) for name in PINS]
+    lines += [
+        "",
+        "* MACRO",
+        "Xdut vdd 0 clk we test a0 a1 a2 a3 %s %s ricbo" % (data, outputs),
+        "",
+        "* Q LOADS",
+    ]
+    lines += ["Xload%d 0 q%d 0 0 vbench vbench load%d sky130_fd_sc_hd__dfxtp_1" % (bit, bit, bit)
+              for bit in range(stimulus.BITS)]
+    # ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is in it,
+    # which took the run past 40 minutes. xtrtol keeps the step control of the other decks.
+    lines += ["", ".control", "set num_threads=1", "set xtrtol=7", "option klu"]
+    lines += weak_cell.skew_lines("xdut.xarray.xc%d_%d.xleft" % (WEAK_ROW, WEAK_COLUMN), skew)
+    lines += ["save v(clk) %s" % results,
+              "tran 0.2n %gn 0 %s" % (stop, MAX_STEP),
+              "wrdata %s v(clk) %s" % (TABLE, results),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def fail_map(time, levels, vdd):
+    """Fail map and done, read at the last strobe of the run."""
+    at = stimulus.strobe_ns(CYCLES - 1) * 1e-9
+    bits = waveform.logic(waveform.sample(time, levels, [at])[0], vdd)
+    if np.any(bits < 0):
+        raise waveform.MeasureError("a fail-map or done level is undecided at %g s" % at)
+    word = sum(int(bit) << (15 - index) for index, bit in enumerate(bits[:16]))
+    return word, int(bits[16])
+
+
+def main():
+    env = spice.environment()
+    skew, weak_snm, unskewed_snm = weak_cell.find_skew(env)
+    print("skew_mv = %.2f" % (1e3 * skew))
+    print("weak_field_snm_mv = %.2f" % weak_snm)
+
+    compile_controller(env["dir"])
+    log = spice.run(deck(env, skew), env["dir"], "bist_cosim", timeout=3600)
+    for line in log.splitlines():
+        if line.startswith("delvto_"):
+            print(line)
+
+    time, columns = spice.read_table(Path(env["dir"]) / TABLE, 1 + len(RESULTS))
+    word, done = fail_map(time, columns[:, 1:], env["vdd"])
+    correct = stimulus.BITS - bin((word ^ EXPECTED_MAP) & stimulus.MASK).count("1")
+    print("fail_map = 0x%04x" % word)
+    print("expected_map = 0x%04x" % EXPECTED_MAP)
+    print("done = %d" % done)
+    # A pass that has not ended leaves its map unread, so no bit counts as right.
+    print("map_bits_correct = %d" % (correct if done else 0))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waveform.MeasureError, ValueError) as error:
+        print("bist_cosim: %s" % error, file=sys.stderr)
+        sys.exit(1)

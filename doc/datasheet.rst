@@ -1,0 +1,185 @@
+ricbo datasheet
+===============
+
+ricbo is one 256-bit bank (16 rows of 16 bits) of a 6T SRAM on the SKY130 1.8 V bulk
+devices (nfet_01v8, pfet_01v8), for the packet buffer of a 2.4 GHz radio SoC. Its
+production test finds weak bits at 1.62 V and 25 C with a capacitively boosted word line,
+in place of a hot retest at 125 C. A cell whose read SNM at the field worst case (1.62 V,
+125 C) is low flips when its row is read with the word line lifted about 300 mV above VDD,
+and the next normal read of the row shows it. A self-test controller writes the pattern,
+stresses and reads every row, and returns a 16-bit row fail map.
+
+Design
+------
+
+The macro holds five blocks on one supply:
+
+- the array, 16 x 16 cells of two half-cells each (pull-up 0.42/0.5, pull-down 1/0.5,
+  pass gate 0.5/0.5), with a replica column of 16 cells, four of which discharge the
+  replica bitline in a read;
+- the row decoder, two 2-to-4 predecoders and 16 row NAND2 gates, with WLEN gated in;
+- the word-line core, the booster (MP_NORM, MP_TEST, Cc of 5 and Cb of 17 equal
+  cap_mim_m3_1 units, a delay line with two taps, the kick inverter) and the 16 word-line
+  drivers on the floating supply VDDWL;
+- 16 columns, each with its D flip-flop, clocked precharge and equaliser, static test
+  clamp and write driver;
+- 16 latch-type sense amplifiers fired by the replica bitline, each with an SR latch that
+  holds Q.
+
+The control block captures A, WE, TEST and D in rising-edge flip-flops and derives WLEN,
+PRE_N, CLAMP_N, SAE, WREN and the word-line turn-off. No feedback amplifier or
+self-biased block exists in the macro, so no stability or start-up row applies. The sense
+amplifier is regenerative and clocked.
+
+The word-line core is drawn (layout/ricbo_wlcore.tcl, from the kit's device generators)
+and simulated from its extracted netlist in every bench that holds it.
+
+.. image:: ricbo_wlcore_layout.png
+   :alt: layout of the word-line core
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, -40 to 125 C
+   * - CLK
+     - input
+     - 50 MHz; the rising edge starts a cycle
+   * - WE
+     - input
+     - 1 writes D to row A, 0 reads row A
+   * - TEST
+     - input
+     - 1 makes a read a boosted stress read; allowed at 1.62 V only
+   * - A[3:0]
+     - input
+     - row address
+   * - D[15:0]
+     - input
+     - write data
+   * - Q[15:0]
+     - output
+     - read data, held until the next normal read
+
+Normal operation
+----------------
+
+While CLK is low the bitlines and the replica bitline are precharged and every word line
+is low. The rising edge of CLK captures A, WE, TEST and D and ends the precharge.
+
+- Read. WL[A] and the dummy word line rise together. Four replica cells pull the replica
+  bitline down, and when it crosses the trip inverter SAE fires the sense amplifiers and
+  the word-line turn-off pulls WL[A] low. Q changes only in a read and holds its word
+  until the next one.
+- Write. The write driver of each column pulls BL or BLB low according to D, and WL[A]
+  stays high until the falling edge.
+
+Inputs should be launched on the falling edge of CLK, which gives half a period of setup
+and of hold at the macro's flip-flops.
+
+Test mode
+---------
+
+A read with TEST = 1 is a stress read. A static clamp holds every bitline at VDD for the
+whole cycle, and WL[A] rises as in a read. Tap 1 of the delay line turns MP_TEST off once
+WL[A] has settled, and tap 2 lifts the bottom plate of Cc, which raises VDDWL and WL[A] by
+about VDD Cc/Ctot until the falling edge. SAE does not fire and Q is unchanged. The next
+normal read of the row shows whether a cell flipped. TEST is ignored on writes.
+
+Test mode is specified at 1.62 V only. At higher supply the same ratio lifts the word
+line past the 1.98 V ceiling of the 1.8 V oxide: ``make test-overstress`` records the
+word-line peak with TEST at tt as 2.124 V at 1.8 V and 2.335 V at 1.98 V (boost bench,
+extracted core, note "Crossing corners and input edges").
+
+.. image:: plot_boost.png
+   :alt: WL15 and VDDWL in a test read
+
+Self-test controller
+--------------------
+
+rtl/ricbo_bist.sv runs one pass for each start: it writes the checkerboard (0x5555 in even
+rows, 0xAAAA in odd rows), or its inverse when pattern is 1, to the 16 rows, then gives
+each row a test read followed by a normal read, and sets the row's fail bit if Q differs
+from the written word. A pass is 48 cycles. A cell is weak in one stored state only, so a
+test program runs pattern 0 and then pattern 1. Fail bits accumulate over passes until
+reset, and one map then covers both stored states. The controller asserts TEST only during
+a pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the macro's CLK
+   * - rst_n
+     - input
+     - asynchronous reset, active low; clears the fail map
+   * - start
+     - input
+     - sampled on the falling edge while idle; starts a pass
+   * - pattern
+     - input
+     - 0 checkerboard, 1 inverse, taken at start
+   * - q[15:0]
+     - input
+     - the macro's Q, sampled on the falling edge after each read
+   * - a[3:0], we, test, d[15:0]
+     - output
+     - the macro's A, WE, TEST and D, launched on the falling edge
+   * - fail_map[15:0]
+     - output
+     - one bit a row, set by a mismatch
+   * - done
+     - output
+     - high from the end of a pass until the next start or reset
+
+The controller is synthesised and routed by the kit's stock OpenROAD flow on sky130hd
+(flow/bist_flow.py), timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C)
+Liberty corners with a 5 % derate.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - clock period
+     - 20 ns (50 MHz)
+   * - input launch
+     - falling edge of CLK
+   * - read access, rising CLK to valid Q, ss, 1.62 V
+     - at most 4.0 ns
+   * - stress window in a test read
+     - from about 0.5 ns after VDDWL passes VDD + 0.1 V to the falling edge
+
+Results
+-------
+
+RESULTS
+
+Plots
+-----
+
+The plots are written by doc/plots.py from the run folders of the same run (``make
+plots``).
+
+.. image:: plot_butterflies.png
+   :alt: field and boosted butterflies
+
+.. image:: plot_correlation.png
+   :alt: boosted against field read SNM
+
+.. image:: plot_model.png
+   :alt: the model's SNM distributions

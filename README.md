@@ -119,14 +119,19 @@ the weak-cell and SNM benches address the cell's devices by their schematic name
 | ricbo/ | measurement code shared by the benches: signed butterfly margin, correlation fit, waveform measures, offset search, stimulus |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | pytest tests of the measurement code; tests/cases holds test inputs we wrote |
+| model/ | the screening model (devices, cell, boost, screen, statistics) and its command bench |
+| rtl/ | the self-test controller, ricbo_bist.sv |
+| benches/bist/ | the macro's Verilog model and the controller's Icarus testbench |
+| flow/ | the controller's settings for the stock OpenROAD flow on sky130hd, and the script that runs it |
 | crossings/ | the crossing-corner configuration, which includes signoff/ricbo.toml and is run outside CI |
-| doc/ | design review, design failures, and the crossing corners and input edges |
+| doc/ | datasheet, screening model, design review, design failures, the crossing corners and input edges, and the plot script |
 
 ## Tools
 
-The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the
-SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the
-installed sign-off command. `signoff run` ends with one verdict line, and only a last line of
+The project needs ngspice 45 (with its d_cosim code model for Icarus), Magic, Netgen,
+KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
+the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (matplotlib for
+`make plots` only), and `signoff`, the installed sign-off command. `signoff run` ends with one verdict line, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list.
 
 ## Use
