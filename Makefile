@@ -88,7 +88,7 @@ march-flipped: netlists layout
 CROSSINGS := crossings/ricbo_crossings.toml
 CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_vdd ss_rc_low ff_rc_high fast_n_slow_p_cold \
 	slow_n_fast_p_hot
-CROSSING_BENCHES := wlcore boost snm_mismatch sense_offset access
+CROSSING_BENCHES := wlcore boost snm_mismatch sense_offset access sense_margin weak_cell
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
 # The march also runs at the skew corners' other temperature ends, where the cells' read
 # and write margins are not the locked worst cases.

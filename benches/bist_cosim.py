@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ import weak_cell  # noqa: E402
 
 SOURCES = [ROOT / "benches" / "bist_cosim.sv", ROOT / "rtl" / "ricbo_bist.sv"]
 PROGRAM = "bist_cosim"
+TOP = "ricbo_bist_cosim"
 TABLE = "bist_cosim_map.txt"
 
 # The weak cell's left half-cell has the weaker pull-down, so the cell is weak while q holds
@@ -34,13 +36,35 @@ RESULTS = ["fail%d" % bit for bit in range(15, -1, -1)] + ["done"]
 
 
 def compile_controller(folder):
+    """The controller as a Verilator library for d_cosim, built by ngspice's vlnggen script.
+
+    vlnggen names its library after the first source and takes only .v names, so the
+    sources are copied into the run folder under those names.
+    """
     missing = [str(path) for path in SOURCES if not path.exists()]
     if missing:
         raise spice.SimulationError("missing source: %s" % ", ".join(missing))
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(Path(folder) / PROGRAM)] + [str(path) for path in SOURCES],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not (Path(folder) / PROGRAM).exists():
-        raise spice.SimulationError("iverilog failed: %s" % (result.stdout + result.stderr).strip())
+    folder = Path(folder)
+    names = []
+    for path in SOURCES:
+        copy = folder / (path.stem + ".v")
+        copy.write_text(path.read_text())
+        names.append(copy.name)
+    library = folder / (PROGRAM + ".so")
+    library.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "vlnggen", "--", "-sv", "--top-module", TOP] + names, cwd=folder,
+                            capture_output=True, text=True, timeout=600)
+    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not library.exists() or "%Error" in result.stdout + result.stderr:
+        raise spice.SimulationError("vlnggen did not build %s, see %s" % (library.name, folder / "vlnggen.log"))
+
+    # The library takes its ports in the order of these generated headers, which the
+    # deck's node lists must follow.
+    for header, expected in (("inputs.h", ["inputs"]), ("outputs.h", ["pins", "results"])):
+        path = folder / (PROGRAM + "_obj_dir") / header
+        found = re.findall(r"VL_DATA\(\s*[^,]*,\s*(\w+)\s*,", path.read_text()) if path.exists() else None
+        if found != expected:
+            raise spice.SimulationError("%s lists the ports %s, not %s" % (path, found, expected))
 
 
 def level_pwl(points):
@@ -82,7 +106,7 @@ def deck(env, skew):
         % (" ".join("q%d" % bit for bit in range(15, -1, -1)), " ".join(CONTROLLER_INPUTS)),
         "",
         "* CONTROLLER",
-        '.model controller d_cosim simulation="ivlng" sim_args=["%s"]' % PROGRAM,
+        '.model controller d_cosim simulation="./%s.so"' % PROGRAM,
         "Abist [%s] [%s] controller" % (" ".join(CONTROLLER_INPUTS),
                                        " ".join(name + "_logic" for name in PINS + RESULTS)),
         "",

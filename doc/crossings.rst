@@ -228,7 +228,7 @@ at the ss corner only, so these figures are compared with it as a guide.
 The sense amplifier's offset sigma stays between 8.75 and 9.51 mV. The bench drives the
 amplifier from its own bitline resistors and capacitors, not the kit's, so the two ss
 corners give the same figures. No row is set on this bench. The bitline split over offset
-sigma is judged by sense_margin, which was not run at the crossings.
+sigma is judged by sense_margin, below.
 
 .. list-table:: Sense amplifier, 100 instances, at the corner's own supply and temperature, schematic
    :header-rows: 1
@@ -302,6 +302,102 @@ corners is a guide only, because the row is locked at tt.
 ``make crossings`` fails on both march runs: on the missed bits at fast_n_slow_p_cold,
 and at slow_n_fast_p_hot because ``signoff sim`` judges the supply-current row at the
 corner it runs, where 158.7 uA is over 150 uA.
+
+The bitline split at SAE and the weak-cell screen were run later, with the cells and decks
+of commit eb34aef (``signoff sim crossings/ricbo_crossings.toml sense_margin`` and
+``weak_cell``, three runs at a time, extracted core, 0.05 ns steps). sense_margin runs at
+the corner's own supply and temperature, and weak_cell at 1.62 V and 25 C, the condition
+of its rows, after its skew search at 125 C. Both meet their rows at every crossing. The
+lower bitline of a normal read falls furthest at the cold crossings (0.427 V at
+fast_n_slow_p_cold).
+
+.. list-table:: Bitline split at SAE over the offset sigma of 100 amplifiers, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - split (mV)
+     - offset sigma (mV)
+     - split over sigma
+     - bitline minimum (V)
+   * - ss_cold_nominal_rc
+     - 414.1
+     - 8.952
+     - 46.3
+     - 0.487
+   * - ff_hot_low_vdd
+     - 318.2
+     - 9.280
+     - 34.3
+     - 0.847
+   * - ss_rc_low
+     - 412.5
+     - 8.952
+     - 46.1
+     - 0.488
+   * - ff_rc_high
+     - 432.5
+     - 9.509
+     - 45.5
+     - 1.000
+   * - fast_n_slow_p_cold
+     - 431.3
+     - 8.753
+     - 49.3
+     - 0.427
+   * - slow_n_fast_p_hot
+     - 300.4
+     - 9.411
+     - 31.9
+     - 0.868
+   * - Limit
+     -
+     -
+     - >= 6
+     -
+
+.. list-table:: Weak-cell screen, skew search at 125 C, whole macro at 1.62 V and 25 C, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - skew (mV)
+     - skewed cell's field SNM (mV)
+     - skewed cell flips
+     - neighbours flip
+   * - ss_cold_nominal_rc
+     - 406.1
+     - 17.50
+     - 1
+     - 0
+   * - ff_hot_low_vdd
+     - 381.3
+     - 17.50
+     - 1
+     - 0
+   * - ss_rc_low
+     - 406.1
+     - 17.50
+     - 1
+     - 0
+   * - ff_rc_high
+     - 381.3
+     - 17.50
+     - 1
+     - 0
+   * - fast_n_slow_p_cold
+     - 367.3
+     - 17.51
+     - 1
+     - 0
+   * - slow_n_fast_p_hot
+     - 416.9
+     - 17.50
+     - 1
+     - 0
+   * - Limit
+     -
+     - <= 30
+     - 1
+     - 0
 
 Failures at the crossings
 -------------------------
@@ -439,7 +535,6 @@ The peak exceeds the 1.98 V ceiling at both supplies, and boost_high exceeds 350
 Not run
 -------
 
-- sense_margin and weak_cell at the crossings.
 - The input-edge sweep with a test read, and at the skew corners.
 - The access deck at 0.025 ns steps at every crossing: it was run at fast_n_slow_p_cold
   and -40 C only (see the design failures note).

@@ -352,8 +352,14 @@ Co-simulation past its time-out
   ngspice lowers the transient truncation tolerance trtol from 7 to 1 for the whole
   circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log), so every analog step
   shrinks.
-- Fix: the deck sets the control variable xtrtol to 7, the value of every other deck. The
-  0.05 ns step bound stays.
+- Attempt 2: the deck sets the control variable xtrtol to 7, the value of every other
+  deck (the log then reads "Override trtol to 7"), and the 0.05 ns step bound stays. The
+  first 100 ns of the deck still had not finished after 12 minutes, against 122 s for the
+  same 100 ns of the march deck. A stack sample of the running ngspice showed it in the
+  step function of ngspice's Icarus interface (ivlng.so) on every sample.
+- Fix: the controller runs in d_cosim as a Verilator library, built in the run folder by
+  ngspice's vlnggen script from the same SystemVerilog, with xtrtol at 7. Its first 100 ns
+  took 122 s, as the march deck's do. The Icarus testbench (bist_rtl) stays on Icarus.
 
 Screening model stopped by a weak boost
 ---------------------------------------
