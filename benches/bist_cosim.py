@@ -160,8 +160,7 @@ def main():
     time, columns = spice.read_table(Path(env["dir"]) / TABLE, 1 + len(RESULTS))
     word, done = fail_map(time, columns[:, 1:], env["vdd"])
     correct = stimulus.BITS - bin((word ^ EXPECTED_MAP) & stimulus.MASK).count("1")
-    print("fail_map = 0x%04x" % word)
-    print("expected_map = 0x%04x" % EXPECTED_MAP)
+    print("fail map 0x%04x, expected 0x%04x" % (word, EXPECTED_MAP))
     print("done = %d" % done)
     # A pass that has not ended leaves its map unread, so no bit counts as right.
     print("map_bits_correct = %d" % (correct if done else 0))

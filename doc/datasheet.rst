@@ -143,6 +143,13 @@ a pass.
      - output
      - high from the end of a pass until the next start or reset
 
+We verify the controller twice. An Icarus testbench (bist_rtl) runs both patterns around a
+Verilog model of the macro with injected weak cells, and a reset test counts unknown
+outputs. The co-simulation (bist_cosim) runs the checkerboard pass with the whole macro as
+transistors in ngspice, the controller in d_cosim as a Verilator library with bridges of
+30 ps into kit buffers, and one cell skewed as in the weak-cell bench at row 5, column 6,
+where the checkerboard stores its weak state. The expected map is then 0x0020.
+
 The controller is synthesised and routed by the kit's stock OpenROAD flow on sky130hd
 (flow/bist_flow.py), timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C)
 Liberty corners with a 5 % derate.
@@ -167,7 +174,139 @@ Timing
 Results
 -------
 
-RESULTS
+Every figure below comes from one whole run of ``.ci/run`` (``make test``) on a fresh
+clone of commit bca9b41 with an empty HOME, and a range spans the five corners (tt, ss,
+ff, fast_n_slow_p, slow_n_fast_p). "Extracted core" means that the word-line core was
+simulated from its extracted layout and every other block from its schematic
+(transistors with junction areas and wire loads estimated from the extracted bitcell).
+"Model" figures come from the screening model, whose parameters come from block runs of
+the schematic cells and the extracted core at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 22 12 16
+
+   * - Row
+     - Specification
+     - Figure
+     - Bench
+     - Source
+   * - checkerboard and inverse read back, every corner
+     - 512 bits
+     - 512 at every corner
+     - march
+     - extracted core
+   * - supply current, 1.8 V, 50 MHz, tt, 25 C
+     - <= 150 uA
+     - 150.71 uA, missed (see below)
+     - march
+     - extracted core
+   * - read access, ss, 1.62 V, -40 and 125 C
+     - <= 4.0 ns
+     - 2.265 ns at -40 C, 2.202 ns at 125 C
+     - access
+     - extracted core
+   * - bitline split at SAE over offset sigma
+     - >= 6
+     - 38.8 to 46.5
+     - sense_margin
+     - extracted core
+   * - field read SNM mean - 3 sigma, 200 cells
+     - >= 60 mV
+     - 276.6 to 357.7 mV
+     - snm_mismatch
+     - schematic cells
+   * - Pearson r, boosted against field SNM
+     - >= 0.9 (0.95 stretch)
+     - 0.9836 to 0.9887
+     - snm_mismatch
+     - schematic cells
+   * - field mean - boosted mean
+     - >= 45 mV
+     - 69.9 to 78.4 mV
+     - snm_mismatch
+     - schematic cells
+   * - boost above VDD, 1.62 V, 25 C
+     - 260 to 350 mV
+     - 280.4 to 296.5 mV (lowest), 281.7 to 298.5 mV (highest)
+     - boost
+     - extracted core
+   * - boosted word-line peak
+     - <= 1.98 V
+     - 1.902 to 1.919 V
+     - boost
+     - extracted core
+   * - skewed cell's field SNM
+     - < 30 mV
+     - 17.5 mV
+     - weak_cell
+     - schematic cell
+   * - skewed cell flips, neighbours keep
+     - 1 and 0
+     - 1 and 0 at every corner
+     - weak_cell
+     - extracted core
+   * - weak cells detected
+     - >= 90 %
+     - 100 % at every corner (95 % lower bound 99.79 %, 1294 to 1557 effective weak samples)
+     - model
+     - model
+   * - overkill
+     - <= 2 %
+     - 0 % (0 of 2000 plain draws, 95 % upper bound 0.15 %)
+     - model
+     - model
+   * - model against transistors, field SNM mean
+     - <= 10 mV
+     - 2.3 to 4.6 mV
+     - model
+     - model and schematic cells
+   * - model against transistors, boost
+     - <= 20 mV
+     - 1.6 to 4.5 mV
+     - model
+     - model and extracted core
+   * - row fail map from the controller in d_cosim
+     - 16 bits right
+     - 16 at every corner (map 0x0020)
+     - bist_cosim
+     - extracted core
+   * - controller testbench failures, unknown outputs after reset
+     - 0 and 0
+     - 0 and 0
+     - bist_rtl
+     - RTL (Icarus)
+   * - controller setup and hold slack, 5 % derate
+     - >= 0 ns
+     - 3.353 ns and 0.108 ns
+     - bist_flow
+     - routed netlist (OpenROAD)
+   * - routing violations
+     - 0
+     - 0
+     - bist_flow
+     - routed layout (OpenROAD)
+   * - core boost, drawn core alone
+     - >= 260 mV
+     - 280.5 to 295.2 mV
+     - wlcore (core's own configuration)
+     - extracted core
+
+The supply current misses its limit by 0.71 uA after seven recorded attempts (design
+failures note), and it stays on the pending list. The march at the crossing of fast NMOS,
+slow PMOS, 1.62 V and -40 C, outside the locked corners, reads 496 of 512 bits (note
+"Crossing corners and input edges"). The weak cells of this design sit about 41 to 51
+sigma out in the model, so detection (100 %) and overkill (0 %) say little about margin.
+The flip threshold lies between -5.7 and 22.3 mV of boosted SNM. In a normal read at tt the
+lower bitline falls to 0.761 V (sense_margin), short of the 0.9 V that the design review
+aimed at.
+
+The drawn core has no DRC error in either deck and its LVS matches, in the core's own
+configuration, which ended SIGNOFF PASS. The sign-off run of the macro ended SIGNOFF OPEN,
+with the supply current as its only open item. All four planted faults were caught in the
+same run: a Cc unit's bottom plate on VSS (LVS), MP_TEST released from raw DWLF
+(core_boost), Cc drawn as one unit (model_detection, 0 %) and the fail bit set on the
+neighbouring row (bist_bench).
 
 Plots
 -----

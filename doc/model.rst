@@ -194,7 +194,9 @@ Results
 -------
 
 ``signoff sim signoff/ricbo.toml model --corner tt`` and the same at fast_n_slow_p, with
-the extracted core (SIGNOFF_VDD 1.62 V, SIGNOFF_TEMP 125 C):
+the extracted core (SIGNOFF_VDD 1.62 V, SIGNOFF_TEMP 125 C). The whole CI run of commit
+bca9b41 gave the same figures at these two corners and met every model row at all five
+corners (datasheet, "Results").
 
 .. list-table::
    :header-rows: 1

@@ -48,21 +48,22 @@ falling edge.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`) on a fresh clone of
-commit 4367aa5, with an empty HOME: 45.8 minutes of wall time on 8 cores and 217 CPU
-minutes. It ended SIGNOFF OPEN for signoff/ricbo.toml (every failed row on the pending
-list) and SIGNOFF PASS for signoff/ricbo_wlcore.toml. A range spans the five corners tt,
-ss, ff, fast_n_slow_p and slow_n_fast_p. "Extracted core" means that the word-line core
-(booster and drivers) was simulated from its extracted layout and every other block from
-its schematic (transistors with junction areas and wire loads estimated from the
-extracted bitcell). Every whole-macro transient bounds its time step at 0.05 ns.
+commit bca9b41, with an empty HOME: 77.7 minutes of wall time on 8 cores and 374 CPU
+minutes. It ended SIGNOFF OPEN for signoff/ricbo.toml (the supply current is its one open
+item, on the pending list) and SIGNOFF PASS for signoff/ricbo_wlcore.toml. A range spans
+the five corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p. "Extracted core" means that
+the word-line core (booster and drivers) was simulated from its extracted layout and every
+other block from its schematic (transistors with junction areas and wire loads estimated
+from the extracted bitcell). Every whole-macro transient bounds its time step at 0.05 ns.
+The datasheet (doc/datasheet.rst) gives the same figures with the design's operation.
 
-| Row | Specification | Figure | Bench | Netlist |
+| Row | Specification | Figure | Bench | Source |
 |---|---|---|---|---|
 | checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march | extracted core |
 | Q held between reads | (architecture) | 0 bits moved at every corner | march | extracted core |
 | supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 150.71 uA, missed, on the pending list | march | extracted core |
 | read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.265 and 2.202 ns | access | extracted core |
-| bitline split at SAE over offset sigma | >= 6 | 38.8 to 46.5 (split 362 to 431 mV, sigma 8.95 to 9.54 mV) | sense_margin | extracted core |
+| bitline split at SAE over offset sigma | >= 6 | 38.8 to 46.5 | sense_margin | extracted core |
 | field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch | schematic cells, boost from the extracted core |
 | Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.9836 to 0.9887 | snm_mismatch | as above |
 | field mean - boosted mean | >= 45 mV | 69.9 to 78.4 mV | snm_mismatch | as above |
@@ -71,24 +72,33 @@ extracted bitcell). Every whole-macro transient bounds its time step at 0.05 ns.
 | core boost, drawn core alone | >= 260 mV | 280.5 to 295.2 mV | wlcore (ricbo_wlcore.toml) | extracted core |
 | skewed cell's field SNM | < 30 mV | 17.5 mV | weak_cell | schematic cell |
 | skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell | extracted core |
+| weak cells detected | >= 90 % | 100 % (95 % lower bound 99.79 %) | model | model |
+| overkill | <= 2 % | 0 % (0 of 2000 draws) | model | model |
+| model against transistors, field SNM mean | <= 10 mV | 2.3 to 4.6 mV | model | model and schematic cells |
+| model against transistors, boost | <= 20 mV | 1.6 to 4.5 mV | model | model and extracted core |
+| fail map from the controller in d_cosim | 16 bits right | 16 at every corner | bist_cosim | extracted core |
+| controller testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | bist_rtl | RTL (Icarus) |
+| controller setup and hold slack, 5 % derate | >= 0 ns | 3.353 and 0.108 ns | bist_flow | OpenROAD, sky130hd |
+| controller routing violations | 0 | 0 | bist_flow | OpenROAD, sky130hd |
 
-The drawn core has no DRC error in either deck, its LVS matches, and both of its planted
-faults are caught (a Cc unit's bottom plate on VSS by LVS, MP_TEST released from raw DWLF
-by core_boost, 168.1 mV). In a normal read at tt the lower bitline falls to 0.761 V
-(sense_margin), short of the 0.9 V that the design review aimed at.
+The drawn core has no DRC error in either deck and its LVS matches. All four planted
+faults are caught: a Cc unit's bottom plate on VSS (LVS), MP_TEST released from raw DWLF
+(core_boost), Cc drawn and netlisted as one unit (model_detection) and the fail bit set on
+the neighbouring row (bist_bench). In a normal read at tt the lower bitline falls to
+0.761 V (sense_margin), short of the 0.9 V that the design review aimed at.
 
-Not met or not built: supply current is 0.71 uA over its limit after seven recorded
-attempts (design failures note). The screening model, the self-test controller and its
-flow, the datasheet, and two planted faults are not built yet. The march at the crossing
-of fast NMOS, slow PMOS, 1.62 V and -40 C, outside the locked corners, reads 496 of 512
-bits (note "Crossing corners and input edges"). All of these are listed with their
-reasons in signoff/pending, which CI prints.
+Not met: supply current is 0.71 uA over its limit after seven recorded attempts (design
+failures note). The march at the crossing of fast NMOS, slow PMOS, 1.62 V and -40 C,
+outside the locked corners, reads 496 of 512 bits (note "Crossing corners and input
+edges"). CI costs 374 CPU minutes against a budget of 150, so it would run past 120
+minutes on a 2-core machine. All of these are listed with their reasons in
+signoff/pending, which CI prints.
 
-CI took 45.8 minutes against an aim of 30. The five march runs take about 28 minutes each
-side by side, because the 0.05 ns step bound costs about 1.3 times the CPU time of
-ngspice's own step control and five whole-macro runs share the memory bandwidth; the
-whole run recorded before the core was drawn, with ngspice's own steps, took 21 minutes for
-signoff/ricbo.toml.
+CI took 77.7 minutes against an aim of 30. With the 0.05 ns step bound, the five marches
+took about 32 minutes side by side, and the five co-simulations (51 cycles each) about 22.
+The co-simulation runs the controller as a Verilator library in d_cosim, because
+ngspice's Icarus interface had not simulated the first 100 ns after 12 minutes (design
+failures note, "Co-simulation past its time-out").
 
 ## Drawn core
 
@@ -142,8 +152,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the 
 - `make march-flipped` runs the march with one column written inverted and checks that it
   reads fewer than 512 bits back correct. It took 25 minutes at tt on the present cells,
   beside other runs, and is not part of CI.
-- `make crossings` runs the core, boost, SNM population, sense-amplifier offset and access
-  benches once at each crossing corner of crossings/ricbo_crossings.toml, two at a time,
+- `make plots` writes the datasheet's plots (doc/plot_*.png) from the run folders of the
+  last whole run of signoff/ricbo.toml at tt, with doc/plots.py (needs matplotlib).
+- `python3 benches/bist_rtl.py --out DIR` runs the controller's Icarus testbench, and
+  `python3 flow/bist_flow.py --out DIR` its OpenROAD flow, outside signoff.
+- `make crossings` runs the core, boost, SNM population, sense-amplifier offset, access,
+  sense-margin and weak-cell benches once at each crossing corner of crossings/ricbo_crossings.toml, two at a time,
   into build/crossings/. `make input-edges` runs the input-edge sweep at ff and ss, and
   `make weak-right` runs weak_cell with the skew on the right half-cell at tt. None of them
   is part of CI. Each prints every run's figures and fails if any run failed, after the
