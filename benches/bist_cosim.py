@@ -124,8 +124,8 @@ def deck(env, skew):
     ]
     lines += ["Xload%d 0 q%d 0 0 vbench vbench load%d sky130_fd_sc_hd__dfxtp_1" % (bit, bit, bit)
               for bit in range(stimulus.BITS)]
-    # ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is in it,
-    # which took the run past 40 minutes. xtrtol keeps the step control of the other decks.
+    # ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is in it.
+    # xtrtol keeps the step control of the other decks.
     lines += ["", ".control", "set num_threads=1", "set xtrtol=7", "option klu"]
     lines += weak_cell.skew_lines("xdut.xarray.xc%d_%d.xleft" % (WEAK_ROW, WEAK_COLUMN), skew)
     lines += ["save v(clk) %s" % results,

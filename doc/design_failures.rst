@@ -348,10 +348,10 @@ Co-simulation past its time-out
 - Failed: the first bist_cosim run at tt (``signoff sim signoff/ricbo.toml bist_cosim
   --corner tt``, extracted core) had not finished its 51 cycles after the bench's 40
   minutes, against about 20 minutes for the 64 cycles of the march.
-- Cause: once an XSPICE device (the d_cosim controller and its bridges) is in a circuit,
-  ngspice lowers the transient truncation tolerance trtol from 7 to 1 for the whole
-  circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log), so every analog step
-  shrinks.
+- First cause found: once an XSPICE device (the d_cosim controller and its bridges) is in
+  a circuit, ngspice lowers the transient truncation tolerance trtol from 7 to 1 for the
+  whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log), so every analog
+  step shrinks. Attempt 2 below shows that this was not the whole cause.
 - Attempt 2: the deck sets the control variable xtrtol to 7, the value of every other
   deck (the log then reads "Override trtol to 7"), and the 0.05 ns step bound stays. The
   first 100 ns of the deck still had not finished after 12 minutes, against 122 s for the
