@@ -361,6 +361,19 @@ Co-simulation past its time-out
   ngspice's vlnggen script from the same SystemVerilog, with xtrtol at 7. Its first 100 ns
   took 122 s, as the march deck's do. The Icarus testbench (bist_rtl) stays on Icarus.
 
+Fail map of every row set in the co-simulation
+----------------------------------------------
+
+- Failed: the first bist_cosim runs with the Verilator library (tt and ss, extracted core)
+  returned the fail map 0xffff against 0x0020, so map_bits_correct was 1.
+- Cause: the controller's outputs were one 39-bit vector, and the d_cosim interface of the
+  Verilator build lost the bits above 32. A, WE and TEST stayed at 0 (a run of 420 ns with
+  the pins saved), so no write reached the array, while D, which lay in the low bits, was
+  right.
+- Fix: two output vectors of 22 and 17 bits (pins, then fail map and done). The bench reads
+  the port order from the headers that Verilator generates and stops if it differs from the
+  deck's node lists. bist_cosim then read 16 of 16 bits at every corner in CI.
+
 Screening model stopped by a weak boost
 ---------------------------------------
 
