@@ -1,5 +1,5 @@
 .subckt ricbo_decoder VDD VSS WLEN RD A0 A1 A2 A3 DWL WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7
-+ WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
++ WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 LOW0 LOW1 LOW2 LOW3 HIGH0 HIGH1 HIGH2 HIGH3
 
 * ADDRESS COMPLEMENTS
 XI0 A0 a0b VDD VSS ricbo_decoder_inv
@@ -12,34 +12,34 @@ XP0 a1b a0b pre0 VDD VSS ricbo_decoder_and2
 XP1 a1b A0 pre1 VDD VSS ricbo_decoder_and2
 XP2 A1 a0b pre2 VDD VSS ricbo_decoder_and2
 XP3 A1 A0 pre3 VDD VSS ricbo_decoder_and2
-XL0 pre0 WLEN low0 VDD VSS ricbo_decoder_and2
-XL1 pre1 WLEN low1 VDD VSS ricbo_decoder_and2
-XL2 pre2 WLEN low2 VDD VSS ricbo_decoder_and2
-XL3 pre3 WLEN low3 VDD VSS ricbo_decoder_and2
+XL0 pre0 WLEN LOW0 VDD VSS ricbo_decoder_and2
+XL1 pre1 WLEN LOW1 VDD VSS ricbo_decoder_and2
+XL2 pre2 WLEN LOW2 VDD VSS ricbo_decoder_and2
+XL3 pre3 WLEN LOW3 VDD VSS ricbo_decoder_and2
 
 * HIGH PREDECODE
-XH0 a3b a2b high0 VDD VSS ricbo_decoder_and2
-XH1 a3b A2 high1 VDD VSS ricbo_decoder_and2
-XH2 A3 a2b high2 VDD VSS ricbo_decoder_and2
-XH3 A3 A2 high3 VDD VSS ricbo_decoder_and2
+XH0 a3b a2b HIGH0 VDD VSS ricbo_decoder_and2
+XH1 a3b A2 HIGH1 VDD VSS ricbo_decoder_and2
+XH2 A3 a2b HIGH2 VDD VSS ricbo_decoder_and2
+XH3 A3 A2 HIGH3 VDD VSS ricbo_decoder_and2
 
 * ROW NAND2
-XR0 low0 high0 WLB0 VDD VSS ricbo_decoder_nand2
-XR1 low1 high0 WLB1 VDD VSS ricbo_decoder_nand2
-XR2 low2 high0 WLB2 VDD VSS ricbo_decoder_nand2
-XR3 low3 high0 WLB3 VDD VSS ricbo_decoder_nand2
-XR4 low0 high1 WLB4 VDD VSS ricbo_decoder_nand2
-XR5 low1 high1 WLB5 VDD VSS ricbo_decoder_nand2
-XR6 low2 high1 WLB6 VDD VSS ricbo_decoder_nand2
-XR7 low3 high1 WLB7 VDD VSS ricbo_decoder_nand2
-XR8 low0 high2 WLB8 VDD VSS ricbo_decoder_nand2
-XR9 low1 high2 WLB9 VDD VSS ricbo_decoder_nand2
-XR10 low2 high2 WLB10 VDD VSS ricbo_decoder_nand2
-XR11 low3 high2 WLB11 VDD VSS ricbo_decoder_nand2
-XR12 low0 high3 WLB12 VDD VSS ricbo_decoder_nand2
-XR13 low1 high3 WLB13 VDD VSS ricbo_decoder_nand2
-XR14 low2 high3 WLB14 VDD VSS ricbo_decoder_nand2
-XR15 low3 high3 WLB15 VDD VSS ricbo_decoder_nand2
+XR0 LOW0 HIGH0 WLB0 VDD VSS ricbo_decoder_nand2
+XR1 LOW1 HIGH0 WLB1 VDD VSS ricbo_decoder_nand2
+XR2 LOW2 HIGH0 WLB2 VDD VSS ricbo_decoder_nand2
+XR3 LOW3 HIGH0 WLB3 VDD VSS ricbo_decoder_nand2
+XR4 LOW0 HIGH1 WLB4 VDD VSS ricbo_decoder_nand2
+XR5 LOW1 HIGH1 WLB5 VDD VSS ricbo_decoder_nand2
+XR6 LOW2 HIGH1 WLB6 VDD VSS ricbo_decoder_nand2
+XR7 LOW3 HIGH1 WLB7 VDD VSS ricbo_decoder_nand2
+XR8 LOW0 HIGH2 WLB8 VDD VSS ricbo_decoder_nand2
+XR9 LOW1 HIGH2 WLB9 VDD VSS ricbo_decoder_nand2
+XR10 LOW2 HIGH2 WLB10 VDD VSS ricbo_decoder_nand2
+XR11 LOW3 HIGH2 WLB11 VDD VSS ricbo_decoder_nand2
+XR12 LOW0 HIGH3 WLB12 VDD VSS ricbo_decoder_nand2
+XR13 LOW1 HIGH3 WLB13 VDD VSS ricbo_decoder_nand2
+XR14 LOW2 HIGH3 WLB14 VDD VSS ricbo_decoder_nand2
+XR15 LOW3 HIGH3 WLB15 VDD VSS ricbo_decoder_nand2
 
 * DUMMY READ WORD LINE
 * Same stage count and gates as a row, and a copy of the core's split-gate word-line
