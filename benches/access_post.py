@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ricbo import stimulus, waveform  # noqa: E402
+from ricbo.deck import Windows  # noqa: E402
 from ricbo.spice import read_table  # noqa: E402
 
 FIRST_MEASURED_READ = 3   # the read at cycle 2 starts from an unknown Q
@@ -33,9 +34,10 @@ def access_times(time, clk, q, vdd, reads):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, columns = read_table(folder / "access_q.txt", 1 + stimulus.BITS)
+    time, columns = read_table(folder / "access_q.txt", 2 + stimulus.BITS)
+    Windows(stimulus.access()).check_sense(time, columns[:, 1], vdd)
     reads = stimulus.expected_reads(stimulus.access())
-    rise, fall = access_times(time, columns[:, 0], columns[:, 1:], vdd, reads)
+    rise, fall = access_times(time, columns[:, 0], columns[:, 2:], vdd, reads)
     print("access_rise_ns = %.4f" % (rise * 1e9))
     print("access_fall_ns = %.4f" % (fall * 1e9))
     print("access_ns = %.4f" % (max(rise, fall) * 1e9))

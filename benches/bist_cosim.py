@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ricbo import spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import MAX_STEP  # noqa: E402
+from ricbo.deck import Windows, macro  # noqa: E402
 import weak_cell  # noqa: E402
 
 SOURCES = [ROOT / "benches" / "bist_cosim.sv", ROOT / "rtl" / "ricbo_bist.sv"]
@@ -33,6 +33,17 @@ BRIDGE_DELAY = "30p"
 CONTROLLER_INPUTS = ["clk_logic", "rst_n", "start", "pattern"] + ["q%d_logic" % bit for bit in range(15, -1, -1)]
 PINS = ["a3", "a2", "a1", "a0", "we", "test"] + ["d%d" % bit for bit in range(15, -1, -1)]
 RESULTS = ["fail%d" % bit for bit in range(15, -1, -1)] + ["done"]
+
+
+def cycles():
+    """What the macro does in each cycle of the run: reads of row 0 while the controller idles
+    before and after its pass, then the checkerboard written, and each row test-read and read."""
+    sequence = [stimulus.Cycle(False, 0)] * 2
+    sequence += [stimulus.Cycle(True, row, stimulus.checkerboard(row)) for row in range(stimulus.ROWS)]
+    for row in range(stimulus.ROWS):
+        sequence += [stimulus.Cycle(False, row, test=True), stimulus.Cycle(False, row)]
+    sequence += [stimulus.Cycle(False, stimulus.ROWS - 1)] * (CYCLES - len(sequence))
+    return sequence
 
 
 def compile_controller(folder):
@@ -76,25 +87,19 @@ def level_pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def deck(env, skew):
+def deck(env, skew, scale=1.0):
     stop = CYCLES * stimulus.PERIOD_NS
-    data = " ".join("d%d" % bit for bit in range(stimulus.BITS))
-    outputs = " ".join("q%d" % bit for bit in range(stimulus.BITS))
     results = " ".join("v(%s)" % name for name in RESULTS)
+    sequence = cycles()
+    windows = Windows(sequence, scale=scale)
+    signals = "v(clk) v(xdut.sae) v(xdut.vddwl) %s" % results
     lines = [
         "* bist_cosim: self-test controller in d_cosim with the whole macro",
         ".include %s" % env["header"],
         ".include %s" % env["netlist"],
-        ".csparam vddc={vdd}",
-        ".include %s" % (ROOT / "cells" / "ricbo.spice"),
-        "",
-        "* SUPPLIES",
-        "Vdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "",
-        "* TESTER: CLOCK, RESET, START, PATTERN",
-        "Vclk clk_ideal 0 %s" % stimulus.clock(CYCLES),
-        "Xbclk clk_ideal 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
+        macro(sequence, str(ROOT / "cells" / "ricbo.spice"), driven=True),
+        windows.comb(),
+        "* TESTER: RESET, START, PATTERN",
         "Vrst rst_ideal 0 %s" % level_pwl([(0, False), (RESET_RELEASE_NS, True)]),
         "Vstart start_ideal 0 %s" % level_pwl([(0, False), (START_NS[0], True), (START_NS[1], False)]),
         "Vpattern pattern_ideal 0 0",
@@ -110,27 +115,17 @@ def deck(env, skew):
         "Abist [%s] [%s] controller" % (" ".join(CONTROLLER_INPUTS),
                                        " ".join(name + "_logic" for name in PINS + RESULTS)),
         "",
-        "* CONTROLLER OUTPUTS TO THE MACRO PINS THROUGH KIT BUFFERS",
+        "* CONTROLLER OUTPUTS TO THE MACRO'S PIN BUFFERS",
         "Aout [%s] [%s] to_pin" % (" ".join(name + "_logic" for name in PINS + RESULTS),
                                    " ".join(name + "_ideal" for name in PINS) + " " + " ".join(RESULTS)),
     ]
-    lines += ["Xb%s %s_ideal 0 0 vbench vbench %s sky130_fd_sc_hd__buf_2" % (name, name, name) for name in PINS]
-    lines += [
-        "",
-        "* MACRO",
-        "Xdut vdd 0 clk we test a0 a1 a2 a3 %s %s ricbo" % (data, outputs),
-        "",
-        "* Q LOADS",
-    ]
-    lines += ["Xload%d 0 q%d 0 0 vbench vbench load%d sky130_fd_sc_hd__dfxtp_1" % (bit, bit, bit)
-              for bit in range(stimulus.BITS)]
     # ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is in it.
     # xtrtol keeps the step control of the other decks.
     lines += ["", ".control", "set num_threads=1", "set xtrtol=7", "option klu"]
     lines += weak_cell.skew_lines("xdut.xarray.xc%d_%d.xleft" % (WEAK_ROW, WEAK_COLUMN), skew)
-    lines += ["save v(clk) %s" % results,
-              "tran 0.2n %gn 0 %s" % (stop, MAX_STEP),
-              "wrdata %s v(clk) %s" % (TABLE, results),
+    lines += ["save %s" % signals,
+              windows.tran(stop),
+              "wrdata %s %s" % (TABLE, signals),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -157,8 +152,11 @@ def main():
         if line.startswith("delvto_"):
             print(line)
 
-    time, columns = spice.read_table(Path(env["dir"]) / TABLE, 1 + len(RESULTS))
-    word, done = fail_map(time, columns[:, 1:], env["vdd"])
+    time, columns = spice.read_table(Path(env["dir"]) / TABLE, 3 + len(RESULTS))
+    windows = Windows(cycles())
+    windows.check_sense(time, columns[:, 1], env["vdd"])
+    windows.check_stress(time, columns[:, 2], env["vdd"])
+    word, done = fail_map(time, columns[:, 3:], env["vdd"])
     correct = stimulus.BITS - bin((word ^ EXPECTED_MAP) & stimulus.MASK).count("1")
     print("fail map 0x%04x, expected 0x%04x" % (word, EXPECTED_MAP))
     print("done = %d" % done)

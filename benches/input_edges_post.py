@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from march_post import bits_correct  # noqa: E402
 from ricbo import stimulus  # noqa: E402
+from ricbo.deck import Windows  # noqa: E402
 from ricbo.spice import read_table  # noqa: E402
 
 
@@ -23,8 +24,9 @@ def counts(folder, vdd):
     cycles = stimulus.input_edges()
     found = {}
     for offset in stimulus.LAUNCH_OFFSETS_PS:
-        time, columns = read_table(Path(folder) / table_name(offset), 1 + stimulus.BITS)
-        found[offset], _ = bits_correct(time, columns[:, 1:], vdd, cycles)
+        time, columns = read_table(Path(folder) / table_name(offset), 2 + stimulus.BITS)
+        Windows(cycles).check_sense(time, columns[:, 1], vdd)
+        found[offset], _ = bits_correct(time, columns[:, 2:], vdd, cycles)
     return found
 
 

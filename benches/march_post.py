@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ricbo import stimulus, waveform  # noqa: E402
+from ricbo.deck import Windows  # noqa: E402
 from ricbo.spice import read_table  # noqa: E402
 
 
@@ -37,12 +38,14 @@ def held_wrong(time, q, vdd, cycles):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, columns = read_table(folder / "march_q.txt", 1 + stimulus.BITS)
+    time, columns = read_table(folder / "march_q.txt", 2 + stimulus.BITS)
     cycles = stimulus.march()
-    correct, total = bits_correct(time, columns[:, 1:], vdd, cycles)
+    fired = Windows(cycles).check_sense(time, columns[:, 1], vdd)
+    correct, total = bits_correct(time, columns[:, 2:], vdd, cycles)
+    print("sense_firings = %d" % len(fired))
     print("bits_read = %d" % total)
     print("bits_correct = %d" % correct)
-    print("q_held_wrong = %d" % held_wrong(time, columns[:, 1:], vdd, cycles))
+    print("q_held_wrong = %d" % held_wrong(time, columns[:, 2:], vdd, cycles))
 
 
 if __name__ == "__main__":

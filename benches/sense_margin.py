@@ -7,19 +7,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ricbo import spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import macro  # noqa: E402
+from ricbo.deck import Windows, macro  # noqa: E402
 import sense_offset  # noqa: E402
 
 
 # SPLIT AT SAE IN THE MACRO
 
-def split_deck(env, table):
+def split_deck(env, table, scale=1.0):
     sequence = stimulus.sense()
+    windows = Windows(sequence, scale=scale)
     bitlines = " ".join("v(xdut.bl%d) v(xdut.blb%d)" % (column, column) for column in range(stimulus.BITS))
     lines = ["* sense_margin: bitline split at SAE in reads of the far row and row 0",
              ".include %s" % env["header"], ".include %s" % env["netlist"],
-             macro(sequence, str(ROOT / "cells" / "ricbo.spice")), ".control", "set num_threads=1", "option klu",
-             "save v(xdut.sae) " + bitlines, "tran 0.05n %gn" % (len(sequence) * stimulus.PERIOD_NS),
+             macro(sequence, str(ROOT / "cells" / "ricbo.spice")), windows.comb(),
+             ".control", "set num_threads=1", "option klu",
+             "save v(xdut.sae) " + bitlines, windows.tran(len(sequence) * stimulus.PERIOD_NS, 0.05),
              "wrdata %s v(xdut.sae) %s" % (table, bitlines), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -60,6 +62,7 @@ def main():
     table = "sense_split.txt"
     spice.run(split_deck(env, table), env["dir"], "sense_split")
     time, columns = spice.read_table(Path(env["dir"]) / table, 1 + 2 * stimulus.BITS)
+    Windows(stimulus.sense()).check_sense(time, columns[:, 0], env["vdd"])
     split = 1e3 * splits(time, columns[:, 0], columns[:, 1:], env["vdd"], stimulus.sense()).min()
     lowest = bitline_minimum(time, columns[:, 1:], stimulus.sense())
 

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ricbo import butterfly, spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import MAX_STEP, macro  # noqa: E402
+from ricbo.deck import Windows, macro  # noqa: E402
 
 ROW, COLUMN = 5, 6          # an inner cell, with neighbours on every side
 FIELD_TEMP = 125.0
@@ -81,15 +81,17 @@ def cycles():
     return sequence
 
 
-def macro_deck(env, skew, table, half="left"):
+def macro_deck(env, skew, table, half="left", scale=1.0):
     sequence = cycles()
-    outputs = " ".join("v(q%d)" % bit for bit in range(stimulus.BITS))
+    windows = Windows(sequence, scale=scale)
+    signals = "v(clk) v(xdut.sae) v(xdut.vddwl) " + " ".join("v(q%d)" % bit for bit in range(stimulus.BITS))
     lines = ["* weak_cell: whole macro with one skewed cell",
              ".include %s" % env["header"], ".include %s" % env["netlist"],
-             macro(sequence, str(ROOT / "cells" / "ricbo.spice")), ".control", "set num_threads=1", "option klu"]
+             macro(sequence, str(ROOT / "cells" / "ricbo.spice")), windows.comb(),
+             ".control", "set num_threads=1", "option klu"]
     lines += skew_lines("xdut.xarray.xc%d_%d.x%s" % (ROW, COLUMN, half), skew)
-    lines += ["save v(clk) " + outputs, "tran 0.2n %gn 0 %s" % (len(sequence) * stimulus.PERIOD_NS, MAX_STEP),
-              "wrdata %s v(clk) %s" % (table, outputs), ".endc", ".end", ""]
+    lines += ["save " + signals, windows.tran(len(sequence) * stimulus.PERIOD_NS),
+              "wrdata %s %s" % (table, signals), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -125,8 +127,11 @@ def main(half="left"):
     for line in log.splitlines():
         if line.startswith("delvto_"):
             print(line)
-    time, columns = spice.read_table(Path(env["dir"]) / table, 1 + stimulus.BITS)
-    weak, neighbours = flips(time, columns[:, 1:], env["vdd"], cycles())
+    time, columns = spice.read_table(Path(env["dir"]) / table, 3 + stimulus.BITS)
+    windows = Windows(cycles())
+    windows.check_sense(time, columns[:, 1], env["vdd"])
+    windows.check_stress(time, columns[:, 2], env["vdd"])
+    weak, neighbours = flips(time, columns[:, 3:], env["vdd"], cycles())
     print("weak_flips = %d" % weak)
     print("neighbour_flips = %d" % neighbours)
 

@@ -54,3 +54,16 @@ def crossing(time, values, level, rising, after=None, before=None):
         raise MeasureError("no %s crossing of %g V between %s and %s" % ("rising" if rising else "falling", level, after, before))
     k = hits[0]
     return t[k] + (t[k + 1] - t[k]) * (0 - v[k]) / (v[k + 1] - v[k])
+
+
+def crossings(time, values, level, rising):
+    """Every time the waveform crosses level in the given direction."""
+    time, values = _check(time, values)
+    if values.ndim != 1:
+        raise MeasureError("crossings takes one waveform")
+    v = values - level
+    if rising:
+        hits = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    return time[hits] + (time[hits + 1] - time[hits]) * (0 - v[hits]) / (v[hits + 1] - v[hits])

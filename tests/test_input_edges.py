@@ -26,7 +26,12 @@ def write_tables(folder, wrong=None):
             start = (stimulus.rise_ns(index) + 2.0) * 1e-9
             for bit in range(stimulus.BITS):
                 q[time >= start, bit] = VDD * (word >> bit & 1)
-        columns = [time, np.zeros_like(time)] + [value for bit in range(stimulus.BITS) for value in (time, q[:, bit])]
+        sae = np.zeros_like(time)
+        for index, _ in stimulus.expected_reads(cycles):
+            fire = (stimulus.rise_ns(index) + 1.2) * 1e-9
+            sae[(time >= fire) & (time < fire + 1e-9)] = VDD
+        columns = [time, np.zeros_like(time), time, sae]
+        columns += [value for bit in range(stimulus.BITS) for value in (time, q[:, bit])]
         np.savetxt(folder / input_edges_post.table_name(offset), np.column_stack(columns))
 
 
