@@ -6,8 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ricbo import butterfly, correlation, spice  # noqa: E402
-import wlcore_boost  # noqa: E402
+from ricbo import butterfly, correlation, spice, wlcore_boost  # noqa: E402
 
 CELLS = 200
 STEP = 0.005             # input sweep step, V

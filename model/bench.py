@@ -6,12 +6,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import wlcore_boost  # noqa: E402
 from model import boost, cell, devices, population, screen, statistics  # noqa: E402
 from model.statistics import SamplingError  # noqa: E402
-from ricbo import spice, waveform  # noqa: E402
+from ricbo import spice, waveform, wlcore_boost  # noqa: E402
 
 TEST_TEMP = 25.0             # boosted read, C
 CELLS = 200                  # transistor population for the field agreement

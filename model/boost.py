@@ -1,17 +1,11 @@
 import re
-import sys
 from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT / "benches") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches"))
-
-import wlcore_boost  # noqa: E402
-from ricbo import waveform  # noqa: E402
-from ricbo.spice import SimulationError, read_table  # noqa: E402
+from ricbo import waveform, wlcore_boost
+from ricbo.spice import SimulationError, read_table
 
 # CHARGE STEP
 # A current ramp puts a known charge on the floating VDDWL where the kick would come, with
@@ -99,13 +93,8 @@ def deck(header, netlist, vdd, temp, unit_size):
         circuit = circuit.replace(old, new)
     current = STEP_CHARGE / (STEP_END - STEP_START)
     width, length = unit_size
-    lines = [
-        "* model: booster terms at %g V and %g C" % (vdd, temp),
-        ".include %s" % Path(header).resolve(),
-        ".temp %g" % temp,
-        ".param vdd=%g" % vdd,
-        ".include %s" % Path(netlist).resolve(),
-        circuit,
+    lines = wlcore_boost.head("* model: booster terms at %g V and %g C" % (vdd, temp), header, netlist, vdd, temp,
+                              circuit) + [
         "",
         "* ROW SELECT SWITCH, CHARGE STEP, MIM UNIT PROBE",
         ".param rowgain=1",

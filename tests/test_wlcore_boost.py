@@ -5,11 +5,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from ricbo.spice import SimulationError  # noqa: E402
-from wlcore_boost import figures, measure_boost  # noqa: E402
+from ricbo.wlcore_boost import figures, measure_boost  # noqa: E402
 
 VDD = 1.62
 
@@ -76,14 +75,14 @@ def test_missing_header_fails(tmp_path):
 
 
 def test_population_word_line_carries_the_wire_estimate():
-    import wlcore_boost
+    from ricbo import wlcore_boost
     lines = wlcore_boost.circuit().splitlines()
     assert ".param wlwire=%gf" % wlcore_boost.WORDLINE_WIRE_FF in lines
     assert wlcore_boost.NO_WIRE not in lines
 
 
 def test_bench_without_its_wire_parameter_fails(tmp_path, monkeypatch):
-    import wlcore_boost
+    from ricbo import wlcore_boost
     bench = tmp_path / "wlcore.sp"
     bench.write_text("title\n" + wlcore_boost.BENCH.read_text().split("\n", 1)[1].replace(wlcore_boost.NO_WIRE, ""))
     monkeypatch.setattr(wlcore_boost, "BENCH", bench)

@@ -4,9 +4,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "cells"))
+if str(ROOT / "cells") not in sys.path:
+    sys.path.insert(0, str(ROOT / "cells"))
 
 from make_netlists import WORDLINE_WIRE_FF  # noqa: E402
 from ricbo import waveform  # noqa: E402
@@ -44,15 +43,23 @@ def circuit():
     return body.split(".control", 1)[0]
 
 
-def deck(header_path, netlist_path, vdd, temp):
-    # The .temp and .param after the header override its own.
-    return "\n".join([
-        "ricbo word-line core, boost at %g V and %g C" % (vdd, temp),
+def head(title, header_path, netlist_path, vdd, temp, body=None):
+    """Title, models, supply and temperature, and the core bench's circuit (or an edited copy).
+
+    The .temp and .param after the header override its own."""
+    return [
+        title,
         ".include %s" % Path(header_path).resolve(),
         ".temp %g" % temp,
         ".param vdd=%g" % vdd,
         ".include %s" % Path(netlist_path).resolve(),
-        circuit(),
+        circuit() if body is None else body,
+    ]
+
+
+def deck(header_path, netlist_path, vdd, temp):
+    return "\n".join(head("ricbo word-line core, boost at %g V and %g C" % (vdd, temp),
+                          header_path, netlist_path, vdd, temp) + [
         ".control",
         "set num_threads=1",
         "save " + " ".join(SIGNALS),
