@@ -7,12 +7,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # run side by side in the 24 GB that every machine here has.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 GENERATED := cells/ricbo_array.spice cells/ricbo.spice benches/march.sp benches/input_edges.sp \
+	benches/access.sp benches/boost.sp benches/march_half.sp benches/access_half.sp \
 	tests/cases/march_flipped_column.sp
 WLCORE_GDS := build/layout/ricbo_wlcore.gds
 BITCELL_GDS := build/layout/ricbo_halfcell.gds build/layout/ricbo_bitcell.gds
 LAYOUT := $(WLCORE_GDS) $(BITCELL_GDS)
 
-.PHONY: all netlists layout layout-png plots main test pytest signoff march-flipped crossings crossing-runs \
+.PHONY: all netlists layout layout-png plots main test pytest signoff march-flipped crossings crossing-runs convergence \
 	input-edges input-edge-runs weak-right test-overstress clean
 
 all: netlists layout main
@@ -22,7 +23,8 @@ netlists: $(GENERATED)
 cells/ricbo_array.spice cells/ricbo.spice: cells/make_netlists.py
 	$(PYTHON) cells/make_netlists.py
 
-benches/march.sp benches/input_edges.sp tests/cases/march_flipped_column.sp: benches/make_decks.py ricbo/stimulus.py ricbo/deck.py
+benches/march.sp benches/input_edges.sp benches/access.sp benches/boost.sp benches/march_half.sp \
+benches/access_half.sp tests/cases/march_flipped_column.sp &: benches/make_decks.py ricbo/stimulus.py ricbo/deck.py
 	$(PYTHON) benches/make_decks.py
 
 # Magic returns 0 even when the script stops part way, so the GDS is checked too.
@@ -163,3 +165,11 @@ test-overstress: netlists layout
 
 clean:
 	rm -rf build
+
+# Every whole-macro figure that the step could move, rerun at half the fine and loose steps.
+# Fails if a figure moves by more than its tolerance (bits none, supply current 0.3 %,
+# access 1 %). About 2 CPU hours, two runs side by side.
+convergence: netlists layout
+	@mkdir -p build
+	@$(PYTHON) benches/convergence.py --out build/convergence > build/convergence.txt; status=$$?; \
+		cat build/convergence.txt; exit $$status

@@ -8,7 +8,6 @@ from ricbo import stimulus, waveform  # noqa: E402
 from ricbo.deck import Windows  # noqa: E402
 from ricbo.spice import read_table  # noqa: E402
 
-FIRST_MEASURED_READ = 3   # the read at cycle 2 starts from an unknown Q
 
 
 def access_times(time, clk, q, vdd, reads):
@@ -35,7 +34,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, columns = read_table(folder / "access_q.txt", 2 + stimulus.BITS)
-    Windows(stimulus.access()).check_sense(time, columns[:, 1], vdd)
+    _, longest = Windows(stimulus.access()).check_sense(time, columns[:, 1], vdd)
+    print("firing_step_ps = %.3f" % longest)
     reads = stimulus.expected_reads(stimulus.access())
     rise, fall = access_times(time, columns[:, 0], columns[:, 2:], vdd, reads)
     print("access_rise_ns = %.4f" % (rise * 1e9))

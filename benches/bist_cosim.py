@@ -1,3 +1,4 @@
+import argparse
 import re
 import subprocess
 import sys
@@ -38,7 +39,7 @@ RESULTS = ["fail%d" % bit for bit in range(15, -1, -1)] + ["done"]
 def cycles():
     """What the macro does in each cycle of the run: reads of row 0 while the controller idles
     before and after its pass, then the checkerboard written, and each row test-read and read."""
-    sequence = [stimulus.Cycle(False, 0)] * 2
+    sequence = [stimulus.PROBE, stimulus.Cycle(False, 0)]
     sequence += [stimulus.Cycle(True, row, stimulus.checkerboard(row)) for row in range(stimulus.ROWS)]
     for row in range(stimulus.ROWS):
         sequence += [stimulus.Cycle(False, row, test=True), stimulus.Cycle(False, row)]
@@ -121,12 +122,10 @@ def deck(env, skew, scale=1.0):
     ]
     # ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is in it.
     # xtrtol keeps the step control of the other decks.
-    lines += ["", ".control", "set num_threads=1", "set xtrtol=7", "option klu"]
-    lines += weak_cell.skew_lines("xdut.xarray.xc%d_%d.xleft" % (WEAK_ROW, WEAK_COLUMN), skew)
-    lines += ["save %s" % signals,
-              windows.tran(stop),
-              "wrdata %s %s" % (TABLE, signals),
-              ".endc", ".end", ""]
+    lines += ["", ".control", "set num_threads=1", "set xtrtol=7"]
+    lines += windows.control(stop, signals,
+                             setup=weak_cell.skew_lines("xdut.xarray.xc%d_%d.xleft" % (WEAK_ROW, WEAK_COLUMN), skew))
+    lines += ["wrdata %s %s" % (TABLE, signals), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -140,22 +139,24 @@ def fail_map(time, levels, vdd):
     return word, int(bits[16])
 
 
-def main():
+def main(scale=1.0):
     env = spice.environment()
     skew, weak_snm, unskewed_snm = weak_cell.find_skew(env)
     print("skew_mv = %.2f" % (1e3 * skew))
     print("weak_field_snm_mv = %.2f" % weak_snm)
 
     compile_controller(env["dir"])
-    log = spice.run(deck(env, skew), env["dir"], "bist_cosim", timeout=3600)
+    log = spice.run(deck(env, skew, scale), env["dir"], "bist_cosim", timeout=3600)
     for line in log.splitlines():
         if line.startswith("delvto_"):
             print(line)
 
     time, columns = spice.read_table(Path(env["dir"]) / TABLE, 3 + len(RESULTS))
     windows = Windows(cycles())
-    windows.check_sense(time, columns[:, 1], env["vdd"])
-    windows.check_stress(time, columns[:, 2], env["vdd"])
+    _, firing = windows.check_sense(time, columns[:, 1], env["vdd"])
+    _, opening = windows.check_stress(time, columns[:, 2], env["vdd"])
+    print("firing_step_ps = %.3f" % firing)
+    print("opening_step_ps = %.3f" % opening)
     word, done = fail_map(time, columns[:, 3:], env["vdd"])
     correct = stimulus.BITS - bin((word ^ EXPECTED_MAP) & stimulus.MASK).count("1")
     print("fail map 0x%04x, expected 0x%04x" % (word, EXPECTED_MAP))
@@ -165,8 +166,12 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="fine and loose time steps times this (0.5 for the convergence rerun)")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.scale)
     except (spice.SimulationError, waveform.MeasureError, ValueError) as error:
         print("bist_cosim: %s" % error, file=sys.stderr)
         sys.exit(1)

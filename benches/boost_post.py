@@ -55,8 +55,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, columns = read_table(folder / "boost_wl.txt", 7)
     windows = Windows(stimulus.boost())
-    windows.check_sense(time, columns[:, 5], vdd)
-    windows.check_stress(time, columns[:, 2], vdd)
+    _, firing = windows.check_sense(time, columns[:, 5], vdd)
+    _, opening = windows.check_stress(time, columns[:, 2], vdd)
+    print("firing_step_ps = %.3f" % firing)
+    print("opening_step_ps = %.3f" % opening)
     test_cycle = [index for index, cycle in enumerate(stimulus.boost()) if cycle.test][0]
     figures = boost_figures(time, columns[:, 0], columns[:, 1], columns[:, 2], vdd, test_cycle, columns[:, 6])
     for name, value in figures.items():

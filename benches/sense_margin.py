@@ -20,9 +20,9 @@ def split_deck(env, table, scale=1.0):
     lines = ["* sense_margin: bitline split at SAE in reads of the far row and row 0",
              ".include %s" % env["header"], ".include %s" % env["netlist"],
              macro(sequence, str(ROOT / "cells" / "ricbo.spice")), windows.comb(),
-             ".control", "set num_threads=1", "option klu",
-             "save v(xdut.sae) " + bitlines, windows.tran(len(sequence) * stimulus.PERIOD_NS, 0.05),
-             "wrdata %s v(xdut.sae) %s" % (table, bitlines), ".endc", ".end", ""]
+             ".control", "set num_threads=1"]
+    lines += windows.control(len(sequence) * stimulus.PERIOD_NS, "v(xdut.sae) " + bitlines, print_ns=0.05)
+    lines += ["wrdata %s v(xdut.sae) %s" % (table, bitlines), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -62,7 +62,8 @@ def main():
     table = "sense_split.txt"
     spice.run(split_deck(env, table), env["dir"], "sense_split")
     time, columns = spice.read_table(Path(env["dir"]) / table, 1 + 2 * stimulus.BITS)
-    Windows(stimulus.sense()).check_sense(time, columns[:, 0], env["vdd"])
+    _, firing = Windows(stimulus.sense()).check_sense(time, columns[:, 0], env["vdd"])
+    print("firing_step_ps = %.3f" % firing)
     split = 1e3 * splits(time, columns[:, 0], columns[:, 1:], env["vdd"], stimulus.sense()).min()
     lowest = bitline_minimum(time, columns[:, 1:], stimulus.sense())
 

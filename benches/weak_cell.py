@@ -74,7 +74,7 @@ def find_skew(env):
 def cycles():
     """Checkerboard and its inverse in the weak row, each test-read and then read (both stored states)."""
     rows = (ROW - 1, ROW, ROW + 1)
-    sequence = [stimulus.Cycle(True, row, stimulus.checkerboard(row)) for row in rows]
+    sequence = [stimulus.PROBE] + [stimulus.Cycle(True, row, stimulus.checkerboard(row)) for row in rows]
     sequence += [stimulus.Cycle(False, ROW, test=True)] + [stimulus.Cycle(False, row) for row in rows]
     sequence += [stimulus.Cycle(True, ROW, stimulus.checkerboard(ROW, inverse=True)),
                  stimulus.Cycle(False, ROW, test=True), stimulus.Cycle(False, ROW)]
@@ -88,10 +88,10 @@ def macro_deck(env, skew, table, half="left", scale=1.0):
     lines = ["* weak_cell: whole macro with one skewed cell",
              ".include %s" % env["header"], ".include %s" % env["netlist"],
              macro(sequence, str(ROOT / "cells" / "ricbo.spice")), windows.comb(),
-             ".control", "set num_threads=1", "option klu"]
-    lines += skew_lines("xdut.xarray.xc%d_%d.x%s" % (ROW, COLUMN, half), skew)
-    lines += ["save " + signals, windows.tran(len(sequence) * stimulus.PERIOD_NS),
-              "wrdata %s %s" % (table, signals), ".endc", ".end", ""]
+             ".control", "set num_threads=1"]
+    lines += windows.control(len(sequence) * stimulus.PERIOD_NS, signals,
+                             setup=skew_lines("xdut.xarray.xc%d_%d.x%s" % (ROW, COLUMN, half), skew))
+    lines += ["wrdata %s %s" % (table, signals), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -113,7 +113,7 @@ def flips(time, q, vdd, sequence):
     return weak, neighbours
 
 
-def main(half="left"):
+def main(half="left", scale=1.0):
     env = spice.environment()
     skew, weak_snm, unskewed_snm = find_skew(env)
     print("skew_mv = %.2f" % (1e3 * skew))
@@ -123,14 +123,16 @@ def main(half="left"):
         raise spice.SimulationError("the skewed cell's field SNM %.1f mV is outside %s" % (weak_snm, TARGET_MV))
 
     table = "weak_q.txt"
-    log = spice.run(macro_deck(env, skew, table, half), env["dir"], "weak_macro")
+    log = spice.run(macro_deck(env, skew, table, half, scale), env["dir"], "weak_macro")
     for line in log.splitlines():
         if line.startswith("delvto_"):
             print(line)
     time, columns = spice.read_table(Path(env["dir"]) / table, 3 + stimulus.BITS)
     windows = Windows(cycles())
-    windows.check_sense(time, columns[:, 1], env["vdd"])
-    windows.check_stress(time, columns[:, 2], env["vdd"])
+    _, firing = windows.check_sense(time, columns[:, 1], env["vdd"])
+    _, opening = windows.check_stress(time, columns[:, 2], env["vdd"])
+    print("firing_step_ps = %.3f" % firing)
+    print("opening_step_ps = %.3f" % opening)
     weak, neighbours = flips(time, columns[:, 3:], env["vdd"], cycles())
     print("weak_flips = %d" % weak)
     print("neighbour_flips = %d" % neighbours)
@@ -141,9 +143,11 @@ if __name__ == "__main__":
     # The skew search runs on a pair of bare half-cells, so its skew holds for either half.
     parser.add_argument("--half", choices=("left", "right"), default="left",
                         help="half-cell of the weak cell that takes the skew")
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="fine and loose time steps times this (0.5 for the convergence rerun)")
     arguments = parser.parse_args()
     try:
-        main(arguments.half)
+        main(arguments.half, arguments.scale)
     except (spice.SimulationError, waveform.MeasureError, ValueError) as error:
         print("weak_cell: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1,84 +1,157 @@
+import numpy as np
+
 from ricbo import stimulus, waveform
 
 # STEP CONTROL
-# ngspice cuts its step and its integration order at every breakpoint, so a PWL source with
-# a corner every few picoseconds over a window forces fine steps there, and its own step
-# control, under a loose bound, takes the rest of the cycle. The windows are measured from
-# each rising clock edge and must hold every sense firing and every kick at every corner;
-# the benches' post-scripts fail a run whose edge falls outside them.
+# ngspice cuts its step to a tenth of the gap to the next breakpoint after each breakpoint
+# and then at most doubles it, so a PWL source with a tooth every 8 ps gives steps of at most
+# about 4.5 ps where it runs (the steps climb 1, 2, 4 ps and so on up to the next tooth). Such
+# a comb runs over each sense firing and over the opening of each stress window, and ngspice's
+# own step control, under a loose bound, takes the rest of each cycle. The sense windows sit
+# where the probe read of the same run fired SAE, so they follow each corner; the
+# post-scripts measure the steps that every firing and every opening actually got, and void
+# the run where one was too long.
 SENSE_STEP_PS = 5.0             # half the sense latch's regeneration time constant (about 10 ps)
-SENSE_WINDOW_NS = (0.6, 2.6)    # SAE rise and the latch's decision
-STRESS_STEP_PS = 10.0           # half a boosted cell's regeneration time constant
-STRESS_WINDOW_NS = (1.0, 4.0)   # the kick and the opening of the stress window
-DECISION_NS = 0.5               # room after SAE for the latch to resolve inside its window
-OPENING_NS = 1.0                # room after the kick for the stress window to open
+STRESS_STEP_PS = 50.0           # under half a boosted cell's regeneration time constant (415 ps)
+TOOTH_PER_STEP = 1.6            # tooth spacing over the longest step it must allow
+LOOSE_STEP_NS = 1.0             # largest step outside the windows
+NOMINAL_SAE_NS = 1.5            # SAE after the rising edge, before the probe moves the windows
+SENSE_WINDOW_NS = (-0.1, 0.45)  # about each SAE rise
+STRESS_WINDOW_NS = (1.8, 5.6)   # after the rising edge of a test read: the kick and the opening
+PROBE_NS = 5.0                  # the probe run ends this long after its rising edge
+
+# Spans about each SAE rise and each kick that must have had fine steps
+FIRING_NS = (-0.05, 0.40)
+OPENING_NS = (-0.1, 1.5)
 KICK_THRESHOLD_V = 0.1          # VDDWL this far above VDD marks a kick
-LOOSE_STEP_NS = 0.2             # largest step outside the windows
 
 INPUTS = ["we", "test", "a0", "a1", "a2", "a3"] + ["d%d" % bit for bit in range(stimulus.BITS)]
 
 
 class Windows:
-    """Fine-step windows of a run, in ns, for a list of cycles and a step scale (1, or 0.5
-    for the convergence rerun)."""
+    """Fine-step windows of a run of cycles, in ns, at a step scale (1, or 0.5 for the
+    convergence rerun)."""
 
-    def __init__(self, cycles=None, count=None, scale=1.0, every_cycle=False):
-        if cycles is None and count is None:
-            raise ValueError("give the cycles or their count")
+    def __init__(self, cycles, scale=1.0):
+        self.cycles = cycles
         self.scale = scale
         self.sense = []
         self.stress = []
-        total = len(cycles) if cycles is not None else count
-        for index in range(total):
+        for index, cycle in enumerate(cycles):
             rise = stimulus.rise_ns(index)
-            cycle = cycles[index] if cycles is not None else None
-            if every_cycle or cycle.read:
-                self.sense.append((rise + SENSE_WINDOW_NS[0], rise + SENSE_WINDOW_NS[1]))
-            if every_cycle or cycle.test:
+            if cycle.fires:
+                self.sense.append((rise + NOMINAL_SAE_NS + SENSE_WINDOW_NS[0],
+                                   rise + NOMINAL_SAE_NS + SENSE_WINDOW_NS[1]))
+            if cycle.test:
                 self.stress.append((rise + STRESS_WINDOW_NS[0], rise + STRESS_WINDOW_NS[1]))
+        probes = [index for index, cycle in enumerate(cycles) if cycle.probe]
+        if self.sense and not probes:
+            raise ValueError("a run with reads needs a probe read to place its windows")
+        self.probe_index = probes[0] if probes else None
 
-    def corners(self):
-        """Breakpoint instants in ns, ascending, one comb over each window."""
+    @staticmethod
+    def _teeth(windows, step_ps, scale):
+        tooth = TOOTH_PER_STEP * step_ps * scale * 1e-3
         points = set()
-        for windows, step_ps in ((self.sense, SENSE_STEP_PS), (self.stress, STRESS_STEP_PS)):
-            step = step_ps * self.scale * 1e-3
-            for start, stop in windows:
-                count = int(round((stop - start) / step))
-                points.update(round(start + k * step, 6) for k in range(count + 1))
+        for start, stop in windows:
+            count = int(round((stop - start) / tooth))
+            points.update(round(start + k * tooth, 5) for k in range(count + 1))
         return sorted(points)
 
-    def comb(self):
-        """A PWL source with a corner at every breakpoint, on a node of its own."""
-        corners = self.corners()
-        pairs = ["0 0"] + ["%.6gn %s" % (at, "1m" if k % 2 else "0") for k, at in enumerate(corners)]
-        lines = ["* STEP COMB", "Vcomb comb 0 pwl("]
+    def corners(self):
+        """Breakpoint instants in ns: the sense comb before its shift, and the stress comb."""
+        return (self._teeth(self.sense, SENSE_STEP_PS, self.scale),
+                self._teeth(self.stress, STRESS_STEP_PS, self.scale))
+
+    @staticmethod
+    def _pwl(name, corners, delay=None):
+        pairs = ["0 0"] + ["%.5fn %s" % (at, "1m" if k % 2 else "0") for k, at in enumerate(corners)]
+        lines = ["V%s %s 0 pwl(" % (name, name)]
         for start in range(0, len(pairs), 8):
             lines.append("+ " + " ".join(pairs[start:start + 8]))
-        lines.append("+ )")
-        lines.append("Rcomb comb 0 1meg")
+        lines.append("+ )" + (" td={%s}" % delay if delay else ""))
+        lines.append("R%s %s 0 1meg" % (name, name))
+        return lines
+
+    def comb(self):
+        """The combs, each a PWL source with a corner at every tooth on a node of its own.
+
+        The sense comb starts a second late, out of the run, until the probe sets its shift."""
+        sense, stress = self.corners()
+        lines = ["* STEP COMBS", ".param sense_shift=1"]
+        if sense:
+            lines += self._pwl("sensecomb", sense, "sense_shift")
+        if stress:
+            lines += self._pwl("stresscomb", stress)
         return "\n".join(lines) + "\n"
+
+    def probe(self):
+        """Control lines: the probe read with loose steps, then the sense comb moved onto its SAE."""
+        if self.probe_index is None:
+            return []
+        rise = stimulus.rise_ns(self.probe_index)
+        return [
+            "* PROBE READ",
+            "save v(xdut.sae)",
+            "tran 0.1n %gn 0 %gn" % (rise + PROBE_NS, LOOSE_STEP_NS * self.scale),
+            "let half = vddc / 2",
+            "meas tran sense_probe when v(xdut.sae)=$&half rise=1 from=%gn" % rise,
+            "let shift = sense_probe - %gn" % (rise + NOMINAL_SAE_NS),
+            "let shift_ns = shift * 1e9",
+            'echo "sense_shift_ns = $&shift_ns"',
+            "alterparam sense_shift = $&shift",
+        ]
 
     def tran(self, stop_ns, print_ns=0.1):
         return "tran %gn %gn 0 %gn" % (print_ns, stop_ns, LOOSE_STEP_NS * self.scale)
 
+    def control(self, stop_ns, signals, setup=(), print_ns=0.1):
+        """Control lines from the probe to the run: reset drops the solver option and the
+        save list, and undoes any alter, so those come after it."""
+        return self.probe() + ["reset", "option klu"] + list(setup) + [
+            "save " + signals, self.tran(stop_ns, print_ns)]
 
     def check_sense(self, time, sae, vdd):
-        """Every SAE rise must leave its window room for the decision, or the run is void."""
+        """SAE rises (ns) and the longest step over any firing (ps).
+
+        SAE must rise once in every cycle that fires and in no other, and each firing must
+        have had the fine step, or the run is void."""
         rises = waveform.crossings(time, sae, vdd / 2, True) * 1e9
-        missed = outside(rises, [(start, stop - DECISION_NS) for start, stop in self.sense])
-        if missed:
-            raise waveform.MeasureError("SAE rises at %s ns, outside the fine-step windows"
-                                        % ", ".join("%.3f" % at for at in missed))
-        return rises
+        expected = [index for index, cycle in enumerate(self.cycles) if cycle.fires]
+        found = sorted(int((rise - stimulus.rise_ns(0)) // stimulus.PERIOD_NS) for rise in rises)
+        if found != expected:
+            raise waveform.MeasureError("SAE rose in cycles %s, not in the reads %s" % (found, expected))
+        longest = longest_step_ps(time, rises, FIRING_NS)
+        if longest > SENSE_STEP_PS * self.scale * 1.001:
+            raise waveform.MeasureError("a sense firing had a %.2f ps step, against %g ps"
+                                        % (longest, SENSE_STEP_PS * self.scale))
+        return rises, longest
 
     def check_stress(self, time, vddwl, vdd):
-        """Every kick must leave its window room for the stress window to open."""
+        """Kicks (ns) and the longest step over any stress-window opening (ps)."""
         kicks = waveform.crossings(time, vddwl, vdd + KICK_THRESHOLD_V, True) * 1e9
-        missed = outside(kicks, [(start, stop - OPENING_NS) for start, stop in self.stress])
-        if missed:
-            raise waveform.MeasureError("VDDWL kicks at %s ns, outside the fine-step windows"
-                                        % ", ".join("%.3f" % at for at in missed))
-        return kicks
+        missed = outside(kicks, [(start - OPENING_NS[0], stop - OPENING_NS[1]) for start, stop in self.stress])
+        if missed or len(kicks) != len(self.stress):
+            raise waveform.MeasureError("VDDWL kicks at %s ns, against %d test reads with windows %s"
+                                        % (", ".join("%.3f" % at for at in kicks), len(self.stress), self.stress))
+        longest = longest_step_ps(time, kicks, OPENING_NS)
+        if longest > STRESS_STEP_PS * self.scale * 1.001:
+            raise waveform.MeasureError("a stress-window opening had a %.2f ps step, against %g ps"
+                                        % (longest, STRESS_STEP_PS * self.scale))
+        return kicks, longest
+
+
+def longest_step_ps(time, events_ns, span_ns):
+    """Longest time step that overlaps the span around any event."""
+    steps = np.diff(time)
+    longest = 0.0
+    for event in events_ns:
+        start, stop = (event + span_ns[0]) * 1e-9, (event + span_ns[1]) * 1e-9
+        overlapping = (time[1:] > start) & (time[:-1] < stop)
+        if not overlapping.any():
+            raise waveform.MeasureError("no time step near the event at %.3f ns" % event)
+        longest = max(longest, float(steps[overlapping].max()))
+    return longest * 1e12
 
 
 def outside(events_ns, windows):

@@ -15,10 +15,23 @@ class Cycle:
     address: int
     data: int = 0
     test: bool = False
+    probe: bool = False
 
     @property
     def read(self):
+        """A normal read whose word is checked."""
+        return not self.write and not self.test and not self.probe
+
+    @property
+    def fires(self):
+        """The sense amplifiers fire: a normal read, or the probe read."""
         return not self.write and not self.test
+
+
+# Every sequence opens with a read of the unwritten row 0. Its word is never checked: it only
+# gives the deck the corner's sense timing, on which the fine-step windows of the later reads
+# are placed (ricbo.deck).
+PROBE = Cycle(False, 0, probe=True)
 
 
 def checkerboard(row, inverse=False):
@@ -28,7 +41,7 @@ def checkerboard(row, inverse=False):
 
 def march():
     """Checkerboard into every row; row by row read it and write the inverse; read every row."""
-    cycles = [Cycle(True, row, checkerboard(row)) for row in range(ROWS)]
+    cycles = [PROBE] + [Cycle(True, row, checkerboard(row)) for row in range(ROWS)]
     for row in range(ROWS):
         cycles.append(Cycle(False, row))
         cycles.append(Cycle(True, row, checkerboard(row, inverse=True)))
@@ -103,18 +116,18 @@ def pins(cycles):
 
 def access():
     """Rows 15 and 0 hold inverse words, so every Q toggles on every read after the first."""
-    cycles = [Cycle(True, 15, 0x5555), Cycle(True, 0, 0xAAAA)]
+    cycles = [PROBE, Cycle(True, 15, 0x5555), Cycle(True, 0, 0xAAAA)]
     return cycles + [Cycle(False, row) for row in (15, 0, 15, 0)]
 
 
 def boost():
     """Checkerboard into the far row, a test read of it, then a normal read."""
-    return [Cycle(True, 15, checkerboard(15)), Cycle(False, 15, test=True), Cycle(False, 15)]
+    return [PROBE, Cycle(True, 15, checkerboard(15)), Cycle(False, 15, test=True), Cycle(False, 15)]
 
 
 def input_edges():
     """Adjacent rows 7 and 8 (every address bit differs) written with inverse words and read back, then the same with the words swapped."""
-    cycles = []
+    cycles = [PROBE]
     for first in (0x5555, 0xAAAA):
         cycles += [Cycle(True, 7, first), Cycle(True, 8, first ^ MASK), Cycle(False, 7), Cycle(False, 8)]
     return cycles
@@ -122,4 +135,4 @@ def input_edges():
 
 def sense():
     """Far row and row 0 with inverse words, each written and then read."""
-    return [Cycle(True, 15, 0x5555), Cycle(False, 15), Cycle(True, 0, 0xAAAA), Cycle(False, 0)]
+    return [PROBE, Cycle(True, 15, 0x5555), Cycle(False, 15), Cycle(True, 0, 0xAAAA), Cycle(False, 0)]

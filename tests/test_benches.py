@@ -231,7 +231,8 @@ def test_q_must_hold_through_writes():
     cycles = stimulus.march()
     time, q = read_outputs(cycles, [2.0] * stimulus.BITS)
     assert march_post.held_wrong(time, q, VDD, cycles) == 0
-    rise = stimulus.rise_ns(17) * 1e-9            # the write after the first read of the read-write part
+    first_read = next(index for index, cycle in enumerate(cycles) if cycle.read)
+    rise = stimulus.rise_ns(first_read + 1) * 1e-9    # the write after the first read of the read-write part
     window = (time > rise + 2e-9) & (time < rise + 10e-9)
     q[window, 9] = VDD - q[window, 9]
     assert march_post.held_wrong(time, q, VDD, cycles) == 1

@@ -6,91 +6,172 @@ import pytest
 from ricbo import deck, stimulus, waveform
 
 VDD = 1.8
-STEP = 0.01e-9
+STEP = 0.02e-9
+FINE = 2e-12
 
 
-def sae_wave(cycles, fire_ns):
-    """SAE high for 1 ns from fire_ns after the rising edge of every read."""
-    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9 + STEP / 2, STEP)
+def grid(cycles, fire_ns, fine=FINE):
+    """Time points every 20 ps, and every `fine` over 1 ns from each firing and test read."""
+    stop = len(cycles) * stimulus.PERIOD_NS * 1e-9
+    parts = [np.arange(0.0, stop + STEP / 2, STEP)]
+    for index, cycle in enumerate(cycles):
+        if cycle.fires:
+            start = (stimulus.rise_ns(index) + fire_ns - 0.2) * 1e-9
+            parts.append(np.arange(start, start + 1e-9, fine))
+        if cycle.test:
+            start = stimulus.rise_ns(index) * 1e-9
+            parts.append(np.arange(start, start + 8e-9, fine))
+    return np.unique(np.round(np.concatenate(parts), 15))
+
+
+def sae_wave(cycles, fire_ns, fine=FINE):
+    """SAE high for 1 ns from fire_ns after the rising edge of every cycle that fires."""
+    time = grid(cycles, fire_ns, fine)
     sae = np.zeros_like(time)
     for index, cycle in enumerate(cycles):
-        if cycle.read:
+        if cycle.fires:
             start = (stimulus.rise_ns(index) + fire_ns) * 1e-9
             sae[(time >= start) & (time < start + 1e-9)] = VDD
     return time, sae
 
 
-def test_windows_cover_reads_only():
+# WINDOWS AND COMBS
+
+def test_every_firing_gets_a_window():
     cycles = stimulus.sense()
     windows = deck.Windows(cycles)
-    assert len(windows.sense) == sum(cycle.read for cycle in cycles)
+    assert len(windows.sense) == 3          # the probe read and the two checked reads
     assert windows.stress == []
+    assert windows.probe_index == 0
 
 
 def test_test_reads_get_a_stress_window():
-    windows = deck.Windows(stimulus.boost())
+    cycles = stimulus.boost()
+    windows = deck.Windows(cycles)
+    tested = [index for index, cycle in enumerate(cycles) if cycle.test]
     assert len(windows.stress) == 1
-    start, stop = windows.stress[0]
-    assert start == pytest.approx(stimulus.rise_ns(1) + deck.STRESS_WINDOW_NS[0])
+    assert windows.stress[0][0] == pytest.approx(stimulus.rise_ns(tested[0]) + deck.STRESS_WINDOW_NS[0])
 
 
-def test_comb_spacing_is_the_sense_step():
+def test_reads_without_a_probe_are_refused():
+    with pytest.raises(ValueError):
+        deck.Windows([stimulus.Cycle(True, 0, 1), stimulus.Cycle(False, 0)])
+
+
+def test_comb_spans_each_window_at_its_tooth():
     windows = deck.Windows(stimulus.sense())
-    corners = np.array(windows.corners())
-    first = corners[corners <= windows.sense[0][1] + 1e-9]
-    assert np.diff(first).max() == pytest.approx(deck.SENSE_STEP_PS * 1e-3)
-    width = deck.SENSE_WINDOW_NS[1] - deck.SENSE_WINDOW_NS[0]
-    assert len(first) == round(width / (deck.SENSE_STEP_PS * 1e-3)) + 1
+    sense, _ = windows.corners()
+    first = np.array([at for at in sense if at <= windows.sense[0][1] + 1e-9])
+    tooth = deck.TOOTH_PER_STEP * deck.SENSE_STEP_PS * 1e-3
+    assert np.diff(first).max() == pytest.approx(tooth)
+    assert first[0] == pytest.approx(windows.sense[0][0])
+    assert first[-1] == pytest.approx(windows.sense[0][1], abs=tooth)
 
 
-def test_half_scale_halves_the_comb_and_the_bound():
+def test_half_scale_doubles_the_teeth_and_halves_the_bound():
     whole = deck.Windows(stimulus.sense())
     half = deck.Windows(stimulus.sense(), scale=0.5)
-    assert len(half.corners()) == 2 * len(whole.corners()) - len(whole.sense)
+    assert len(half.corners()[0]) == pytest.approx(2 * len(whole.corners()[0]), rel=0.03)
     assert half.tran(80).endswith("%gn" % (deck.LOOSE_STEP_NS / 2))
 
 
-def test_comb_is_a_pwl_with_every_corner():
-    windows = deck.Windows(stimulus.sense())
-    text = windows.comb()
-    assert text.count("n ") + text.count("n\n") >= len(windows.corners())
+def test_sense_comb_waits_for_the_probe():
+    text = deck.Windows(stimulus.sense()).comb()
+    assert ".param sense_shift=1" in text
+    assert "td={sense_shift}" in text
     times = [float(value) for value in re.findall(r"([0-9.]+)n [01]m?", text)]
     assert times == sorted(times)
 
 
-def test_sae_inside_the_windows_passes():
+def test_probe_moves_the_comb_before_the_run():
+    lines = deck.Windows(stimulus.march()).control(1300, "v(clk)")
+    text = "\n".join(lines)
+    assert text.index("alterparam sense_shift") < text.index("reset") < text.index("tran 0.1n 1300n")
+    assert lines[-2] == "save v(clk)"
+    assert re.search(r"tran 0.1n 15n 0 %gn" % deck.LOOSE_STEP_NS, text)
+
+
+def test_setup_comes_after_the_reset():
+    lines = deck.Windows(stimulus.sense()).control(100, "v(clk)", setup=["alter something"])
+    assert lines.index("alter something") > lines.index("reset")
+
+
+# CHECKS
+
+def test_firings_with_fine_steps_pass():
     cycles = stimulus.sense()
     time, sae = sae_wave(cycles, 1.2)
-    rises = deck.Windows(cycles).check_sense(time, sae, VDD)
-    assert len(rises) == 2
+    rises, longest = deck.Windows(cycles).check_sense(time, sae, VDD)
+    assert len(rises) == 3
+    assert longest == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("fire_ns", [deck.SENSE_WINDOW_NS[0] - 0.2, deck.SENSE_WINDOW_NS[1] - 0.2])
-def test_sae_outside_the_windows_fails(fire_ns):
+def test_a_firing_with_long_steps_fails():
     cycles = stimulus.sense()
-    time, sae = sae_wave(cycles, fire_ns)
+    time, sae = sae_wave(cycles, 1.2, fine=8e-12)
     with pytest.raises(waveform.MeasureError):
         deck.Windows(cycles).check_sense(time, sae, VDD)
+
+
+def test_half_scale_asks_for_half_the_step():
+    cycles = stimulus.sense()
+    time, sae = sae_wave(cycles, 1.2, fine=4e-12)
+    deck.Windows(cycles).check_sense(time, sae, VDD)
+    with pytest.raises(waveform.MeasureError):
+        deck.Windows(cycles, scale=0.5).check_sense(time, sae, VDD)
 
 
 def test_sae_in_a_write_cycle_fails():
     cycles = stimulus.sense()
     time, sae = sae_wave(cycles, 1.2)
-    write = (stimulus.rise_ns(0) + 1.2) * 1e-9
+    write = (stimulus.rise_ns(1) + 1.2) * 1e-9
     sae[(time >= write) & (time < write + 1e-9)] = VDD
     with pytest.raises(waveform.MeasureError):
         deck.Windows(cycles).check_sense(time, sae, VDD)
 
 
+def test_a_read_without_sae_fails():
+    cycles = stimulus.sense()
+    time, sae = sae_wave(cycles, 1.2)
+    last = (stimulus.rise_ns(len(cycles) - 1)) * 1e-9
+    sae[time >= last] = 0.0
+    with pytest.raises(waveform.MeasureError):
+        deck.Windows(cycles).check_sense(time, sae, VDD)
+
+
+def kick_wave(cycles, kick_ns, fine=FINE):
+    time = grid(cycles, 1.2, fine)
+    vddwl = np.full_like(time, VDD)
+    for index, cycle in enumerate(cycles):
+        if cycle.test:
+            kick = (stimulus.rise_ns(index) + kick_ns) * 1e-9
+            vddwl[(time >= kick) & (time < kick + 5e-9)] = VDD + 0.3
+    return time, vddwl
+
+
+def test_kick_inside_its_window_passes():
+    cycles = stimulus.boost()
+    time, vddwl = kick_wave(cycles, 3.0)
+    kicks, longest = deck.Windows(cycles).check_stress(time, vddwl, VDD)
+    assert len(kicks) == 1
+    assert longest == pytest.approx(2.0)
+
+
 def test_kick_outside_the_stress_window_fails():
     cycles = stimulus.boost()
-    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, STEP)
-    vddwl = np.full_like(time, VDD)
-    kick = (stimulus.rise_ns(1) + deck.STRESS_WINDOW_NS[1] + 0.5) * 1e-9
-    vddwl[(time >= kick) & (time < kick + 5e-9)] = VDD + 0.3
+    time, vddwl = kick_wave(cycles, deck.STRESS_WINDOW_NS[1] + 0.5)
     with pytest.raises(waveform.MeasureError):
         deck.Windows(cycles).check_stress(time, vddwl, VDD)
 
+
+def test_missing_kick_fails():
+    cycles = stimulus.boost()
+    time = grid(cycles, 1.2)
+    with pytest.raises(waveform.MeasureError):
+        deck.Windows(cycles).check_stress(time, np.full_like(time, VDD), VDD)
+
+
+# MACRO
 
 def test_driven_macro_has_no_pin_sources():
     text = deck.macro(stimulus.sense(), "ricbo.spice", driven=True)

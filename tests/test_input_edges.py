@@ -7,17 +7,21 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import input_edges_post  # noqa: E402
-from ricbo import spice, stimulus, waveform  # noqa: E402
+from ricbo import deck, spice, stimulus, waveform  # noqa: E402
 
 VDD = 1.98
 STEP = 0.02e-9
+FINE = 2e-12
 
 
 def write_tables(folder, wrong=None):
     """Ideal Q 2 ns after each read's rising edge, one wrdata table an offset; wrong maps
     an offset to (read number, flipped bits)."""
     cycles = stimulus.input_edges()
-    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9 + STEP / 2, STEP)
+    parts = [np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9 + STEP / 2, STEP)]
+    parts += [np.arange((stimulus.rise_ns(index) + 1.0) * 1e-9, (stimulus.rise_ns(index) + 2.0) * 1e-9, FINE)
+              for index, cycle in enumerate(cycles) if cycle.fires]
+    time = np.unique(np.round(np.concatenate(parts), 15))
     for offset in stimulus.LAUNCH_OFFSETS_PS:
         q = np.zeros((time.size, stimulus.BITS))
         for number, (index, word) in enumerate(stimulus.expected_reads(cycles)):
@@ -27,7 +31,7 @@ def write_tables(folder, wrong=None):
             for bit in range(stimulus.BITS):
                 q[time >= start, bit] = VDD * (word >> bit & 1)
         sae = np.zeros_like(time)
-        for index, _ in stimulus.expected_reads(cycles):
+        for index in [index for index, cycle in enumerate(cycles) if cycle.fires]:
             fire = (stimulus.rise_ns(index) + 1.2) * 1e-9
             sae[(time >= fire) & (time < fire + 1e-9)] = VDD
         columns = [time, np.zeros_like(time), time, sae]
