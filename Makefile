@@ -14,6 +14,7 @@ BITCELL_GDS := build/layout/ricbo_halfcell.gds build/layout/ricbo_bitcell.gds
 LAYOUT := $(WLCORE_GDS) $(BITCELL_GDS)
 
 .PHONY: all netlists layout layout-png plots main test pytest signoff march-flipped crossings crossing-runs convergence \
+	crossing-marches march-crossing-runs \
 	input-edges input-edge-runs weak-right test-overstress clean
 
 all: netlists layout main
@@ -92,9 +93,10 @@ CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_vdd ss_rc_low ff_rc_high fast_
 	slow_n_fast_p_hot
 CROSSING_BENCHES := wlcore boost snm_mismatch sense_offset access sense_margin weak_cell
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
-# The march also runs at the skew corners' other temperature ends, where the cells' read
-# and write margins are not the locked worst cases.
-CROSSING_RUNS += build/crossings/march.fast_n_slow_p_cold.status build/crossings/march.slow_n_fast_p_hot.status
+# The march runs at every crossing, with the skew corners at their other temperature ends,
+# where the cells' read and write margins are not the locked worst cases.
+MARCH_CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),build/crossings/march.$(corner).status)
+CROSSING_RUNS += $(MARCH_CROSSING_RUNS)
 INPUT_EDGE_RUNS := build/input_edges/input_edges.ff.status build/input_edges/input_edges.ss.status
 WEAK_RIGHT_RUNS := build/weak_right/weak_cell_right.tt.status
 RUN_SOURCES := $(GENERATED) $(LAYOUT) $(wildcard cells/*.spice benches/*.sp benches/*.py ricbo/*.py) signoff/ricbo.toml
@@ -142,11 +144,16 @@ build/weak_right/%.status: $(RUN_SOURCES)
 	$(call run-bench,signoff/ricbo.toml,$(basename $*),$(patsubst .%,%,$(suffix $*)))
 
 crossing-runs: $(CROSSING_RUNS)
+march-crossing-runs: $(MARCH_CROSSING_RUNS)
 input-edge-runs: $(INPUT_EDGE_RUNS)
 
 crossings: netlists layout
 	@$(MAKE) --no-print-directory -j2 crossing-runs
 	$(call summarize,$(CROSSING_RUNS))
+
+crossing-marches: netlists layout
+	@$(MAKE) --no-print-directory -j2 march-crossing-runs
+	$(call summarize,$(MARCH_CROSSING_RUNS))
 
 input-edges: netlists layout
 	@$(MAKE) --no-print-directory -j2 input-edge-runs
