@@ -16,29 +16,85 @@ import sense_offset  # noqa: E402
 def split_deck(env, table, scale=1.0):
     sequence = stimulus.sense()
     windows = Windows(sequence, scale=scale)
-    bitlines = " ".join("v(xdut.bl%d) v(xdut.blb%d)" % (column, column) for column in range(stimulus.BITS))
+    vectors = ["v(xdut.sae)", "v(xdut.rbl)"]
+    vectors += ["v(xdut.bl%d) v(xdut.blb%d)" % (column, column) for column in range(stimulus.BITS)]
+    vectors += ["v(xdut.xsense%d.sbl) v(xdut.xsense%d.sblb)" % (column, column) for column in range(stimulus.BITS)]
     lines = ["* sense_margin: bitline split at SAE in reads of the far row and row 0",
              ".include %s" % env["header"], ".include %s" % env["netlist"],
              macro(sequence, str(ROOT / "cells" / "ricbo.spice")), windows.comb(),
              ".control", "set num_threads=1"]
-    lines += windows.control(len(sequence) * stimulus.PERIOD_NS, "v(xdut.sae) " + bitlines, print_ns=0.05)
-    lines += ["wrdata %s v(xdut.sae) %s" % (table, bitlines), ".endc", ".end", ""]
+    lines += windows.control(len(sequence) * stimulus.PERIOD_NS, " ".join(vectors), print_ns=0.05)
+    lines += ["wrdata %s %s" % (table, " ".join(vectors)), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def firings(time, sae, vdd, sequence):
+    """SAE's rise in each read, from its rising clock edge to half a period later."""
+    instants = []
+    for index, cycle in enumerate(sequence):
+        if cycle.read:
+            rise = stimulus.rise_ns(index) * 1e-9
+            instants.append(waveform.crossing(time, sae, vdd / 2, True, after=rise,
+                                              before=rise + stimulus.PERIOD_NS * 0.5e-9))
+    if not instants:
+        raise waveform.MeasureError("no read in the sequence")
+    return instants
 
 
 def splits(time, sae, bitlines, vdd, sequence):
     """|BL - BLB| of every column at each SAE rising edge, one row per read."""
     rows = []
+    for fire in firings(time, sae, vdd, sequence):
+        level = waveform.sample(time, bitlines, fire)[0]
+        rows.append(np.abs(level[0::2] - level[1::2]))
+    return np.array(rows)
+
+
+def latch_splits(time, sae, bitlines, sense_nodes, vdd, sequence):
+    """SBL - SBLB of every column as SAE (the amplifiers' FIRE) rises, signed so that it is
+    positive when it has the sign of BL - BLB; one row per read."""
+    rows = []
+    for fire in firings(time, sae, vdd, sequence):
+        lines = waveform.sample(time, bitlines, fire)[0]
+        nodes = waveform.sample(time, sense_nodes, fire)[0]
+        sign = np.sign(lines[0::2] - lines[1::2])
+        if np.any(sign == 0):
+            raise waveform.MeasureError("a column has no bitline split at SAE")
+        rows.append(sign * (nodes[0::2] - nodes[1::2]))
+    return np.array(rows)
+
+
+def read_conditions(time, sae, rbl, bitlines, vdd, sequence, before=50e-12):
+    """The read with the smallest split at SAE, as the offset bench repeats it: the lower
+    bitline's slew over the last 50 ps before SAE, RBL's slew from 80 to 40 % of VDD, the
+    split, and the lower bitline's fall from the rising edge to its lowest point."""
+    worst = None
     for index, cycle in enumerate(sequence):
         if not cycle.read:
             continue
         rise = stimulus.rise_ns(index) * 1e-9
-        fire = waveform.crossing(time, sae, vdd / 2, True, after=rise, before=rise + stimulus.PERIOD_NS * 0.5e-9)
+        end = rise + stimulus.PERIOD_NS * 0.5e-9
+        fire = waveform.crossing(time, sae, vdd / 2, True, after=rise, before=end)
         level = waveform.sample(time, bitlines, fire)[0]
-        rows.append(np.abs(level[0::2] - level[1::2]))
-    if not rows:
+        split = np.abs(level[0::2] - level[1::2])
+        column = int(np.argmin(split))
+        pair = bitlines[:, 2 * column:2 * column + 2]
+        lower = pair[:, int(np.argmin(level[2 * column:2 * column + 2]))]
+        earlier = waveform.sample(time, lower, fire - before)[0]
+        slew = (earlier - waveform.sample(time, lower, fire)[0]) / before
+        high = waveform.crossing(time, rbl, 0.8 * vdd, False, after=rise, before=end)
+        low = waveform.crossing(time, rbl, 0.4 * vdd, False, after=rise, before=end)
+        during = (time >= rise) & (time < end)
+        drop = waveform.sample(time, lower, rise)[0] - lower[during].min()
+        read = sense_offset.Read(slew=float(slew), replica_slew=float(0.4 * vdd / (low - high)),
+                                 split=float(split[column]), drop=float(drop))
+        if worst is None or read.split < worst.split:
+            worst = read
+    if worst is None:
         raise waveform.MeasureError("no read in the sequence")
-    return np.array(rows)
+    if not (worst.slew > 0 and worst.split > 0 and worst.drop >= worst.split):
+        raise waveform.MeasureError("the read is not a read: %r" % (worst,))
+    return worst
 
 
 def bitline_minimum(time, bitlines, sequence):
@@ -60,16 +116,25 @@ def bitline_minimum(time, bitlines, sequence):
 def main():
     env = spice.environment()
     table = "sense_split.txt"
+    sequence = stimulus.sense()
     spice.run(split_deck(env, table), env["dir"], "sense_split")
-    time, columns = spice.read_table(Path(env["dir"]) / table, 1 + 2 * stimulus.BITS)
-    _, firing = Windows(stimulus.sense()).check_sense(time, columns[:, 0], env["vdd"])
+    time, columns = spice.read_table(Path(env["dir"]) / table, 2 + 4 * stimulus.BITS)
+    sae, rbl = columns[:, 0], columns[:, 1]
+    bitlines = columns[:, 2:2 + 2 * stimulus.BITS]
+    sense_nodes = columns[:, 2 + 2 * stimulus.BITS:]
+    _, firing = Windows(sequence).check_sense(time, sae, env["vdd"])
     print("firing_step_ps = %.3f" % firing)
-    split = 1e3 * splits(time, columns[:, 0], columns[:, 1:], env["vdd"], stimulus.sense()).min()
-    lowest = bitline_minimum(time, columns[:, 1:], stimulus.sense())
+    split = 1e3 * splits(time, sae, bitlines, env["vdd"], sequence).min()
+    latch = 1e3 * latch_splits(time, sae, bitlines, sense_nodes, env["vdd"], sequence).min()
+    lowest = bitline_minimum(time, bitlines, sequence)
+    read = read_conditions(time, sae, rbl, bitlines, env["vdd"], sequence)
 
-    sigma = sense_offset.offset_sigma_mv(env)
+    sigma = sense_offset.offset_sigma_mv(env, read)
     print("split_mv = %.2f" % split)
+    print("latch_split_mv = %.2f" % latch)
     print("bitline_min_v = %.4f" % lowest)
+    print("bitline_slew_v_per_ns = %.3f" % (read.slew * 1e-9))
+    print("replica_slew_v_per_ns = %.3f" % (read.replica_slew * 1e-9))
     print("offset_sigma_mv = %.3f" % sigma)
     print("split_sigmas = %.3f" % (split / sigma))
 

@@ -1,5 +1,5 @@
 .subckt ricbo_control VDD VSS CLK WE TEST A0 A1 A2 A3 RBL CLKI CLKW AR0 AR1 AR2 AR3 RD TESTR WLEN PRE_N
-+ CLAMP_N SAE WLOFF WREN ISOLATE
++ CLAMP_N SAE WLOFF WREN ISOLATE GATE_B
 
 * CLOCK BUFFER
 XMN1 clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ one pin load toward the bench
@@ -23,8 +23,8 @@ XMN34 clkwn CLK nw3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XMN35 nw3 wel VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP34 clkwn CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP35 clkwn wel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMN37 CLKW clkwn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 flop clock pins, about 45 fF
-XMP37 CLKW clkwn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN37 CLKW clkwn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 16 flop clock pins and wire, about 55 fF, in under 0.1 ns
+XMP37 CLKW clkwn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT FLOPS
 XA0 A0 CLKI AR0 a0b VDD VSS ricbo_dff
@@ -71,16 +71,20 @@ XMP10 RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMP11 RBL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ holds RBL far above the trip against four fast cells
 
 * SENSE ENABLE
-* The trip inverter is the replica's threshold, so SAE fires when RBL is near VDD/2.
+* SAE is the foot gate of every amplifier, three stages from RBL, and GATE_B opens the SR
+* latches one stage later. The trip inverter's wide PMOS raises its threshold, so it trips
+* early on the falling RBL and rises fast.
 XMN12 rblb RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP12 rblb RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMN13 saeb rblb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMP13 saeb rblb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMN14 SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two inverters in each of 16 amplifiers; at 1.5 um the slower edge drew more crowbar current
-XMP14 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the NMOS, balanced edges
+XMP12 rblb RBL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN13 saeb rblb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ SAE, ISOLATE and WLOFF drivers, about 50 fF
+XMP13 saeb rblb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN14 SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 feet and the wire, about 90 fF
+XMP14 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN55 GATE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 64 NOR inputs and the wire, about 100 fF
+XMP55 GATE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ GATE_B's rise closes the gates after the firing, not timed
 
 * SENSE ISOLATION
-* ISOLATE rises with SAE, stays high while a write cycle's precharge is off so that no
+* ISOLATE rises just after SAE, stays high while a write cycle's precharge is off so that no
 * write driver drags a sense node, and falls four stages after SAE so that every foot is
 * off before the sense nodes meet the bitlines again. It opens in every precharge, after a
 * write too, because a sense node left low (at power-up, or isolated through writes) would
@@ -97,7 +101,7 @@ XMN29 saed3 saed2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMP29 saed3 saed2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN40 saed4 saed3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP40 saed4 saed3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMP50 ISOLATE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ 32 isolation gates, about 45 fF, as fast as SAE
+XMP50 ISOLATE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 32 isolation gates, about 75 fF; at 8 um they closed before SAE and lost half the split at sf, -40 C
 XMP51 ISOLATE saed4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP52 ISOLATE nwrite VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ closes in 0.15 ns, well before WREN
 XMN50 ISOLATE saeb ni1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -107,8 +111,8 @@ XMN52 ni2 nwrite VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * WORD-LINE TURN-OFF
 * Beside the SAE buffer, so the word lines start to fall as the amplifiers fire. RBL is held
 * above the trip in writes (DWL low) and test reads (clamped), so WLOFF acts only in reads.
-XMN26 WLOFF saeb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ 16 rows of NOR2 and turn-off gates, about 80 fF
-XMP26 WLOFF saeb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN26 WLOFF saeb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 rows of NOR2 and turn-off gates, about 80 fF; at 1.5/3 um WLOFF came 130 ps after SAE
+XMP26 WLOFF saeb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * WORD-LINE ENABLE, FALLS AT SAE OR AT THE FALLING EDGE
 XMN15 wlenb clkd nw1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -125,18 +129,18 @@ XMN18 wrenb WLEN nw2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XMN19 nw2 weq VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP18 wrenb WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP19 wrenb weq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMN20 WREN wrenb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 32 write-driver gates
-XMP20 WREN wrenb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN20 WREN wrenb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 32 write-driver gates of 1 um and wire, about 70 fF
+XMP20 WREN wrenb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRECHARGE, ONLY WHILE CLK AND WLEN ARE BOTH LOW
-XMP21 np1 CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMP22 pre WLEN np1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMP21 np1 CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ slow rise only delays the precharge, which has the low half cycle
+XMP22 pre WLEN np1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN21 pre CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN22 pre WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN23 preb pre VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP23 preb pre VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN24 pred preb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP24 pred preb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMN25 PRE_N pred VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 49 precharge gates, about 45 fF
-XMP25 PRE_N pred VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN25 PRE_N pred VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the precharge turns on within the low half cycle
+XMP25 PRE_N pred VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ 33 precharge gates and wire, about 40 fF; turns the precharge off before the word line rises
 .ends ricbo_control

@@ -1,6 +1,8 @@
-.subckt ricbo_senseamp VDD VSS SAE ISOLATE BL BLB Q
+.subckt ricbo_senseamp VDD VSS FIRE GATE_B ISOLATE BL BLB Q
 
 * ISOLATION
+* PMOS devices pass the split while the lower bitline is high. In a read it is above 1.4 V
+* when the feet turn on, at every corner, and falls towards 1 V only after ISOLATE is high.
 XMPIL BL ISOLATE SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; near minimum, small turn-off charge on the latch node
 XMPIR BLB ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to XMPIL
 
@@ -11,14 +13,6 @@ XMPL SBL SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMPR SBLB SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMPL
 XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; at 1 um, resolved latches reached Q too late at ss
 
-* FOOT DELAY
-* The foot follows SAE through two inverters so that it turns on only after the isolation devices are off.
-* ISOLATE falls four stages after SAE, so the foot is off before the sense nodes meet the bitlines.
-XMNE1 FIRE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; fast fall on SAE rise
-XMPE1 FIRE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; turns the foot off early on SAE fall
-XMNE2 FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; foot gate off
-XMPE2 FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; foot gate on in 20 ps
-
 * SR LATCH
 * Inverters buffer the sense nodes so that their load does not depend on the stored bit.
 XMNSET SET SBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small load on SBLB
@@ -26,23 +20,22 @@ XMPSET SET SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd
 XMNRST RESET SBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSET
 XMPRST RESET SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPSET
 * FIRING WINDOW
-* SET and RESET reach the SR latch only while SAE is high, so that a sense node that follows
-* its bitline outside the firing never moves Q. The gates sit behind the inverters, so the
-* sense nodes keep their load.
-XMNG GATE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two NOR inputs
-XMPG GATE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; balanced edges
+* SET and RESET reach the SR latch only while GATE_B is low, one stage after FIRE, so that a
+* sense node that follows its bitline outside the firing never moves Q. The gates sit behind
+* the inverters, so the sense nodes keep their load. FIRE and GATE_B come from the control,
+* one driver each for all 16 amplifiers.
 XMNSB SET_B SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMPSB SET_B SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; balanced edges
 XMNSG1 SET_G SET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; NOR of SET_B and GATE_B
 XMNSG2 SET_G GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSG1
-XMPSG1 NSG GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair at twice width
-XMPSG2 SET_G SET_B NSG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair at twice width
+XMPSG1 NSG GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; on before SET_B falls, so narrow: GATE_B drives 64 of these gates
+XMPSG2 SET_G SET_B NSG VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; the stack sets Q's rise, which has over 1 ns of slack at ss
 XMNRB RESET_B RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSB
 XMPRB RESET_B RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMPSB
 XMNRG1 RESET_G RESET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSG1
 XMNRG2 RESET_G GATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror of XMNSG2
-XMPRG1 NRG GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; mirror of XMPSG1
-XMPRG2 RESET_G RESET_B NRG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; mirror of XMPSG2
+XMPRG1 NRG GATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; mirror of XMPSG1
+XMPRG2 RESET_G RESET_B NRG VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; mirror of XMPSG2
 
 * HOLD LATCH
 XMNA1 HOLD RESET_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice minimum for a fast reset
@@ -58,7 +51,7 @@ XMPB2 HOLD_B HOLD NB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 p
 * A NOR of HOLD_B and RESET_G, so that a read of 0 reaches Q one stage after RESET_G.
 XMNQ1 Q HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; flop D plus wire, about 7 fF
 XMNQ2 Q RESET_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; mirror of XMNQ1
-XMPQ1 NQ RESET_G VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, Q must settle 0.4 ns after a late decision at ss
-XMPQ2 Q HOLD_B NQ VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
+XMPQ1 NQ RESET_G VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair; at 2 um Q settled 1.6 ns inside the access limit at ss, and each read charged the wider gates
+XMPQ2 Q HOLD_B NQ VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; series pair
 
 .ends ricbo_senseamp

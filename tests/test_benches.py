@@ -227,6 +227,81 @@ def test_bitline_minimum_short_record_fails():
         sense_margin.bitline_minimum(time[:100], bitlines[:100], cycles)
 
 
+def sense_read(cycles, slopes, fire_ns=1.2, follow=0.5):
+    """Each read pulls BL of every column down at its own slope (V/s) from 0.5 ns after the
+    rising edge, SAE rises fire_ns after the edge, RBL falls at 10 V/ns, and each sense node
+    follows its bitline's fall scaled by follow."""
+    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, STEP)
+    sae = np.zeros_like(time)
+    rbl = np.full_like(time, VDD)
+    bitlines = np.full((time.size, 2 * stimulus.BITS), VDD)
+    reads = [index for index, cycle in enumerate(cycles) if cycle.read]
+    for index, slope in zip(reads, slopes):
+        rise = stimulus.rise_ns(index) * 1e-9
+        sae[(time >= rise + fire_ns * 1e-9) & (time < rise + 10e-9)] = VDD
+        falling = (time >= rise + 0.5e-9) & (time < rise + 10e-9)
+        bitlines[falling, 0::2] = VDD - np.outer(np.minimum(time[falling] - rise - 0.5e-9, 1e-9), slope)
+        ramp = (time >= rise) & (time < rise + 10e-9)
+        rbl[ramp] = np.maximum(VDD - 10e9 * (time[ramp] - rise), 0.0)
+    sense_nodes = VDD - follow * (VDD - bitlines)
+    return time, sae, rbl, bitlines, sense_nodes
+
+
+@pytest.mark.parametrize("small, large", [(0, 1), (1, 0)])
+def test_latch_split_takes_each_column_at_sae(small, large):
+    cycles = stimulus.sense()
+    slope = np.full(stimulus.BITS, 0.2 / 0.7e-9)
+    slope[small] = 0.1 / 0.7e-9
+    slope[large] = 0.3 / 0.7e-9
+    time, sae, _, bitlines, sense_nodes = sense_read(cycles, [slope, slope])
+    latch = sense_margin.latch_splits(time, sae, bitlines, sense_nodes, VDD, cycles)
+    assert latch.shape == (2, stimulus.BITS)
+    assert latch.min() == pytest.approx(0.05, abs=0.003)
+    assert latch[1, large] == pytest.approx(0.15, abs=0.003)
+
+
+def test_latch_split_the_wrong_way_is_negative():
+    cycles = stimulus.sense()
+    slope = np.full(stimulus.BITS, 0.2 / 0.7e-9)
+    time, sae, _, bitlines, sense_nodes = sense_read(cycles, [slope, slope])
+    sense_nodes[:, [0, 1]] = sense_nodes[:, [1, 0]]
+    latch = sense_margin.latch_splits(time, sae, bitlines, sense_nodes, VDD, cycles)
+    assert latch[:, 0] == pytest.approx([-0.1, -0.1], abs=0.003)
+
+
+def test_latch_split_without_a_bitline_split_fails():
+    cycles = stimulus.sense()
+    time, sae, _, bitlines, sense_nodes = sense_read(cycles, [np.zeros(stimulus.BITS)] * 2)
+    with pytest.raises(waveform.MeasureError):
+        sense_margin.latch_splits(time, sae, bitlines, sense_nodes, VDD, cycles)
+
+
+@pytest.mark.parametrize("first, second", [(2e8, 3e8), (3e8, 2e8)])
+def test_read_conditions_take_the_smaller_split(first, second):
+    cycles = stimulus.sense()
+    time, sae, rbl, bitlines, _ = sense_read(cycles, [np.full(stimulus.BITS, first), np.full(stimulus.BITS, second)])
+    read = sense_margin.read_conditions(time, sae, rbl, bitlines, VDD, cycles)
+    slow = min(first, second)
+    assert read.slew == pytest.approx(slow, rel=0.01)
+    assert read.split == pytest.approx(slow * 0.7e-9, abs=0.003)
+    assert read.drop == pytest.approx(slow * 1e-9, abs=0.003)
+    assert read.replica_slew == pytest.approx(10e9, rel=0.02)
+
+
+def test_read_conditions_without_sae_fail():
+    cycles = stimulus.sense()
+    time, sae, rbl, bitlines, _ = sense_read(cycles, [np.full(stimulus.BITS, 2e9)] * 2)
+    with pytest.raises(waveform.MeasureError):
+        sense_margin.read_conditions(time, np.zeros_like(sae), rbl, bitlines, VDD, cycles)
+
+
+def test_read_conditions_with_still_bitlines_fail():
+    cycles = stimulus.sense()
+    time, sae, rbl, bitlines, _ = sense_read(cycles, [np.zeros(stimulus.BITS)] * 2)
+    with pytest.raises(waveform.MeasureError):
+        sense_margin.read_conditions(time, sae, rbl, bitlines, VDD, cycles)
+
+
 def test_q_must_hold_through_writes():
     cycles = stimulus.march()
     time, q = read_outputs(cycles, [2.0] * stimulus.BITS)
