@@ -15,19 +15,20 @@ Design
 The macro holds five blocks on one supply:
 
 - the array, 16 x 16 cells of two half-cells each (pull-up 0.42/0.5, pull-down 1/0.5,
-  pass gate 0.5/0.5), with a replica column of 16 cells, four of which discharge the
+  pass gate 0.5/0.5), with a replica column of 16 cells, two of which discharge the
   replica bitline in a read;
 - the row decoder, two 2-to-4 predecoders and 16 row NAND2 gates, with WLEN gated in;
 - the word-line core, the booster (MP_NORM, MP_TEST, Cc of 5 and Cb of 17 equal
   cap_mim_m3_1 units, a delay line with two taps, the kick inverter) and the 16 word-line
   drivers on the floating supply VDDWL;
-- 16 columns, each with its D flip-flop, clocked precharge and equaliser, static test
-  clamp and write driver;
-- 16 latch-type sense amplifiers fired by the replica bitline, each with an SR latch that
-  holds Q.
+- 16 columns, each with its D flip-flop, clocked precharge, static test clamp and write
+  driver;
+- 16 latch-type sense amplifiers behind PMOS isolation devices, whose feet SAE drives
+  directly, each with an SR latch that holds Q and opens only while GATE_B is low.
 
 The control block captures A, WE, TEST and D in rising-edge flip-flops and derives WLEN,
-PRE_N, CLAMP_N, SAE, WREN and the word-line turn-off. No feedback amplifier or
+PRE_N, CLAMP_N, SAE, GATE_B, ISOLATE, WREN and the word-line turn-off (WLOFF). SAE and
+GATE_B each have one driver for all 16 amplifiers. No feedback amplifier or
 self-biased block exists in the macro, so no stability or start-up row applies. The sense
 amplifier is regenerative and clocked.
 
@@ -74,10 +75,11 @@ Normal operation
 While CLK is low the bitlines and the replica bitline are precharged and every word line
 is low. The rising edge of CLK captures A, WE, TEST and D and ends the precharge.
 
-- Read. WL[A] and the dummy word line rise together. Four replica cells pull the replica
-  bitline down, and when it crosses the trip inverter SAE fires the sense amplifiers and
-  the word-line turn-off pulls WL[A] low. Q changes only in a read and holds its word
-  until the next one.
+- Read. WL[A] and the dummy word line rise together. Two replica cells pull the replica
+  bitline down, and when it crosses the trip inverter SAE fires the sense amplifiers,
+  ISOLATE closes their isolation devices and the word-line turn-off pulls WL[A] low, all
+  three stages from the replica bitline. Q changes only in a read and holds its word
+  until the next one. Q is undefined from power-up until the first normal read.
 - Write. The write driver of each column pulls BL or BLB low according to D, and WL[A]
   stays high until the falling edge.
 

@@ -70,6 +70,38 @@ Supply current over the limit
   missed by 0.71 uA after seven recorded attempts and stays on the pending list with that
   figure.
 
+- Status after the wire loads and the combs: with the estimated wire loads on every net
+  that crosses the array and on each Q pin, and no global step bound, the march at tt drew
+  160.05 uA (commit 738f74d, extracted core). The limit is kept, and the design aims at
+  135 uA to leave margin for the step.
+- Attempt 8: two replica cells instead of four and SAE on the amplifiers' feet (the read
+  swing falls: the lower bitline stays above 0.98 V at tt), FIRE and GATE_B shared by the
+  16 amplifiers, write driver stack at 1 um, precharge at 0.42 um with no equaliser,
+  clamps as two fingers on a shared drain, CLKW, WREN and PRE_N drivers sized to their
+  loads with the wire, the flops' complement output at its smallest. 138.25 uA, 512 of
+  512 bits.
+- Attempt 9: as attempt 8, with the flops' output stage at 0.42/0.84 um, the SR latch's
+  GATE_B pfets at 0.84 um and its series pfets at 1.26 um, GATE_B's pull-up at 1 um, and
+  the Q buffer's pfets at 1.26 um (read access at ss then 2.454 ns at -40 C and 2.299 ns
+  at 125 C). 133.85 uA, 512 of 512 bits; 134.05 uA at half the step. Met.
+- Split by block at tt (scratch deck: the march of each attempt with each block of the
+  macro on its own branch of VDD, averaged over the march's window, extracted core):
+
+  ============================ ========== ========== ==========
+  Block                        738f74d    Attempt 8  Attempt 9
+  ============================ ========== ========== ==========
+  control                      45.4       45.9       44.3
+  decoder                      8.6        8.5        8.5
+  wlcore                       8.7        8.6        8.6
+  array                        4.3        4.5        4.5
+  columns (precharge, flops)   57.3       47.9       47.3
+  sense amplifiers             35.7       22.9       20.6
+  macro                        160.1      138.4      133.8
+  ============================ ========== ========== ==========
+
+  The control block holds the drivers of the shared FIRE (SAE) and GATE_B since
+  attempt 8, which the amplifiers held before.
+
 Write lost after gating the data clock
 --------------------------------------
 
@@ -395,3 +427,53 @@ Trapezoidal integration without the step bound
   ss and 128 at fast_n_slow_p_cold, in 17 to 19 minutes each with four runs side by side,
   against about 24 minutes for the gear runs with the 0.05 ns bound.
 - Not taken. Every whole-macro deck keeps gear and the 0.05 ns bound.
+
+Sense decisions inside one time step
+------------------------------------
+
+- Failed: the design review reran the sense firing at several time steps and found every
+  whole-macro transient taking the latch's decision inside single 50 ps steps, where
+  gear-2 and backward Euler can flip a regenerating difference (R22 in the design review).
+  The crossing failure below ("Sense latch resolved at coarse time steps") was the step,
+  not the circuit.
+- Fix: no global step bound. A PWL source on a node of its own (to 1 MOhm) puts a
+  breakpoint every 8 ps over each sense firing, from 0.1 ns before SAE to 0.45 ns after,
+  and every 80 ps over the opening of each stress window, and ngspice's own control takes
+  the rest of each cycle under a 1 ns bound. The sense combs sit where a probe read at the
+  start of the same run fired SAE, so they follow each corner. The post-scripts measure the
+  longest step over each firing (0.05 ns before to 0.40 ns after SAE) and each opening, and
+  void a run whose SAE rose outside the cycles that fire or whose firing had a step over
+  5 ps (50 ps at an opening, under half the boosted cell's regeneration time constant of
+  415 ps at tt and 475 ps at ss, measured from a metastable bitcell at WL 1.92 V).
+- First comb, teeth every 12.5 ps: ngspice cuts its step to a tenth of the gap after each
+  breakpoint and then at most doubles it, so the last step before the next tooth reached
+  about 0.53 of the gap, 6.4 ps. The teeth stand 1.6 steps apart (8 ps), which gives
+  4.2 ps.
+- Each tooth costs about four time points. A read cycle of the march takes about 430
+  points against 117 for a write cycle, and the march at tt about 900 CPU s (17,800
+  points).
+
+Offset run with whole amplifiers past its time-out
+--------------------------------------------------
+
+- Failed: the offset bench referred to the bitlines (112 whole amplifiers on seven copies
+  of the control's read path, bitlines falling at the read's slew, 5 ps teeth over each
+  firing) took 18.5 minutes at fast_n_slow_p (sense_margin, one run) and timed out at
+  20 minutes in another; two of its 27 firings alone took 106 s at 125 ms a time step.
+- Fix: the mismatch run holds each amplifier's front end (isolation, latch, foot and the
+  two inverter stages behind each sense node), copied from the amplifier's netlist at every
+  run, with GATE_B's left-out load as a capacitor. The teeth stand 8 ps apart as in the
+  macro's benches. Two firings then took 31 s, and the whole sense_margin run at
+  fast_n_slow_p about 8.7 minutes.
+- Then failed: one instance's decision changed three times over the sweep, and the
+  measured splits came in pairs (9.94 and 10.02 mV where 3 mV apart was meant): each
+  decision moved the next slot's split by about 1.4 mV, because the 1 um bench precharge
+  left the previous firing's sense-node charge on the bitlines. The lines also fell at
+  0.70 of the read's slew, because the current was set for the 25 fF bitline alone.
+- Fix: 3.5 ns slots, a 4 um bench precharge, and the current set for the 25 fF bitline and
+  11 fF of isolation, sense node and bench precharge behind it.
+- Then failed at ss and slow_n_fast_p (-40 C): an instance sat at its switching point at
+  -39 mV, the edge of the sweep, and the latches were read at a fixed 1.25 ns, past the
+  fine steps where SAE rises late.
+- Fix: the sweep runs from -60 to +60 mV in 4 mV steps, and the latches are read at the end
+  of each firing's fine steps, 0.40 ns after SAE.

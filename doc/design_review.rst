@@ -269,3 +269,91 @@ worked by reading and hand calculation only. No limit was eased.
      - Not taken. The split over offset sigma stays above 60 at every corner, and read
        access has 1.8 ns of slack at ss.
      - sense_margin and access at every corner.
+
+Review of the converged decisions and the read path
+---------------------------------------------------
+
+A whole run of the macro with every locked row built was reviewed by rerunning the sense
+firing at several time steps and by reading the netlists, benches and documents. The
+findings R22 to R28 share one root: the amplifier fired late, on a large bitline swing,
+through a PMOS isolation that stops passing low levels, and its decisions were integrated
+inside single 50 ps steps. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - Every whole-macro transient took the sense latch's decision inside single 50 ps
+       steps, where the integration can flip a regenerating difference, so a read's
+       result could turn with the step.
+     - blocks every whole-macro row
+     - No global bound. Breakpoint combs give steps of at most 5 ps over each firing
+       (8 ps teeth) and at most 50 ps over the opening of each stress window, placed by a
+       probe read of the same run. The post-scripts void a run whose firing or opening had
+       a longer step, or whose SAE rose outside the cycles that fire.
+     - Every whole-macro bench prints firing_step_ps (and opening_step_ps where a test
+       read runs); tests/test_deck.py; ``make convergence`` (march and weak_cell and
+       bist_cosim at tt, access at ss -40 C, each rerun at half the step), its table in
+       the design failures note; the march at the six crossings.
+   * - R23
+     - The offset was taken with the bitlines within 39 mV of VDD, ISOLATE tied to SAE
+       and SAE from an ideal source, while in a read the lower bitline is far lower and
+       the control's own sequence applies.
+     - degrades sense_split
+     - sense_offset holds seven copies of the control's read path, copied from its
+       netlist at every run with the wire loads, each driving 16 amplifier front ends on
+       bitlines that fall at the read's slew to its common mode at SAE. sense_margin
+       passes the slew, the split and the fall of its own worst read at each corner, and
+       prints the split at the latch's inputs beside the bitline split.
+     - sense_margin at every corner (split_sigmas, latch_split_mv);
+       tests/test_sense_offset.py.
+   * - R24
+     - A normal read's lower bitline fell to 0.761 V at tt, a 1.04 V swing, costing
+       supply current and leaving the PMOS isolation near the level where it stops
+       passing the split.
+     - degrades supply_current and sense_split
+     - Two replica cells instead of four, SAE driving the amplifiers' feet directly
+       (two inverters fewer from the trip to the foot) and the word lines turning off
+       beside SAE: SAE comes on a split of about 230 to 290 mV, and the lower bitline stays above
+       0.85 V at every corner.
+     - sense_margin's split_mv, bitline_min_v and latch_split_mv at every corner; march
+       idd_ua; access at ss.
+   * - R25
+     - SAE, ISOLATE, PRE_N, CLAMP_N, WREN, CLKW, WLEN, WLOFF and the predecoded lines
+       crossed the array with no wire load, and no Q pin had one.
+     - degrades supply_current and read_access
+     - cells/make_netlists.py puts 19 fF on every net that crosses the 16 columns, 11 fF
+       on every net that crosses the 16 rows (0.19 fF/um over the drawn bitcell's pitch)
+       and 8 fF on each Q pin; GATE_B, now shared, is among them.
+     - tests/test_netlists.py checks that each named net has its load.
+   * - R26
+     - With R25's loads and the converged step the supply current at tt would stand near
+       156 uA.
+     - blocks supply_current
+     - Measured by block at tt, then cut: the smaller read swing, FIRE and GATE_B shared
+       by the 16 amplifiers, write driver and precharge at their smallest working sizes,
+       no equaliser, the clamps on shared drains, the flops' output stages and the SR
+       latch's gate and Q stages narrowed (design failures note, supply current).
+     - march idd_ua at tt.
+   * - R27
+     - A test read draws a static current through the clamps against every boosted cell
+       of the row, which no document stated.
+     - degrades the product (test regulation)
+     - The boost bench prints the supply current averaged over the stress window and its
+       peak. The datasheet states both and the regulation that test mode needs; one run
+       at ss with 5 Ohm in series with VDD is recorded in the crossings note.
+     - boost at every corner (stress_idd_mean_ma, stress_idd_peak_ma).
+   * - R28
+     - CI took 286 to 374 CPU minutes, so it would run past 120 minutes on a 2-core
+       machine.
+     - blocks landing on such a machine
+     - The global bound's removal (R22), and the offset run on amplifier front ends.
+       The budget of 150 CPU minutes is not met (README, CI time).
+     - The CPU table by bench in the README, from the last whole run; the ci_time row of
+       signoff/pending.
