@@ -477,3 +477,17 @@ Offset run with whole amplifiers past its time-out
   fine steps where SAE rises late.
 - Fix: the sweep runs from -60 to +60 mV in 4 mV steps, and the latches are read at the end
   of each firing's fine steps, 0.40 ns after SAE.
+
+CI time
+-------
+
+- Failed: the whole CI of commit bca9b41 took 374 CPU minutes (77.7 minutes on 8 cores),
+  against a budget of 150 CPU minutes that keeps it inside 120 minutes on a 2-core
+  machine. With the 0.05 ns bound each march and each co-simulation took about 25 CPU
+  minutes.
+- Attempt 1: the breakpoint combs in place of the global bound (note "Sense decisions
+  inside one time step"). The march at tt took 884 to 899 CPU s (about 15 minutes) in
+  this session's runs, and read access at ss 302 CPU s for both temperatures.
+- Attempt 2: the offset run of sense_margin on amplifier front ends with 8 ps teeth
+  (note "Offset run with whole amplifiers past its time-out"): sense_margin at
+  fast_n_slow_p from 1100 to 520 CPU s.
