@@ -22,6 +22,18 @@ RUNS = [
 ]
 
 
+def figures_of(text):
+    """Figures that signoff sim printed, NAME=VALUE, from the bench's own lines (the first
+    value of each name)."""
+    figures = {}
+    for name, value in re.findall(r"(\w+)\s*=\s*([-+]?[0-9][0-9.eE+-]*)(?=[,\s]|$)", text):
+        try:
+            figures.setdefault(name, float(value))
+        except ValueError:
+            continue
+    return figures
+
+
 def run(bench, corner, extra, folder):
     """One signoff sim; its printed figures and the CPU seconds of its process tree."""
     out = Path(folder) / ("%s.%s" % (bench, corner))
@@ -31,7 +43,7 @@ def run(bench, corner, extra, folder):
         _, status, usage = os.wait4(process.pid, 0)
     text = Path(str(out) + ".txt").read_text()
     code = os.waitstatus_to_exitcode(status)
-    figures = {name: float(value) for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+    figures = figures_of(text)
     return code, figures, usage.ru_utime + usage.ru_stime
 
 

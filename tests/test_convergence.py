@@ -27,3 +27,18 @@ def test_current_past_its_tolerance_fails():
 def test_every_rerun_is_a_half_step_bench():
     for bench, rerun, _, _, _, _ in convergence.RUNS:
         assert rerun == bench + "_half"
+TEXT = """march tt: sense_probe=1.1302e-08, idd_ua=133.85, bits_correct=512, q_held_wrong=0
+row function_typical, met on the schematic: 512 bits (at least 512, at most 512) at tt
+"""
+
+
+def test_figures_in_the_middle_of_a_line_are_read():
+    figures = convergence.figures_of(TEXT)
+    assert figures["idd_ua"] == 133.85
+    assert figures["bits_correct"] == 512
+    assert figures["q_held_wrong"] == 0
+    assert figures["sense_probe"] == 1.1302e-08
+
+
+def test_a_missing_figure_stays_missing():
+    assert "access_ns" not in convergence.figures_of(TEXT)
