@@ -95,6 +95,14 @@ WL[A] has settled, and tap 2 lifts the bottom plate of Cc, which raises VDDWL an
 about VDD Cc/Ctot until the falling edge. SAE does not fire and Q is unchanged. The next
 normal read of the row shows whether a cell flipped. TEST is ignored on writes.
 
+During the stress window the clamps hold the 16 bitline pairs at VDD against the boosted
+cells of the row, so the macro draws a steady current: 1.266 mA averaged over the window
+at ss, 1.62 V, 25 C, with the same peak (boost bench, extracted core; every corner in the
+results below). The tester's supply must hold the macro's VDD within 10 mV of 1.62 V at
+that current. With 5 Ohm in series (6.3 mV of drop) the boost at ss falls by 5.8 mV to
+289.1 mV at its lowest, still above the 260 mV floor (note "Crossing corners and input
+edges").
+
 Test mode is specified at 1.62 V only. At higher supply the same ratio lifts the word
 line past the 1.98 V ceiling of the 1.8 V oxide: ``make test-overstress`` records the
 word-line peak with TEST at tt as 2.124 V at 1.8 V and 2.335 V at 1.98 V (boost bench,
