@@ -449,6 +449,30 @@ Sense decisions inside one time step
   breakpoint and then at most doubles it, so the last step before the next tooth reached
   about 0.53 of the gap, 6.4 ps. The teeth stand 1.6 steps apart (8 ps), which gives
   4.2 ps.
+- Convergence: ``make convergence`` (``python3 benches/convergence.py``, three runs side by
+  side, commit 82b835f, whose cells every later commit here keeps, extracted core) ran each bench at its step and again at half
+  the teeth and half the loose bound (the benches march_half, access_half, weak_cell_half
+  and bist_cosim_half). Its first table missed the march's and weak_cell's figures, which
+  stand in the middle of their lines, so its parser was mended and the figures below read
+  from the same runs' printed lines; the march's CPU seconds come from
+  ``signoff sim signoff/ricbo.toml march --corner tt`` and ``... march_half --corner tt``
+  run alone on the same cells. Every figure holds:
+
+  ========== ======== ================ ========== ========== ======== ======= =========
+  Bench      Corner   Figure           Step       Half step  Change   CPU s   CPU s, half
+  ========== ======== ================ ========== ========== ======== ======= =========
+  march      tt       bits_correct     512        512        0        906     1373
+  march      tt       idd_ua           133.85     134.05     0.15 %   906     1373
+  access     ss -40 C access_ns        2.4543     2.4543     0.00 %   217     257
+  weak_cell  tt       weak_flips       1          1          0        206     305
+  weak_cell  tt       neighbour_flips  0          0          0        206     305
+  bist_cosim tt       map_bits_correct 16         16         0        858     1171
+  ========== ======== ================ ========== ========== ======== ======= =========
+
+  The longest step over any firing was 4.2 ps at the step and 2.1 ps at half the step, and
+  over the stress window's opening 42 and 21 ps.
+  The tolerances are those of the design review: bits identical, idd_ua within 0.3 %,
+  access within 1 %.
 - Each tooth costs about four time points. A read cycle of the march takes about 430
   points against 117 for a write cycle, and the march at tt about 900 CPU s (17,800
   points).
