@@ -450,8 +450,8 @@ Sense decisions inside one time step
   about 0.53 of the gap, 6.4 ps. The teeth stand 1.6 steps apart (8 ps), which gives
   4.2 ps.
 - Convergence: ``make convergence`` (``python3 benches/convergence.py``, three runs side by
-  side, commit 82b835f, whose cells every later commit here keeps, extracted core) ran each bench at its step and again at half
-  the teeth and half the loose bound (the benches march_half, access_half, weak_cell_half
+  side, commit 82b835f, whose cells every later commit here keeps, extracted core) ran
+  each bench at its step and again at half the teeth and half the loose bound (the benches march_half, access_half, weak_cell_half
   and bist_cosim_half). Its first table missed the march's and weak_cell's figures, which
   stand in the middle of their lines, so its parser was mended and the figures below read
   from the same runs' printed lines; the march's CPU seconds come from
