@@ -61,7 +61,9 @@ Supply current over the limit
   sizes. The march at tt draws 139.4 uA with 512 of 512 bits and no Q change between
   reads, and reads 512 of 512 at the other four corners. Read access at ss is 2.215 and
   2.105 ns, and the split over offset sigma is 65.9 to 83.0 over the corners (offset sigma
-  8.95 to 9.54 mV). Each figure is from ``signoff sim`` of one bench at one corner on the
+  8.95 to 9.54 mV). These split sigmas are superseded: the offset was then taken with
+  the bitlines near VDD and an ideal SAE, not under a read's conditions (R23 in the design
+  review). Each figure is from ``signoff sim`` of one bench at one corner on the
   schematic.
 
 - Status after the step bound (see "Sense latch resolved at coarse time steps"): the
@@ -267,6 +269,10 @@ Bitline swing after SAE
 - Fix: WLOFF, an inverter of the SAE buffer's first stage, acts in each row's driver in the
   core. The lowest bitline in a normal read at tt is now 0.965 V, with a split of 644 mV
   at SAE (``signoff sim signoff/ricbo.toml sense_margin --corner tt``, schematic).
+- Superseded: 0.965 V and 644 mV were taken with the offset bench's own bitlines and a
+  0.05 ns step; with two replica cells and SAE on the feet the lower bitline stays at
+  0.98 V at tt with a split of 285 mV (note "Offset run with whole amplifiers past its
+  time-out" and the README).
 
 Core layout: labels, shared rails and metal1 notches
 ----------------------------------------------------

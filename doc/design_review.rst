@@ -267,7 +267,9 @@ worked by reading and hand calculation only. No limit was eased.
        from the replica trip to SAE and 0.12 to 0.15 V of bitline swing.
      - degrades the product
      - Not taken. The split over offset sigma stays above 60 at every corner, and read
-       access has 1.8 ns of slack at ss.
+       access has 1.8 ns of slack at ss. This reason is superseded: those sigmas came from
+       an offset taken away from the read's conditions (R23), and saeb now drives the SAE,
+       ISOLATE and WLOFF drivers from a 4 um nfet (R24).
      - sense_margin and access at every corner.
 
 Review of the converged decisions and the read path
