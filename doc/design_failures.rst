@@ -518,6 +518,17 @@ CI time
 - Attempt 1: the breakpoint combs in place of the global bound (note "Sense decisions
   inside one time step"). The march at tt took 884 to 899 CPU s (about 15 minutes) in
   this session's runs, and read access at ss 302 CPU s for both temperatures.
+- An earlier attempt, the march with trapezoidal integration and no bound, read wrong bits
+  (note "Trapezoidal integration without the step bound") and was not taken.
 - Attempt 2: the offset run of sense_margin on amplifier front ends with 8 ps teeth
   (note "Offset run with whole amplifiers past its time-out"): sense_margin at
   fast_n_slow_p from 1100 to 520 CPU s.
+- Result: the whole CI of commit 0f1440f on a fresh clone with an empty HOME took 249.3
+  CPU minutes (user plus system, /usr/bin/time around .ci/run) and 51.9 minutes of wall
+  time on 8 cores, SIGNOFF PASS for both configurations. By bench (the README's table):
+  march 80.0, bist_cosim 67.0, sense_margin 56.7 and weak_cell 16.0 minutes, the rest under
+  8 each. Each march and each co-simulation takes about 15 minutes, over half of it in
+  the combs' time points.
+- Status after three attempts: not met, 249.3 CPU minutes against 150; it stays on the
+  pending list. What is left would need fewer time points a firing than a breakpoint
+  comb gives (about four a tooth), or fewer whole-macro runs, which the rows do not allow.

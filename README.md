@@ -48,32 +48,36 @@ falling edge.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`) on a fresh clone of
-commit bca9b41, with an empty HOME: 77.7 minutes of wall time on 8 cores and 374 CPU
-minutes. It ended SIGNOFF OPEN for signoff/ricbo.toml (the supply current is its one open
-item, on the pending list) and SIGNOFF PASS for signoff/ricbo_wlcore.toml. A range spans
-the five corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p. "Extracted core" means that
-the word-line core (booster and drivers) was simulated from its extracted layout and every
-other block from its schematic (transistors with junction areas and wire loads estimated
-from the extracted bitcell). Every whole-macro transient bounds its time step at 0.05 ns.
-The datasheet (doc/datasheet.rst) gives the same figures with the design's operation.
+commit 0f1440f, with an empty HOME: 51.9 minutes of wall time on 8 cores and 249.3 CPU
+minutes (user plus system). It ended SIGNOFF PASS for signoff/ricbo.toml and for
+signoff/ricbo_wlcore.toml. Later commits change documents only. A range spans the five
+corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p. "Extracted core" means that the
+word-line core (booster and drivers) was simulated from its extracted layout and every
+other block from its schematic (transistors with junction areas, and wire loads estimated
+from the drawn bitcell on every net that crosses the array and on each Q pin). No
+whole-macro transient has a global step bound: breakpoint combs give steps of at most 5 ps
+over every sense firing and at most 50 ps over the opening of every stress window, and each
+run fails if a firing or an opening had a longer step (design failures note, "Sense
+decisions inside one time step", with the convergence table). The datasheet
+(doc/datasheet.rst) gives the same figures with the design's operation.
 
 | Row | Specification | Figure | Bench | Source |
 |---|---|---|---|---|
 | checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march | extracted core |
 | Q held between reads | (architecture) | 0 bits moved at every corner | march | extracted core |
-| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 150.71 uA, missed, on the pending list | march | extracted core |
-| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.265 and 2.202 ns | access | extracted core |
-| bitline split at SAE over offset sigma | >= 6 | 38.8 to 46.5 | sense_margin | extracted core |
+| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 133.85 uA (134.05 uA at half the step) | march | extracted core |
+| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.454 and 2.299 ns | access | extracted core |
+| bitline split at SAE over offset sigma | >= 6 | 16.9 (ss) to 25.4 (ff) | sense_margin | extracted core |
 | field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch | schematic cells, boost from the extracted core |
 | Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.9836 to 0.9887 | snm_mismatch | as above |
 | field mean - boosted mean | >= 45 mV | 69.9 to 78.4 mV | snm_mismatch | as above |
-| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 280.4 to 298.5 mV | boost | extracted core |
-| boosted word-line peak | <= 1.98 V | 1.902 to 1.919 V | boost | extracted core |
+| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 280.5 to 298.3 mV | boost | extracted core |
+| boosted word-line peak | <= 1.98 V | 1.902 to 1.920 V | boost | extracted core |
 | core boost, drawn core alone | >= 260 mV | 280.5 to 295.2 mV | wlcore (ricbo_wlcore.toml) | extracted core |
 | skewed cell's field SNM | < 30 mV | 17.5 mV | weak_cell | schematic cell |
 | skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell | extracted core |
-| weak cells detected | >= 90 % | 100 % (95 % lower bound 99.79 %) | model | model |
-| overkill | <= 2 % | 0 % (0 of 2000 draws) | model | model |
+| weak cells detected | >= 90 % | 100 % | model | model |
+| overkill | <= 2 % | 0 % | model | model |
 | model against transistors, field SNM mean | <= 10 mV | 2.3 to 4.6 mV | model | model and schematic cells |
 | model against transistors, boost | <= 20 mV | 1.6 to 4.5 mV | model | model and extracted core |
 | fail map from the controller in d_cosim | 16 bits right | 16 at every corner | bist_cosim | extracted core |
@@ -81,24 +85,51 @@ The datasheet (doc/datasheet.rst) gives the same figures with the design's opera
 | controller setup and hold slack, 5 % derate | >= 0 ns | 3.353 and 0.108 ns | bist_flow | OpenROAD, sky130hd |
 | controller routing violations | 0 | 0 | bist_flow | OpenROAD, sky130hd |
 
-The drawn core has no DRC error in either deck and its LVS matches. All four planted
-faults are caught: a Cc unit's bottom plate on VSS (LVS), MP_TEST released from raw DWLF
-(core_boost), Cc drawn and netlisted as one unit (model_detection) and the fail bit set on
-the neighbouring row (bist_bench). In a normal read at tt the lower bitline falls to
-0.761 V (sense_margin), short of the 0.9 V that the design review aimed at.
+Beside the rows, sense_margin prints at every corner the split at SAE (233.6 to 285.3 mV),
+the split at the latch's inputs as SAE crosses VDD/2 (150.6 to 193.6 mV, at least 0.62 of
+the bitline split), the lowest bitline of a normal read (0.856 V at ss to 1.163 V at ff) and
+the offset sigma referred to the bitlines under the read's own slew, common mode and read
+path (11.06 to 14.30 mV). A test read draws 1.27 to 1.63 mA from VDD over its stress window,
+a static current through the clamps (boost bench). Both planted faults of the macro are
+caught: Cc drawn as one unit (model_detection, 0 % at tt) and the fail bit set on the
+neighbouring row (bist_bench). The core's configuration catches its own two: a Cc unit's
+bottom plate on VSS (LVS) and MP_TEST released from raw DWLF (core_boost, 168.1 to
+207.6 mV).
 
-Not met: supply current is 0.71 uA over its limit after seven recorded attempts (design
-failures note). The march at the crossing of fast NMOS, slow PMOS, 1.62 V and -40 C,
-outside the locked corners, reads 496 of 512 bits (note "Crossing corners and input
-edges"). CI costs 374 CPU minutes against a budget of 150, so it would run past 120
-minutes on a 2-core machine. All of these are listed with their reasons in
-signoff/pending, which CI prints.
+The march reads 512 of 512 bits at all six crossing corners of
+crossings/ricbo_crossings.toml (note "Crossing corners and input edges"), and sense_margin
+at fast_n_slow_p_cold gives 13.8 sigmas with a latch-input split of 114.2 mV against a
+bitline split of 209.9 mV; both were run outside CI on the cells of this run.
 
-CI took 77.7 minutes against an aim of 30. With the 0.05 ns step bound, the five marches
-took about 32 minutes side by side, and the five co-simulations (51 cycles each) about 22.
-The co-simulation runs the controller as a Verilator library in d_cosim, because
-ngspice's Icarus interface had not simulated the first 100 ns after 12 minutes (design
-failures note, "Co-simulation past its time-out").
+Not met: CI costs 249.3 CPU minutes against a budget of 150, so it would take about
+125 minutes on a 2-core machine, past CI's 120. It stays on signoff/pending, which CI
+prints, after three recorded attempts (design failures note, "CI time").
+
+### CI time by bench
+
+Wall minutes of each bench's runs in that CI run, from their run folders' file times. Each
+run is one single-threaded ngspice or tool process, and at most five ran side by side on 8
+cores, so these stand for CPU minutes to within the contention of the shared machine.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| march | 5 | 80.0 |
+| bist_cosim | 5 | 67.0 |
+| sense_margin | 5 | 56.7 |
+| weak_cell | 5 | 16.0 |
+| boost | 5 | 7.8 |
+| access | 2 | 5.3 |
+| model | 5 | 3.3 |
+| snm_mismatch | 5 | 2.7 |
+| cc_single_unit (fault) | 1 | 2.0 |
+| bist_flow | 1 | 1.1 |
+| bist_rtl, fail_bit_neighbour_row | 2 | under 0.1 |
+| wlcore (core's configuration) | 5 | 1.8 |
+| all of the above | | 243.8 |
+| whole CI, measured by /usr/bin/time (user plus system) | | 249.3 |
+
+The rest, about 5.5 minutes, is the core's extraction, DRC and LVS, the netlists, the
+layout, the pytest tests and signoff itself.
 
 ## Drawn core
 
