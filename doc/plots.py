@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ricbo import butterfly, correlation  # noqa: E402
+from ricbo import butterfly, correlation, stimulus  # noqa: E402
 from ricbo.spice import read_table  # noqa: E402
 
 WEAK_MV = 30.0
@@ -57,8 +57,10 @@ def butterflies(runs, corner, out, cell=0):
 
 def boost_waveform(runs, corner, out):
     folder = run_folder(runs, "boost", corner)
-    time, waves = read_table(folder / "boost_wl.txt", 5)
-    window = (time > 18e-9) & (time < 42e-9)
+    time, waves = read_table(folder / "boost_wl.txt", 7)  # clk, wl15, vddwl, q0, q1, sae, i(vdd)
+    test = next(index for index, cycle in enumerate(stimulus.boost()) if cycle.test)
+    rise = stimulus.rise_ns(test) * 1e-9
+    window = (time > rise - 12e-9) & (time < rise + 12e-9)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(1e9 * time[window], waves[window, 0], color="0.6", label="CLK")
     axes.plot(1e9 * time[window], waves[window, 2], color="tab:orange", label="VDDWL")
