@@ -399,8 +399,65 @@ fast_n_slow_p_cold).
      - 1
      - 0
 
+March at every crossing with the converged step
+-----------------------------------------------
+
+The march ran at all six crossings (``signoff sim crossings/ricbo_crossings.toml march
+--corner CORNER``, the target ``make crossing-marches``) on commit 82b835f, whose cells
+later commits keep (extracted core, no global step bound, 5 ps steps over every firing
+from the breakpoint combs). Every crossing reads 512 of 512 bits and no Q bit moves between
+reads. The supply current is a guide only, because the row is locked at tt.
+
+.. list-table:: March at the crossings, extracted core, converged step
+   :header-rows: 1
+
+   * - Corner
+     - bits read back correct
+     - Q bits moved between reads
+     - supply current (uA)
+     - longest firing step (ps)
+   * - ss_cold_nominal_rc
+     - 512 of 512
+     - 0
+     - 114.84
+     - 4.20
+   * - ff_hot_low_vdd
+     - 512 of 512
+     - 0
+     - 150.14
+     - 4.22
+   * - ss_rc_low
+     - 512 of 512
+     - 0
+     - 114.83
+     - 4.20
+   * - ff_rc_high
+     - 512 of 512
+     - 0
+     - 210.72
+     - 4.22
+   * - fast_n_slow_p_cold
+     - 512 of 512
+     - 0
+     - 111.61
+     - 4.22
+   * - slow_n_fast_p_hot
+     - 512 of 512
+     - 0
+     - 141.40
+     - 4.22
+
+sense_margin at fast_n_slow_p_cold (``signoff sim crossings/ricbo_crossings.toml
+sense_margin --corner fast_n_slow_p_cold``, same cells) gives a split of 209.87 mV at SAE,
+114.16 mV at the latch's inputs (0.54 of it), a lowest bitline of 0.919 V, an offset sigma
+of 15.23 mV and 13.78 sigmas. The other crossing benches of the table above were not rerun
+on these cells.
+
 Failures at the crossings
 -------------------------
+
+The first entry below is superseded: its 496 of 512 came from decisions taken inside
+single 50 ps steps, and at the converged step the crossing reads 512 of 512 (above).
 
 - The march at fast_n_slow_p_cold reads 496 of 512 bits (above). The same deck with
   column 0's internal nodes saved shows the cause: at cycle 36 the bitlines split the
