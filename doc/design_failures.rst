@@ -379,6 +379,9 @@ Sense latch resolved at coarse time steps
   it turns with the time step. Restoring the latch PMOS pair to 2 um (cut from 2 to 1 um
   in attempt 6) did not mend it: 496 of 512, the same read failing (deck run by hand).
   Not fixed; the crossing is on the pending list.
+- Superseded: the 0.05 ns bound is gone (note "Sense decisions inside one time step"), and
+  with 5 ps steps over every firing the march at fast_n_slow_p_cold reads 512 of 512 bits
+  on the present cells (crossings note); the crossing is off the pending list.
 
 Co-simulation past its time-out
 -------------------------------
