@@ -1,8 +1,9 @@
 .subckt ricbo_senseamp VDD VSS FIRE GATE_B ISOLATE BL BLB Q
 
 * ISOLATION
-* PMOS devices pass the split while the lower bitline is high. In a read it is above 1.4 V
-* when the feet turn on, at every corner, and falls towards 1 V only after ISOLATE is high.
+* PMOS devices pass the split while the lower bitline is high. In a read it is about 0.25 V
+* below VDD when the feet turn on (a split of 234 to 285 mV at SAE over the corners) and
+* falls to its lowest, 0.86 V at ss, only after ISOLATE is high.
 XMPIL BL ISOLATE SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; near minimum, small turn-off charge on the latch node
 XMPIR BLB ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to XMPIL
 
