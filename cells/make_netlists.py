@@ -2,9 +2,10 @@ from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-# DWL rises 0.2 to 0.3 ns ahead of the word lines, so the replica is slowed to track them:
-# SAE came on a split of 67 mV at ss with four replica cells and 103 mV at sf, -40 C with
-# three. Two give 187 to 272 mV over the corners.
+# DWL rises 0.2 to 0.3 ns ahead of the word lines, so the replica is slowed to track them.
+# With SAE three stages from RBL, two cells give a split of 234 to 285 mV at SAE over the
+# five corners and 210 mV at fast_n_slow_p cold (sense_margin); more cells fire earlier, on
+# a smaller split.
 REPLICA_ON = 2          # replica cells on DWL
 BITLINE_WIRE_FF = 11    # 16 drawn cells at 0.68 fF of bitline wiring each (extracted ricbo_bitcell)
 WORDLINE_WIRE_FF = 27   # 16 drawn cells at 1.7 fF of word-line wiring each (extracted ricbo_bitcell)
