@@ -67,20 +67,26 @@ READ_TIES = {"nwrite": "VDD", "clkd": "VDD"}
 CONTROL = ROOT / "cells" / "ricbo_control.spice"
 
 
-def read_path(text, devices=READ_PATH, ties=READ_TIES):
-    """Subcircuit read_path VDD VSS RBL SAE GATE_B ISOLATE from the control's device lines."""
+def copy_devices(text, devices, ties=None):
+    """Device lines of a netlist, by name, without comments; nets in ties are renamed."""
+    ties = ties or {}
     found = {}
     for line in text.splitlines():
-        fields = line.split("$")[0].split()
+        fields = line.split("$")[0].split(";")[0].split()
         if fields and fields[0] in devices:
             if fields[0] in found:
-                raise ValueError("%s appears twice in the control" % fields[0])
+                raise ValueError("%s appears twice" % fields[0])
             found[fields[0]] = [ties.get(field, field) for field in fields]
     missing = [device for device in devices if device not in found]
     if missing:
-        raise ValueError("the control has no %s" % ", ".join(missing))
+        raise ValueError("the netlist has no %s" % ", ".join(missing))
+    return [" ".join(found[device]) for device in devices]
+
+
+def read_path(text, devices=READ_PATH, ties=READ_TIES):
+    """Subcircuit read_path VDD VSS RBL SAE GATE_B ISOLATE from the control's device lines."""
     lines = [".subckt read_path VDD VSS RBL SAE GATE_B ISOLATE"]
-    lines += [" ".join(found[device]) for device in devices]
+    lines += copy_devices(text, devices, ties)
     wires = {"SAE": make_netlists.ACROSS_COLUMNS_FF, "GATE_B": make_netlists.ACROSS_COLUMNS_FF,
              "ISOLATE": make_netlists.ACROSS_COLUMNS_FF, "WLOFF": make_netlists.ACROSS_ROWS_FF,
              "WLEN": make_netlists.ACROSS_ROWS_FF}
@@ -102,22 +108,6 @@ SENSEAMP = ROOT / "cells" / "ricbo_senseamp.spice"
 # GATE_B's load that the front ends leave out: four NOR inputs in each of 16 SR latches,
 # 0.84 um of NMOS and 3.36 um of PMOS gate, about 7.5 fF an amplifier.
 GATE_B_FF = 120
-
-
-def copy_devices(text, devices, ties=None):
-    """Device lines of a netlist, by name, without comments; nets in ties are renamed."""
-    ties = ties or {}
-    found = {}
-    for line in text.splitlines():
-        fields = line.split("$")[0].split(";")[0].split()
-        if fields and fields[0] in devices:
-            if fields[0] in found:
-                raise ValueError("%s appears twice" % fields[0])
-            found[fields[0]] = [ties.get(field, field) for field in fields]
-    missing = [device for device in devices if device not in found]
-    if missing:
-        raise ValueError("the netlist has no %s" % ", ".join(missing))
-    return [" ".join(found[device]) for device in devices]
 
 
 def front_end(text):
