@@ -532,6 +532,8 @@ CI time
   march 80.0, bist_cosim 67.0, sense_margin 56.7 and weak_cell 16.0 minutes, the rest under
   8 each. Each march and each co-simulation takes about 15 minutes, over half of it in
   the combs' time points.
+- A second whole CI, of commit a2a6b52, gave the same figures in 244.6 CPU minutes and
+  50.8 minutes of wall time.
 - Status after three attempts: not met, 249.3 CPU minutes against 150; it stays on the
   pending list. What is left would need fewer time points a firing than a breakpoint
   comb gives (about four a tooth), or fewer whole-macro runs, which the rows do not allow.

@@ -50,7 +50,9 @@ falling edge.
 Every figure below comes from one whole run of `.ci/run` (`make test`) on a fresh clone of
 commit 0f1440f, with an empty HOME: 51.9 minutes of wall time on 8 cores and 249.3 CPU
 minutes (user plus system). It ended SIGNOFF PASS for signoff/ricbo.toml and for
-signoff/ricbo_wlcore.toml. Later commits change documents, comments, the plot script and one refactor of the offset bench that types out the same deck. A range spans the five
+signoff/ricbo_wlcore.toml. A second whole run, of commit a2a6b52 (documents, comments, the
+plot script and a refactor of the offset bench that types out the same deck), gave the
+same figures, SIGNOFF PASS for both, in 244.6 CPU minutes and 50.8 minutes of wall time. A range spans the five
 corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p. "Extracted core" means that the
 word-line core (booster and drivers) was simulated from its extracted layout and every
 other block from its schematic (transistors with junction areas, and wire loads estimated
