@@ -363,8 +363,9 @@ Convergence
 Pending
 -------
 
-signoff/pending holds one row. ci_time: the whole CI took 249.3 CPU minutes against a
-budget of 150, so it would run about 125 minutes on a 2-core machine, past CI's 120; it
+signoff/pending holds one row. ci_time: the whole CI took 244.6 to 249.3 CPU minutes
+against a budget of 150, so it would run about 122 to 125 minutes on a 2-core machine, past
+CI's 120; it
 is missed after three recorded attempts (design failures note, "CI time"). Every row of
 the specification is met.
 

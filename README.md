@@ -103,8 +103,8 @@ crossings/ricbo_crossings.toml (note "Crossing corners and input edges"), and se
 at fast_n_slow_p_cold gives 13.8 sigmas with a latch-input split of 114.2 mV against a
 bitline split of 209.9 mV; both were run outside CI on the cells of this run.
 
-Not met: CI costs 249.3 CPU minutes against a budget of 150, so it would take about
-125 minutes on a 2-core machine, past CI's 120. It stays on signoff/pending, which CI
+Not met: CI costs 244.6 to 249.3 CPU minutes against a budget of 150, so it would take
+about 122 to 125 minutes on a 2-core machine, past CI's 120. It stays on signoff/pending, which CI
 prints, after three recorded attempts (design failures note, "CI time").
 
 ### CI time by bench
