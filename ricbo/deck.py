@@ -25,7 +25,33 @@ FIRING_NS = (-0.05, 0.40)
 OPENING_NS = (-0.1, 1.5)
 KICK_THRESHOLD_V = 0.1          # VDDWL this far above VDD marks a kick
 
+# Device bypass skips the model evaluation of a device whose terminal voltages have not
+# moved since the last iteration: about a third less analysis time at the same time points
+# (convergence table in the design failures note). reset drops both options.
+SOLVER = ["option klu", "option bypass=1"]
+
 INPUTS = ["we", "test", "a0", "a1", "a2", "a3"] + ["d%d" % bit for bit in range(stimulus.BITS)]
+
+
+def teeth(windows, step_ps, scale=1.0):
+    """Breakpoint instants (ns), TOOTH_PER_STEP steps apart, over each window (ns)."""
+    tooth = TOOTH_PER_STEP * step_ps * scale * 1e-3
+    points = set()
+    for start, stop in windows:
+        count = int(round((stop - start) / tooth))
+        points.update(round(start + k * tooth, 5) for k in range(count + 1))
+    return sorted(points)
+
+
+def comb_source(name, corners, delay=None):
+    """A PWL source with a corner at every instant (ns), on a node of its own to 1 MOhm."""
+    pairs = ["0 0"] + ["%.5fn %s" % (at, "1m" if k % 2 else "0") for k, at in enumerate(corners)]
+    lines = ["V%s %s 0 pwl(" % (name, name)]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[start:start + 8]))
+    lines.append("+ )" + (" td={%s}" % delay if delay else ""))
+    lines.append("R%s %s 0 1meg" % (name, name))
+    return lines
 
 
 class Windows:
@@ -49,29 +75,10 @@ class Windows:
             raise ValueError("a run with reads needs a probe read to place its windows")
         self.probe_index = probes[0] if probes else None
 
-    @staticmethod
-    def _teeth(windows, step_ps, scale):
-        tooth = TOOTH_PER_STEP * step_ps * scale * 1e-3
-        points = set()
-        for start, stop in windows:
-            count = int(round((stop - start) / tooth))
-            points.update(round(start + k * tooth, 5) for k in range(count + 1))
-        return sorted(points)
-
     def corners(self):
         """Breakpoint instants in ns: the sense comb before its shift, and the stress comb."""
-        return (self._teeth(self.sense, SENSE_STEP_PS, self.scale),
-                self._teeth(self.stress, STRESS_STEP_PS, self.scale))
-
-    @staticmethod
-    def _pwl(name, corners, delay=None):
-        pairs = ["0 0"] + ["%.5fn %s" % (at, "1m" if k % 2 else "0") for k, at in enumerate(corners)]
-        lines = ["V%s %s 0 pwl(" % (name, name)]
-        for start in range(0, len(pairs), 8):
-            lines.append("+ " + " ".join(pairs[start:start + 8]))
-        lines.append("+ )" + (" td={%s}" % delay if delay else ""))
-        lines.append("R%s %s 0 1meg" % (name, name))
-        return lines
+        return (teeth(self.sense, SENSE_STEP_PS, self.scale),
+                teeth(self.stress, STRESS_STEP_PS, self.scale))
 
     def comb(self):
         """The combs, each a PWL source with a corner at every tooth on a node of its own.
@@ -80,9 +87,9 @@ class Windows:
         sense, stress = self.corners()
         lines = ["* STEP COMBS", ".param sense_shift=1"]
         if sense:
-            lines += self._pwl("sensecomb", sense, "sense_shift")
+            lines += comb_source("sensecomb", sense, "sense_shift")
         if stress:
-            lines += self._pwl("stresscomb", stress)
+            lines += comb_source("stresscomb", stress)
         return "\n".join(lines) + "\n"
 
     def probe(self):
@@ -91,7 +98,7 @@ class Windows:
             return []
         rise = stimulus.rise_ns(self.probe_index)
         return [
-            "* PROBE READ",
+            "* PROBE READ"] + SOLVER + [
             "save v(xdut.sae)",
             "tran 0.1n %gn 0 %gn" % (rise + PROBE_NS, LOOSE_STEP_NS * self.scale),
             "let half = vddc / 2",
@@ -106,9 +113,9 @@ class Windows:
         return "tran %gn %gn 0 %gn" % (print_ns, stop_ns, LOOSE_STEP_NS * self.scale)
 
     def control(self, stop_ns, signals, setup=(), print_ns=0.1):
-        """Control lines from the probe to the run: reset drops the solver option and the
+        """Control lines from the probe to the run: reset drops the solver options and the
         save list, and undoes any alter, so those come after it."""
-        return self.probe() + ["reset", "option klu"] + list(setup) + [
+        return self.probe() + ["reset"] + SOLVER + list(setup) + [
             "save " + signals, self.tran(stop_ns, print_ns)]
 
     def check_sense(self, time, sae, vdd):
