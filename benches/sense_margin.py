@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ricbo import spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import Windows, macro  # noqa: E402
+from ricbo.deck import FIRING_NS, Windows, macro  # noqa: E402
 import sense_offset  # noqa: E402
 
 
@@ -29,32 +29,33 @@ def split_deck(env, table, scale=1.0):
 
 
 def firings(time, sae, vdd, sequence):
-    """SAE's rise in each read, from its rising clock edge to half a period later."""
-    instants = []
+    """(cycle index, SAE's rise) of each read, the rise taken from its rising clock edge to
+    half a period later."""
+    fires = []
     for index, cycle in enumerate(sequence):
         if cycle.read:
             rise = stimulus.rise_ns(index) * 1e-9
-            instants.append(waveform.crossing(time, sae, vdd / 2, True, after=rise,
-                                              before=rise + stimulus.PERIOD_NS * 0.5e-9))
-    if not instants:
+            fires.append((index, waveform.crossing(time, sae, vdd / 2, True, after=rise,
+                                                   before=rise + stimulus.PERIOD_NS * 0.5e-9)))
+    if not fires:
         raise waveform.MeasureError("no read in the sequence")
-    return instants
+    return fires
 
 
-def splits(time, sae, bitlines, vdd, sequence):
+def splits(time, bitlines, fires):
     """|BL - BLB| of every column at each SAE rising edge, one row per read."""
     rows = []
-    for fire in firings(time, sae, vdd, sequence):
+    for _, fire in fires:
         level = waveform.sample(time, bitlines, fire)[0]
         rows.append(np.abs(level[0::2] - level[1::2]))
     return np.array(rows)
 
 
-def latch_splits(time, sae, bitlines, sense_nodes, vdd, sequence):
+def latch_splits(time, bitlines, sense_nodes, fires):
     """SBL - SBLB of every column as SAE (the amplifiers' FIRE) rises, signed so that it is
     positive when it has the sign of BL - BLB; one row per read."""
     rows = []
-    for fire in firings(time, sae, vdd, sequence):
+    for _, fire in fires:
         lines = waveform.sample(time, bitlines, fire)[0]
         nodes = waveform.sample(time, sense_nodes, fire)[0]
         sign = np.sign(lines[0::2] - lines[1::2])
@@ -64,17 +65,31 @@ def latch_splits(time, sae, bitlines, sense_nodes, vdd, sequence):
     return np.array(rows)
 
 
-def read_conditions(time, sae, rbl, bitlines, vdd, sequence, before=50e-12):
+def regeneration(time, sae, sense_nodes, vdd, fires):
+    """Span of the latches' regeneration about SAE's rise (s): from SAE crossing a quarter of
+    VDD, the earliest over the reads, until |SBL - SBLB| has passed 90 % of VDD, the latest
+    over the reads and columns."""
+    start, end = 0.0, 0.0
+    for index, fire in fires:
+        rise = stimulus.rise_ns(index) * 1e-9
+        quarter = waveform.crossing(time, sae, vdd / 4, True, after=rise, before=fire)
+        start = min(start, quarter - fire)
+        for column in range(sense_nodes.shape[1] // 2):
+            difference = np.abs(sense_nodes[:, 2 * column] - sense_nodes[:, 2 * column + 1])
+            resolved = waveform.crossing(time, difference, 0.9 * vdd, True, after=quarter,
+                                         before=rise + stimulus.PERIOD_NS * 0.5e-9)
+            end = max(end, resolved - fire)
+    return start, end
+
+
+def read_conditions(time, rbl, bitlines, vdd, fires, before=50e-12):
     """The read with the smallest split at SAE, as the offset bench repeats it: the lower
     bitline's slew over the last 50 ps before SAE, RBL's slew from 80 to 40 % of VDD, the
     split, and the lower bitline's fall from the rising edge to its lowest point."""
     worst = None
-    for index, cycle in enumerate(sequence):
-        if not cycle.read:
-            continue
+    for index, fire in fires:
         rise = stimulus.rise_ns(index) * 1e-9
         end = rise + stimulus.PERIOD_NS * 0.5e-9
-        fire = waveform.crossing(time, sae, vdd / 2, True, after=rise, before=end)
         level = waveform.sample(time, bitlines, fire)[0]
         split = np.abs(level[0::2] - level[1::2])
         column = int(np.argmin(split))
@@ -124,10 +139,20 @@ def main():
     sense_nodes = columns[:, 2 + 2 * stimulus.BITS:]
     _, firing = Windows(sequence).check_sense(time, sae, env["vdd"])
     print("firing_step_ps = %.3f" % firing)
-    split = 1e3 * splits(time, sae, bitlines, env["vdd"], sequence).min()
-    latch = 1e3 * latch_splits(time, sae, bitlines, sense_nodes, env["vdd"], sequence).min()
+    fires = firings(time, sae, env["vdd"], sequence)
+    split = 1e3 * splits(time, bitlines, fires).min()
+    latch = 1e3 * latch_splits(time, bitlines, sense_nodes, fires).min()
     lowest = bitline_minimum(time, bitlines, sequence)
-    read = read_conditions(time, sae, rbl, bitlines, env["vdd"], sequence)
+    read = read_conditions(time, rbl, bitlines, env["vdd"], fires)
+
+    # Every firing of the macro's benches is checked for fine steps over FIRING_NS about
+    # SAE, so the regeneration must lie inside that span at every corner.
+    start, end = regeneration(time, sae, sense_nodes, env["vdd"], fires)
+    print("regeneration_start_ps = %.1f" % (start * 1e12))
+    print("regeneration_end_ps = %.1f" % (end * 1e12))
+    if start < FIRING_NS[0] * 1e-9 or end > FIRING_NS[1] * 1e-9:
+        raise waveform.MeasureError("the latches regenerated from %.1f to %.1f ps about SAE, outside the "
+                                    "fine-step span %s ns" % (start * 1e12, end * 1e12, FIRING_NS))
 
     sigma = sense_offset.offset_sigma_mv(env, read)
     print("split_mv = %.2f" % split)

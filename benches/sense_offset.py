@@ -38,7 +38,8 @@ GRID = 10e-12
 # the latch's regeneration time constant, from a comb whose teeth stand 1.6 steps apart.
 STEP = deck.SENSE_STEP_PS * 1e-12
 TOOTH = deck.TOOTH_PER_STEP * STEP
-WINDOW = tuple(edge * 1e-9 for edge in deck.SENSE_WINDOW_NS)   # comb about each SAE rise
+WINDOW = (-0.1e-9, 0.45e-9)              # comb about each SAE rise
+FIRING_NS = (-0.05, 0.40)                # span checked for fine steps; latches read at its end
 LOOSE_STEP = 0.25e-9                     # between firings the sources are linear ramps
 
 
@@ -346,7 +347,7 @@ def check_firings(time, sae, vdd, scale=1.0):
     slots = sorted(int(rise // PERIOD) for rise in rises)
     if slots != list(range(len(SWEEP_MV))):
         raise waveform.MeasureError("SAE rose in slots %s, not once in each of %d" % (slots, len(SWEEP_MV)))
-    longest = deck.longest_step_ps(time, rises * 1e9, deck.FIRING_NS)
+    longest = deck.longest_step_ps(time, rises * 1e9, FIRING_NS)
     if longest > deck.SENSE_STEP_PS * scale * 1.001:
         raise waveform.MeasureError("a firing had a %.2f ps step, against %g ps"
                                     % (longest, deck.SENSE_STEP_PS * scale))
@@ -356,7 +357,7 @@ def check_firings(time, sae, vdd, scale=1.0):
 def decision(sae):
     """Instant in each slot at which the latches are read: the end of the firing's fine
     steps, before RBL returns."""
-    instant = sae + deck.FIRING_NS[1] * 1e-9
+    instant = sae + FIRING_NS[1] * 1e-9
     if sae + WINDOW[1] >= RESTORE:
         raise ValueError("SAE at %.3f ns leaves its fine steps past the restore at %.3f ns"
                          % (sae * 1e9, RESTORE * 1e9))

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ricbo import butterfly, spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import Windows, macro  # noqa: E402
+from ricbo.deck import OPENING_NS, Windows, macro  # noqa: E402
 
 ROW, COLUMN = 5, 6          # an inner cell, with neighbours on every side
 FIELD_TEMP = 125.0
@@ -84,7 +84,9 @@ def cycles():
 def macro_deck(env, skew, table, half="left", scale=1.0):
     sequence = cycles()
     windows = Windows(sequence, scale=scale)
-    signals = "v(clk) v(xdut.sae) v(xdut.vddwl) " + " ".join("v(q%d)" % bit for bit in range(stimulus.BITS))
+    cell = "xdut.xarray.xc%d_%d" % (ROW, COLUMN)
+    signals = "v(clk) v(xdut.sae) v(xdut.vddwl) v(%s.q) v(%s.qb) " % (cell, cell)
+    signals += " ".join("v(q%d)" % bit for bit in range(stimulus.BITS))
     lines = ["* weak_cell: whole macro with one skewed cell",
              ".include %s" % env["header"], ".include %s" % env["netlist"],
              macro(sequence, str(ROOT / "cells" / "ricbo.spice")), windows.comb(),
@@ -113,6 +115,31 @@ def flips(time, q, vdd, sequence):
     return weak, neighbours
 
 
+def flip_span(time, state, vdd, kicks):
+    """Span of the weak cell's flip about the kick of its test read (s): where q - qb crosses
+    zero, and where it has passed 90 % of the level that the stressed cell holds the other
+    way just before the falling edge. None where no test read flipped it.
+
+    With the word line boosted the pass gate holds the low node up, so the stressed level
+    stays well below VDD (about 1.39 V at ss) until the word line falls."""
+    spans = []
+    for kick in kicks:
+        rise = kick - (kick - stimulus.rise_ns(0) * 1e-9) % (stimulus.PERIOD_NS * 1e-9)
+        held = rise + (stimulus.PERIOD_NS / 2 - stimulus.STROBE_BEFORE_FALL_NS) * 1e-9
+        before, after = waveform.sample(time, state, [rise, held])
+        if abs(before) < 0.9 * vdd:
+            raise waveform.MeasureError("the weak cell holds no full level before its test read")
+        stored = np.sign(before)
+        if np.sign(after) == stored:
+            continue
+        zero = waveform.crossing(time, stored * state, 0.0, False, after=rise, before=held)
+        end = waveform.crossing(time, -stored * state, 0.9 * abs(after), True, after=zero, before=held)
+        spans.append((zero - kick, end - kick))
+    if len(spans) > 1:
+        raise waveform.MeasureError("the weak cell flipped in %d test reads" % len(spans))
+    return spans[0] if spans else None
+
+
 def main(half="left", scale=1.0):
     env = spice.environment()
     skew, weak_snm, unskewed_snm = find_skew(env)
@@ -127,13 +154,23 @@ def main(half="left", scale=1.0):
     for line in log.splitlines():
         if line.startswith("delvto_"):
             print(line)
-    time, columns = spice.read_table(Path(env["dir"]) / table, 3 + stimulus.BITS)
+    time, columns = spice.read_table(Path(env["dir"]) / table, 5 + stimulus.BITS)
     windows = Windows(cycles())
     _, firing = windows.check_sense(time, columns[:, 1], env["vdd"])
-    _, opening = windows.check_stress(time, columns[:, 2], env["vdd"])
+    kicks, opening = windows.check_stress(time, columns[:, 2], env["vdd"])
     print("firing_step_ps = %.3f" % firing)
     print("opening_step_ps = %.3f" % opening)
-    weak, neighbours = flips(time, columns[:, 3:], env["vdd"], cycles())
+
+    # Every opening of the macro's benches is checked for fine steps over OPENING_NS about
+    # the kick, so a flip must lie inside that span.
+    span = flip_span(time, columns[:, 3] - columns[:, 4], env["vdd"], kicks * 1e-9)
+    if span is not None:
+        print("flip_zero_ns = %.3f" % (span[0] * 1e9))
+        print("flip_end_ns = %.3f" % (span[1] * 1e9))
+        if span[0] < OPENING_NS[0] * 1e-9 or span[1] > OPENING_NS[1] * 1e-9:
+            raise waveform.MeasureError("the weak cell flipped from %.3f to %.3f ns about the kick, outside the "
+                                        "fine-step span %s ns" % (span[0] * 1e9, span[1] * 1e9, OPENING_NS))
+    weak, neighbours = flips(time, columns[:, 5:], env["vdd"], cycles())
     print("weak_flips = %d" % weak)
     print("neighbour_flips = %d" % neighbours)
 

@@ -16,13 +16,19 @@ STRESS_STEP_PS = 50.0           # under half a boosted cell's regeneration time 
 TOOTH_PER_STEP = 1.6            # tooth spacing over the longest step it must allow
 LOOSE_STEP_NS = 1.0             # largest step outside the windows
 NOMINAL_SAE_NS = 1.5            # SAE after the rising edge, before the probe moves the windows
-SENSE_WINDOW_NS = (-0.1, 0.45)  # about each SAE rise
-STRESS_WINDOW_NS = (1.8, 5.6)   # after the rising edge of a test read: the kick and the opening
+SENSE_WINDOW_NS = (-0.07, 0.24) # about the probe's SAE rise; a read's SAE lands within 10 ps of it
+STRESS_WINDOW_NS = (2.2, 5.9)   # after the rising edge of a test read: the kick and the opening
 PROBE_NS = 5.0                  # the probe run ends this long after its rising edge
 
-# Spans about each SAE rise and each kick that must have had fine steps
-FIRING_NS = (-0.05, 0.40)
-OPENING_NS = (-0.1, 1.5)
+# SPANS THAT MUST HAVE HAD FINE STEPS
+# A sense latch regenerates from SAE at a quarter of VDD (at most 34 ps before SAE's
+# midpoint) until its nodes are 90 % of VDD apart (at most 177 ps after, at ss). A weak cell
+# flipped by a test read regenerates from the kick until it holds 90 % of its stressed level
+# the other way (at most 1.50 ns after the kick, at ss; kicks come 2.6 to 3.8 ns after the
+# rising edge). Each span leaves about 25 % of margin past the slowest corner (regeneration
+# table in the design failures note).
+FIRING_NS = (-0.05, 0.22)
+OPENING_NS = (-0.1, 1.9)
 KICK_THRESHOLD_V = 0.1          # VDDWL this far above VDD marks a kick
 
 # Device bypass skips the model evaluation of a device whose terminal voltages have not

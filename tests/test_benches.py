@@ -176,6 +176,41 @@ def test_weak_cell_skews_the_left_half_by_default():
     assert ".xleft.xpd" in weak_cell.macro_deck(env, 0.1, "weak_q.txt")
 
 
+def flipping_cell(flip_at, stored=1.0, kick_ns=2.5):
+    """q - qb of the weak cell over weak_cell's cycles: stored * VDD, and in the test read
+    flip_at it swings linearly to 80 % of the other level from 1 ns after the kick, over 1 ns,
+    and is restored to the whole other level as the cycle's clock falls."""
+    cycles = weak_cell.cycles()
+    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, STEP)
+    state = np.full_like(time, stored * VDD)
+    tested = [index for index, cycle in enumerate(cycles) if cycle.test]
+    kicks = np.array([(stimulus.rise_ns(index) + kick_ns) * 1e-9 for index in tested])
+    if flip_at is not None:
+        start = (stimulus.rise_ns(tested[flip_at]) + kick_ns + 1.0) * 1e-9
+        state = stored * VDD * (1 - 1.8 * np.clip((time - start) / 1e-9, 0.0, 1.0))
+        state[time >= (stimulus.rise_ns(tested[flip_at]) + stimulus.PERIOD_NS / 2) * 1e-9] = -stored * VDD
+    return time, state, kicks
+
+
+@pytest.mark.parametrize("which, stored", [(0, 1.0), (1, -1.0)])
+def test_flip_span_about_the_kick(which, stored):
+    time, state, kicks = flipping_cell(which, stored)
+    zero, end = weak_cell.flip_span(time, state, VDD, kicks)
+    assert zero == pytest.approx((1 + 1 / 1.8) * 1e-9, abs=0.02e-9)
+    assert end == pytest.approx((1 + 1.72 / 1.8) * 1e-9, abs=0.02e-9)
+
+
+def test_no_flip_has_no_span():
+    time, state, kicks = flipping_cell(None)
+    assert weak_cell.flip_span(time, state, VDD, kicks) is None
+
+
+def test_flip_span_needs_a_full_level():
+    time, state, kicks = flipping_cell(None)
+    with pytest.raises(waveform.MeasureError):
+        weak_cell.flip_span(time, 0.5 * state, VDD, kicks)
+
+
 # SENSE SPLIT
 
 @pytest.mark.parametrize("small, large", [(0, 1), (1, 0)])
@@ -194,7 +229,7 @@ def test_split_takes_each_column_at_sae(small, large):
             slope[small] = 0.1 / 0.7e-9
             slope[large] = 0.3 / 0.7e-9
             bitlines[falling, 0::2] = VDD - np.outer(time[falling] - rise - 0.5e-9, slope)
-    split = sense_margin.splits(time, sae, bitlines, VDD, cycles)
+    split = sense_margin.splits(time, bitlines, sense_margin.firings(time, sae, VDD, cycles))
     assert split.shape == (2, stimulus.BITS)
     assert split.min() == pytest.approx(0.1, abs=0.005)
     assert split[0, large] == pytest.approx(0.3, abs=0.005)
@@ -254,7 +289,7 @@ def test_latch_split_takes_each_column_at_sae(small, large):
     slope[small] = 0.1 / 0.7e-9
     slope[large] = 0.3 / 0.7e-9
     time, sae, _, bitlines, sense_nodes = sense_read(cycles, [slope, slope])
-    latch = sense_margin.latch_splits(time, sae, bitlines, sense_nodes, VDD, cycles)
+    latch = sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(time, sae, VDD, cycles))
     assert latch.shape == (2, stimulus.BITS)
     assert latch.min() == pytest.approx(0.05, abs=0.003)
     assert latch[1, large] == pytest.approx(0.15, abs=0.003)
@@ -265,7 +300,7 @@ def test_latch_split_the_wrong_way_is_negative():
     slope = np.full(stimulus.BITS, 0.2 / 0.7e-9)
     time, sae, _, bitlines, sense_nodes = sense_read(cycles, [slope, slope])
     sense_nodes[:, [0, 1]] = sense_nodes[:, [1, 0]]
-    latch = sense_margin.latch_splits(time, sae, bitlines, sense_nodes, VDD, cycles)
+    latch = sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(time, sae, VDD, cycles))
     assert latch[:, 0] == pytest.approx([-0.1, -0.1], abs=0.003)
 
 
@@ -273,14 +308,14 @@ def test_latch_split_without_a_bitline_split_fails():
     cycles = stimulus.sense()
     time, sae, _, bitlines, sense_nodes = sense_read(cycles, [np.zeros(stimulus.BITS)] * 2)
     with pytest.raises(waveform.MeasureError):
-        sense_margin.latch_splits(time, sae, bitlines, sense_nodes, VDD, cycles)
+        sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(time, sae, VDD, cycles))
 
 
 @pytest.mark.parametrize("first, second", [(2e8, 3e8), (3e8, 2e8)])
 def test_read_conditions_take_the_smaller_split(first, second):
     cycles = stimulus.sense()
     time, sae, rbl, bitlines, _ = sense_read(cycles, [np.full(stimulus.BITS, first), np.full(stimulus.BITS, second)])
-    read = sense_margin.read_conditions(time, sae, rbl, bitlines, VDD, cycles)
+    read = sense_margin.read_conditions(time, rbl, bitlines, VDD, sense_margin.firings(time, sae, VDD, cycles))
     slow = min(first, second)
     assert read.slew == pytest.approx(slow, rel=0.01)
     assert read.split == pytest.approx(slow * 0.7e-9, abs=0.003)
@@ -292,14 +327,53 @@ def test_read_conditions_without_sae_fail():
     cycles = stimulus.sense()
     time, sae, rbl, bitlines, _ = sense_read(cycles, [np.full(stimulus.BITS, 2e9)] * 2)
     with pytest.raises(waveform.MeasureError):
-        sense_margin.read_conditions(time, np.zeros_like(sae), rbl, bitlines, VDD, cycles)
+        sense_margin.firings(time, np.zeros_like(sae), VDD, cycles)
 
 
 def test_read_conditions_with_still_bitlines_fail():
     cycles = stimulus.sense()
     time, sae, rbl, bitlines, _ = sense_read(cycles, [np.zeros(stimulus.BITS)] * 2)
     with pytest.raises(waveform.MeasureError):
-        sense_margin.read_conditions(time, sae, rbl, bitlines, VDD, cycles)
+        sense_margin.read_conditions(time, rbl, bitlines, VDD, sense_margin.firings(time, sae, VDD, cycles))
+
+
+def regenerating(cycles, ends_ps, column=3):
+    """SAE ramps from 0 to VDD over 100 ps, 1.2 ns after each read's rising edge; every
+    latch splits linearly from SAE's midpoint, and column's own ends at ends_ps after it."""
+    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, 1e-12)
+    sae = np.zeros_like(time)
+    nodes = np.full((time.size, 2 * stimulus.BITS), VDD)
+    reads = [index for index, cycle in enumerate(cycles) if cycle.read]
+    for index, end_ps in zip(reads, ends_ps):
+        rise = stimulus.rise_ns(index) * 1e-9
+        fire = rise + 1.25e-9
+        during = (time >= rise) & (time < rise + 10e-9)
+        sae[during] = np.clip((time[during] - fire) / 100e-12 + 0.5, 0.0, 1.0) * VDD
+        for bit in range(stimulus.BITS):
+            span = (end_ps if bit == column else 100.0) * 1e-12 / 0.9
+            fall = np.clip((time[during] - fire) / span, 0.0, 1.0) * VDD
+            nodes[during, 2 * bit + bit % 2] = VDD - fall
+    return time, sae, nodes
+
+
+@pytest.mark.parametrize("ends, latest", [((150.0, 200.0), 200.0), ((200.0, 150.0), 200.0)])
+def test_regeneration_spans_sae_quarter_to_the_slowest_latch(ends, latest):
+    cycles = stimulus.sense()
+    time, sae, nodes = regenerating(cycles, ends)
+    fires = sense_margin.firings(time, sae, VDD, cycles)
+    start, end = sense_margin.regeneration(time, sae, nodes, VDD, fires)
+    assert start == pytest.approx(-25e-12, abs=1.5e-12)
+    assert end == pytest.approx(latest * 1e-12, abs=1.5e-12)
+
+
+def test_regeneration_of_a_latch_that_never_resolves_fails():
+    cycles = stimulus.sense()
+    time, sae, nodes = regenerating(cycles, (150.0, 150.0))
+    nodes[:, 6] = VDD
+    nodes[:, 7] = VDD
+    fires = sense_margin.firings(time, sae, VDD, cycles)
+    with pytest.raises(waveform.MeasureError):
+        sense_margin.regeneration(time, sae, nodes, VDD, fires)
 
 
 def test_q_must_hold_through_writes():
