@@ -175,7 +175,7 @@ clean:
 
 # Every whole-macro figure that the step could move, rerun at half the fine and loose steps.
 # Fails if a figure moves by more than its tolerance (bits none, supply current 0.3 %,
-# access 1 %). About 2 CPU hours, two runs side by side.
+# access 1 %, split sigmas 2 %). About 1.5 CPU hours, two runs side by side.
 convergence: netlists layout
 	@mkdir -p build
 	@$(PYTHON) benches/convergence.py --out build/convergence > build/convergence.txt; status=$$?; \

@@ -19,6 +19,7 @@ RUNS = [
     ("weak_cell", "weak_cell_half", "tt", TEST_MODE, "weak_flips", 0),
     ("weak_cell", "weak_cell_half", "tt", TEST_MODE, "neighbour_flips", 0),
     ("bist_cosim", "bist_cosim_half", "tt", TEST_MODE, "map_bits_correct", 0),
+    ("sense_margin", "sense_margin_half", "ss", [], "split_sigmas", 0.02),
 ]
 
 

@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -128,16 +129,16 @@ def bitline_minimum(time, bitlines, sequence):
     return float(min(lows))
 
 
-def main():
+def main(scale=1.0):
     env = spice.environment()
     table = "sense_split.txt"
     sequence = stimulus.sense()
-    spice.run(split_deck(env, table), env["dir"], "sense_split")
+    spice.run(split_deck(env, table, scale), env["dir"], "sense_split")
     time, columns = spice.read_table(Path(env["dir"]) / table, 2 + 4 * stimulus.BITS)
     sae, rbl = columns[:, 0], columns[:, 1]
     bitlines = columns[:, 2:2 + 2 * stimulus.BITS]
     sense_nodes = columns[:, 2 + 2 * stimulus.BITS:]
-    _, firing = Windows(sequence).check_sense(time, sae, env["vdd"])
+    _, firing = Windows(sequence, scale).check_sense(time, sae, env["vdd"])
     print("firing_step_ps = %.3f" % firing)
     fires = firings(time, sae, env["vdd"], sequence)
     split = 1e3 * splits(time, bitlines, fires).min()
@@ -154,7 +155,7 @@ def main():
         raise waveform.MeasureError("the latches regenerated from %.1f to %.1f ps about SAE, outside the "
                                     "fine-step span %s ns" % (start * 1e12, end * 1e12, FIRING_NS))
 
-    sigma = sense_offset.offset_sigma_mv(env, read)
+    sigma = sense_offset.offset_sigma_mv(env, read, scale)
     print("split_mv = %.2f" % split)
     print("latch_split_mv = %.2f" % latch)
     print("bitline_min_v = %.4f" % lowest)
@@ -165,8 +166,12 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="fine and loose time steps times this (0.5 for the convergence rerun)")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.scale)
     except (spice.SimulationError, waveform.MeasureError, ValueError) as error:
         print("sense_margin: %s" % error, file=sys.stderr)
         sys.exit(1)
