@@ -68,6 +68,7 @@ def deck(env, temp, boost, table):
         "",
         ".control",
         "set num_threads=1",
+        spice.BYPASS,
         "save " + outputs,
         "dc vin 0 $&vddc %g" % STEP,
         "wrdata %s %s" % (table, outputs),

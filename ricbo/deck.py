@@ -1,6 +1,6 @@
 import numpy as np
 
-from ricbo import stimulus, waveform
+from ricbo import spice, stimulus, waveform
 
 # STEP CONTROL
 # ngspice cuts its step to a tenth of the gap to the next breakpoint after each breakpoint
@@ -31,10 +31,7 @@ FIRING_NS = (-0.05, 0.22)
 OPENING_NS = (-0.1, 1.9)
 KICK_THRESHOLD_V = 0.1          # VDDWL this far above VDD marks a kick
 
-# Device bypass skips the model evaluation of a device whose terminal voltages have not
-# moved since the last iteration: about a third less analysis time at the same time points
-# (convergence table in the design failures note). reset drops both options.
-SOLVER = ["option klu", "option bypass=1"]
+SOLVER = ["option klu", spice.BYPASS]
 
 INPUTS = ["we", "test", "a0", "a1", "a2", "a3"] + ["d%d" % bit for bit in range(stimulus.BITS)]
 

@@ -17,6 +17,11 @@ set num_threads=1
 set norefvalue
 """
 
+# Device bypass skips the model evaluation of a device whose terminal voltages have not
+# moved since the last iteration: about a third less analysis time at the same time points
+# (convergence table in the design failures note). reset drops it with every other option.
+BYPASS = "option bypass=1"
+
 # Messages that void a run even when ngspice exits 0
 FATAL = re.compile(r"^(Error|.*\berror\b.*failed|.*timestep too small|.*singular matrix)", re.IGNORECASE | re.MULTILINE)
 
