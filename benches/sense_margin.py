@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ricbo import spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import FIRING_NS, Windows, macro  # noqa: E402
+from ricbo.deck import (DEVELOP_CHECKED_NS, DEVELOP_STEP_PS, FIRING_NS, Windows, longest_step_ps,  # noqa: E402
+                        macro)
 import sense_offset  # noqa: E402
 
 
@@ -16,7 +17,7 @@ import sense_offset  # noqa: E402
 
 def split_deck(env, table, scale=1.0):
     sequence = stimulus.sense()
-    windows = Windows(sequence, scale=scale)
+    windows = Windows(sequence, scale=scale, develop=True)
     vectors = ["v(xdut.sae)", "v(xdut.rbl)"]
     vectors += ["v(xdut.bl%d) v(xdut.blb%d)" % (column, column) for column in range(stimulus.BITS)]
     vectors += ["v(xdut.xsense%d.sbl) v(xdut.xsense%d.sblb)" % (column, column) for column in range(stimulus.BITS)]
@@ -138,8 +139,13 @@ def main(scale=1.0):
     sae, rbl = columns[:, 0], columns[:, 1]
     bitlines = columns[:, 2:2 + 2 * stimulus.BITS]
     sense_nodes = columns[:, 2 + 2 * stimulus.BITS:]
-    _, firing = Windows(sequence, scale).check_sense(time, sae, env["vdd"])
+    rises, firing = Windows(sequence, scale).check_sense(time, sae, env["vdd"])
+    developing = longest_step_ps(time, rises, DEVELOP_CHECKED_NS)
+    if developing > DEVELOP_STEP_PS * scale * 1.001:
+        raise waveform.MeasureError("a read's bitline development had a %.2f ps step, against %g ps"
+                                    % (developing, DEVELOP_STEP_PS * scale))
     print("firing_step_ps = %.3f" % firing)
+    print("develop_step_ps = %.3f" % developing)
     fires = firings(time, sae, env["vdd"], sequence)
     split = 1e3 * splits(time, bitlines, fires).min()
     latch = 1e3 * latch_splits(time, bitlines, sense_nodes, fires).min()

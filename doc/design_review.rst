@@ -359,3 +359,84 @@ inside single 50 ps steps. No limit was eased.
        The budget of 150 CPU minutes is not met (README, CI time).
      - The CPU table by bench in the README, from the last whole run; the ci_time row of
        signoff/pending.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With every locked row met, the plan for the work beyond the specification was reviewed
+against the CI run of commit a20ab45, scratch runs of its benches and the built cells. R29
+and R30 are built; R31 to R35 belong to the drawn sense amplifier and column, the word-line
+turn-off and the assembled macro, which are not built yet, and their rows say so. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R29
+     - A whole CI run took 256.9 CPU minutes, so on a 2-core machine it would run about
+       128 minutes against CI's 120, and every drawn block adds benches.
+     - blocks landing on such a machine
+     - Device bypass in every whole-macro deck and in the populations, sense windows
+       that span only the regeneration (R30), and an offset search that halves each
+       amplifier's bracket every slot in place of the 31-slot sweep.
+     - The convergence table in the design failures note (bypass, windows and search,
+       each against the run before it, and a half-step rerun); the README's CPU table
+       from a clean-clone run.
+   * - R30
+     - The sense windows were placed by hand: a window that started at SAE's midpoint
+       would miss the start of the regeneration, and the offset bench took its window
+       and decision instant from the macro's constants, although its slots near a
+       switching point start the latch from under a millivolt.
+     - degrades every whole-macro row
+     - The regeneration was measured at the five corners and at fast_n_slow_p cold (SAE at
+       a quarter of VDD until the latch nodes are 90 % of VDD apart), and so was the weak
+       cell's flip after the kick. The spans checked for fine steps cover both at the
+       slowest corner with about 25 % of margin. The offset bench keeps its own window
+       and decision instant.
+     - sense_margin prints the regeneration span and weak_cell the flip span at every
+       corner, and each voids its run where the span leaves the checked one; the
+       regeneration table in the design failures note.
+   * - R31
+     - A common-centroid latch pair with TAIL as the shared source puts both of SBL's
+       drains beside the dummies and SBLB's in the middle: about 0.95 fF more on SBL.
+     - would degrade sense_split once drawn
+     - A two-row cross-quad, every drain an end diffusion beside one dummy, with the
+       schematic and the offset population on the drawn finger sizes.
+     - Not built yet: the drawn amplifier's configuration and sense_margin on its finger
+       sizes.
+   * - R32
+     - A systematic offset below the search's last bracket reads as its middle, and 1 %
+       of node imbalance gives 1.6 to 10 mV at the bitlines.
+     - would leave the drawn amplifier's row unresolved
+     - The amplifier's own bisection down to a bracket of at most 0.1 mV, passing only
+       when the whole bracket lies inside 2.0 mV, with the extracted SBL and SBLB
+       capacitances and the offset of 0.1 fF added to SBL printed beside it.
+     - Not built yet: the drawn amplifier's configuration.
+   * - R33
+     - The column's clamp holds the pulled bitline 39 to 47 mV below VDD in a test read
+       (boost deck rerun with the bitlines saved), against the 30 mV that its budget
+       allows, and no bench prints it.
+     - would fail the column's row
+     - About twice the clamp's strength, and the column's row on its extracted netlist
+       with a 16-cell bitline, the far cell's word line at VDD plus 350 mV.
+     - Not built yet: the drawn column's configuration.
+   * - R34
+     - The core's drivers stand on a 5.0 um pitch against the array's 3.6 um rows, so the
+       word lines cannot run straight into the array.
+     - blocks the macro's assembly
+     - The drivers redrawn at the row pitch, or as two interleaved columns at twice it.
+     - Not built yet: the assembled macro.
+   * - R35
+     - At ss and -40 C the selected word line crosses VDD/2 371 ps after SAE, so the
+       lower bitline falls 0.76 V where 0.24 V is sensed.
+     - degrades supply_current
+     - The WLOFF path in the core resized and redrawn, so that the word line is below
+       10 % of VDD within 150 ps of SAE.
+     - Not built yet: the core's bench and sense_margin's bitline minimum after the
+       redraw.

@@ -29,6 +29,16 @@ PROBE_NS = 5.0                  # the probe run ends this long after its rising 
 # table in the design failures note).
 FIRING_NS = (-0.05, 0.22)
 OPENING_NS = (-0.1, 1.9)
+
+# BITLINE DEVELOPMENT
+# The split at SAE depends on when the word line, the replica and SAE move against the
+# bitlines' fall, and ngspice's own step control placed those edges well enough for every
+# figure but the split itself, which came out 2 to 4 % above a run with a 10 ps bound
+# everywhere. sense_margin, whose figure is that split, puts a 10 ps comb over the
+# development of its reads, from about the rising edge to the sense comb.
+DEVELOP_STEP_PS = 10.0
+DEVELOP_NS = (-1.5, SENSE_WINDOW_NS[0])
+DEVELOP_CHECKED_NS = (-1.4, FIRING_NS[0])
 KICK_THRESHOLD_V = 0.1          # VDDWL this far above VDD marks a kick
 
 SOLVER = ["option klu", spice.BYPASS]
@@ -61,7 +71,7 @@ class Windows:
     """Fine-step windows of a run of cycles, in ns, at a step scale (1, or 0.5 for the
     convergence rerun)."""
 
-    def __init__(self, cycles, scale=1.0):
+    def __init__(self, cycles, scale=1.0, develop=False):
         self.cycles = cycles
         self.scale = scale
         self.sense = []
@@ -73,6 +83,7 @@ class Windows:
                                    rise + NOMINAL_SAE_NS + SENSE_WINDOW_NS[1]))
             if cycle.test:
                 self.stress.append((rise + STRESS_WINDOW_NS[0], rise + STRESS_WINDOW_NS[1]))
+        self.develop = [(start - SENSE_WINDOW_NS[0] + DEVELOP_NS[0], start) for start, _ in self.sense] if develop else []
         probes = [index for index, cycle in enumerate(cycles) if cycle.probe]
         if self.sense and not probes:
             raise ValueError("a run with reads needs a probe read to place its windows")
@@ -93,6 +104,8 @@ class Windows:
             lines += comb_source("sensecomb", sense, "sense_shift")
         if stress:
             lines += comb_source("stresscomb", stress)
+        if self.develop:
+            lines += comb_source("developcomb", teeth(self.develop, DEVELOP_STEP_PS, self.scale), "sense_shift")
         return "\n".join(lines) + "\n"
 
     def probe(self):

@@ -83,6 +83,19 @@ def test_sense_comb_waits_for_the_probe():
     assert times == sorted(times)
 
 
+def test_development_comb_runs_up_to_each_sense_window():
+    plain = deck.Windows(stimulus.sense())
+    windows = deck.Windows(stimulus.sense(), develop=True)
+    assert "developcomb" not in plain.comb()
+    assert len(windows.develop) == len(windows.sense)
+    for (start, stop), (sense_start, _) in zip(windows.develop, windows.sense):
+        assert stop == pytest.approx(sense_start)
+        assert stop - start == pytest.approx(deck.DEVELOP_NS[1] - deck.DEVELOP_NS[0])
+    line = [text for text in windows.comb().splitlines() if text.startswith("Vdevelopcomb")]
+    assert line
+    assert windows.comb().count("td={sense_shift}") == 2
+
+
 def test_probe_moves_the_comb_before_the_run():
     lines = deck.Windows(stimulus.march()).control(1300, "v(clk)")
     text = "\n".join(lines)
