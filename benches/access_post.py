@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -30,11 +31,11 @@ def access_times(time, clk, q, vdd, reads):
     return max(rise), max(fall)
 
 
-def main():
+def main(scale=1.0):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, columns = read_table(folder / "access_q.txt", 2 + stimulus.BITS)
-    _, longest = Windows(stimulus.access()).check_sense(time, columns[:, 1], vdd)
+    _, longest = Windows(stimulus.access(), scale).check_sense(time, columns[:, 1], vdd)
     print("firing_step_ps = %.3f" % longest)
     reads = stimulus.expected_reads(stimulus.access())
     rise, fall = access_times(time, columns[:, 0], columns[:, 2:], vdd, reads)
@@ -44,4 +45,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="the deck's step scale, whose steps the firings must have had")
+    main(parser.parse_args().scale)

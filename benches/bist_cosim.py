@@ -152,7 +152,7 @@ def main(scale=1.0):
             print(line)
 
     time, columns = spice.read_table(Path(env["dir"]) / TABLE, 3 + len(RESULTS))
-    windows = Windows(cycles())
+    windows = Windows(cycles(), scale)
     _, firing = windows.check_sense(time, columns[:, 1], env["vdd"])
     _, opening = windows.check_stress(time, columns[:, 2], env["vdd"])
     print("firing_step_ps = %.3f" % firing)

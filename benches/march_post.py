@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -35,12 +36,12 @@ def held_wrong(time, q, vdd, cycles):
     return wrong
 
 
-def main():
+def main(scale=1.0):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, columns = read_table(folder / "march_q.txt", 2 + stimulus.BITS)
     cycles = stimulus.march()
-    fired, longest = Windows(cycles).check_sense(time, columns[:, 1], vdd)
+    fired, longest = Windows(cycles, scale).check_sense(time, columns[:, 1], vdd)
     correct, total = bits_correct(time, columns[:, 2:], vdd, cycles)
     print("sense_firings = %d" % len(fired))
     print("firing_step_ps = %.3f" % longest)
@@ -50,4 +51,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="the deck's step scale, whose steps the firings must have had")
+    main(parser.parse_args().scale)

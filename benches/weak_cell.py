@@ -155,7 +155,7 @@ def main(half="left", scale=1.0):
         if line.startswith("delvto_"):
             print(line)
     time, columns = spice.read_table(Path(env["dir"]) / table, 5 + stimulus.BITS)
-    windows = Windows(cycles())
+    windows = Windows(cycles(), scale)
     _, firing = windows.check_sense(time, columns[:, 1], env["vdd"])
     kicks, opening = windows.check_stress(time, columns[:, 2], env["vdd"])
     print("firing_step_ps = %.3f" % firing)

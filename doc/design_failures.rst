@@ -511,6 +511,93 @@ Offset run with whole amplifiers past its time-out
 - Fix: the sweep runs from -60 to +60 mV in 4 mV steps, and the latches are read at the end
   of each firing's fine steps, 0.40 ns after SAE.
 
+Fine-step spans set by hand
+---------------------------
+
+- Failed: the sense comb (0.1 ns before to 0.45 ns after SAE), the span checked for fine
+  steps about SAE (0.05 ns before to 0.40 ns after) and the stress comb were set by hand. A
+  window that started at SAE's midpoint would have missed the start of the regeneration
+  (R30 in the design review), and once measured, the weak cell's flip at ss ended
+  1.496 ns after the kick, 4 ps inside the 1.5 ns end of the checked opening.
+- Measured: sense_margin's split deck and weak_cell at each corner (commits 99741d4 and
+  e518792, extracted core, device bypass on). A latch regenerates from SAE at a quarter
+  of VDD until its nodes are 90 % of VDD apart, the earliest start and latest end over
+  the reads and the 16 columns, both about SAE's midpoint. The weak cell regenerates from
+  the kick until q - qb holds 90 % of its stressed level the other way (next note). The
+  weak-cell runs are at 1.62 V and 25 C, where test mode is allowed, so fast_n_slow_p cold
+  repeats fast_n_slow_p there.
+
+  ================== =============== ============= =========== ========== ==========
+  Corner             Latch start ps  Latch end ps  Kick ns     Flip zero  Flip end
+                                                   after edge  ns         ns
+  ================== =============== ============= =========== ========== ==========
+  tt                 -22.9           122.3         3.11        0.707      1.296
+  ss                 -31.9           176.5         3.77        0.814      1.496
+  ff                 -21.6           103.3         2.62        0.624      1.137
+  fast_n_slow_p      -28.6           153.8         3.23        0.840      1.483
+  slow_n_fast_p      -23.3           144.4         3.07        0.639      1.192
+  fast_n_slow_p cold -34.1           172.1         3.23        0.840      1.483
+  ================== =============== ============= =========== ========== ==========
+
+- Fix: the firing span is 0.05 ns before to 0.22 ns after SAE, 16 ps before the earliest
+  start and 25 % past the latest end. The sense comb runs from 0.07 ns before to 0.27 ns
+  after the probe's SAE, because a read's SAE lands from 10 ps before the probe's to 27 ps
+  after it. The first comb ended 0.24 ns after, from the march at tt (-8.4 to +1.0 ps) and
+  access at ss (-5.6 to +3.7 ps), but in bist_cosim at tt every read after a test read fired
+  13.3 ps late, and one at half the step 26.7 ps late, so that read's firing span ran past
+  the comb onto 4.1 ps steps. The half-step runs now check their steps against half the
+  limits, which the benches had checked against the whole ones. The opening span is
+  0.1 ns before to 1.9 ns after the kick, and the stress comb runs from 2.2 to 5.9 ns after
+  the rising edge. sense_margin prints the latch span and weak_cell the flip span at every
+  corner, and each voids its run where the span leaves the checked one. The march at tt
+  fell from 17,872 to 13,774 time points.
+
+Weak cell's flip measured against VDD
+-------------------------------------
+
+- Failed: the first flip span waited for q - qb to pass 90 % of VDD the other way, and at
+  ss and slow_n_fast_p found it only 7.7 and 8.1 ns after the kick, when the word line
+  fell.
+- Cause: with the word line boosted the pass gate holds the low node up, so the flipped
+  cell holds q - qb at 1.39 V (0.86 of VDD) at ss until the word line falls.
+- Fix: the span ends where q - qb passes 90 % of the level that it holds just before the
+  falling edge.
+
+Split at SAE set by the loose step
+----------------------------------
+
+- Failed: with the new sense windows, split_sigmas at ss moved from 16.834 to 16.473
+  (-2.1 %), past the 2 % that the convergence table allows.
+- Cause: the split at SAE depends on when the word line, the replica and SAE move against
+  the bitlines' fall, and ngspice's own step control integrates those edges. Runs of
+  sense_margin's split deck at ss on the same cells (extracted core, bypass on; "scale"
+  halves or quarters the teeth and the 1 ns loose bound):
+
+  ====================================== ======== ========== =============
+  Step control                           Points   Split mV   SAE after edge
+  ====================================== ======== ========== =============
+  old windows                            1519     240.28     1.999 ns
+  old windows, scale 0.5                 2489     236.39     1.998 ns
+  new windows                            1140     235.46     1.995 ns
+  new windows, scale 0.5                 1709     234.35     1.995 ns
+  new windows, scale 0.25                2874     228.94     1.995 ns
+  new windows, 20 ps bound everywhere    5587     230.92     1.955 ns
+  new windows, 10 ps bound everywhere    10527    231.77     1.941 ns
+  new windows, 20 ps development comb    1678     234.87     1.962 ns
+  new windows, 10 ps development comb    2247     231.76     1.959 ns
+  the same, scale 0.5                    4024     229.66     1.961 ns
+  ====================================== ======== ========== =============
+
+  With a 10 ps bound everywhere the split came to about 231 mV, so the old windows' 240.3
+  mV was about 4 % high and the new windows' 235.5 mV about 2 % high. The earlier
+  half-step reruns had not shown it, because halving a 1 ns loose bound still leaves the
+  edges coarse. The other whole-macro figures are edge times and bits, which held at half
+  the step (convergence table).
+- Fix: sense_margin alone puts a 10 ps comb over each read's bitline development, from
+  about the rising edge to the sense comb, and voids a run whose development had a longer
+  step. Its split at ss is then 231.8 mV, against 231.8 mV with a 10 ps bound everywhere
+  and 229.7 mV at half its step (-0.9 %).
+
 CI time
 -------
 
