@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -15,14 +16,17 @@ import make_netlists  # noqa: E402
 
 SAMPLES = 100
 GROUP = make_netlists.COLUMNS            # amplifiers on one read path, as in the macro
-# Differentials swept, in mV: an instance at ss had its switching point at the edge of a
-# sweep of +/-39 mV (about 3.4 offset sigmas), so the sweep reaches +/-60 mV in 4 mV steps.
-SWEEP_MV = np.arange(-60, 61, 4)
+
+# SEARCH
+# Each instance's switching point is bisected: every slot fires each amplifier at the middle
+# of its own bracket and keeps the half on the side its latch did not take. An instance at ss
+# had its switching point at the edge of a sweep of +/-39 mV (about 3.4 offset sigmas), so
+# the brackets start at +/-60 mV.
+SEARCH_MV = 60.0
+# Seven slots leave a bracket of 120 mV / 2**7 = 0.94 mV; taking its middle adds a variance
+# of width**2 / 12 = 0.07 mV**2, under 0.2 % of a sigma of 5 mV or more.
+SLOTS = 7
 RESOLVE_SPLIT_MV = 50
-# A slot of 3 ns left a few mV of the previous firing on the bitlines, so that each decision
-# moved the next slot's split by about 1.4 mV (fast_n_slow_p); the restore now has 2.2 ns
-# after ISOLATE reopens and a 4 um bench precharge.
-PERIOD = 3.5e-9
 BITLINE_FF = 25                          # 11 fF of wire and the junctions of 16 cells, clamp, precharge and write driver
 # What the isolation device, the sense node behind it and the bench precharge add to each
 # line: with the current set for 25 fF alone the lines fell at 0.70 of the read's slew.
@@ -31,15 +35,23 @@ SENSE_SIDE_FF = 11
 # SLOT TIMING (from the start of each firing's slot)
 EDGE = 75e-12
 RBL_START = 0.2e-9
+GRID = 10e-12
+# The nominal run fires twice in one transient: a slot of 3 ns left a few mV of the previous
+# firing on the bitlines, so that each decision moved the next slot's split by about 1.4 mV
+# (fast_n_slow_p); the restore has 2.2 ns after ISOLATE reopens and a 4 um bench precharge.
+# Each slot of the search is a transient of its own from the operating point.
+PERIOD = 3.5e-9
 RESTORE = 1.3e-9
 SAMPLE = 2.5e-9
-GRID = 10e-12
-# Fine steps over each firing as in the macro's benches (ricbo.deck): at most 5 ps, half
-# the latch's regeneration time constant, from a comb whose teeth stand 1.6 steps apart.
-STEP = deck.SENSE_STEP_PS * 1e-12
-TOOTH = deck.TOOTH_PER_STEP * STEP
-WINDOW = tuple(edge * 1e-9 for edge in deck.SENSE_WINDOW_NS)   # comb about each SAE rise
-LOOSE_STEP = 0.25e-9                     # between firings the sources are linear ramps
+# Fine steps over each firing, at most 5 ps (half the latch's regeneration time constant),
+# from a comb whose teeth stand deck.TOOTH_PER_STEP steps apart. The window is the bench's
+# own, longer than the macro's: slots near a switching point start the latch from under a
+# millivolt and need up to 115 ps more at ss than a read from 150 mV. Each latch is read at
+# the end of the span that must have had the fine step.
+WINDOW_NS = (-0.1, 0.45)                 # comb about SAE's rise in the timing run
+FIRING_NS = (-0.05, 0.40)                # about each path's own SAE rise, checked
+DECISION_NS = FIRING_NS[1]               # after SAE's rise in the timing run
+LOOSE_STEP = 0.25e-9                     # outside the firings the sources are linear ramps
 
 
 @dataclass(frozen=True)
@@ -153,7 +165,8 @@ def pwl(points):
 
 
 def stimulus(differentials_mv, vdd, read, sae):
-    """RBL, precharge and bitline current sources for a run of firings, one slot a firing."""
+    """RBL, precharge and bitline current sources for a run of firings, one slot a firing
+    (the nominal run)."""
     current = read.slew * (BITLINE_FF + SENSE_SIDE_FF) * 1e-15
     rbl = [(0.0, vdd)]
     precharge = [(0.0, 0.0)]
@@ -178,17 +191,54 @@ def stimulus(differentials_mv, vdd, read, sae):
     ])
 
 
-def comb(slots, sae, scale):
-    """A PWL source with a corner every TOOTH * scale over each firing, on a node of its own."""
-    step = TOOTH * scale
-    count = int(round((WINDOW[1] - WINDOW[0]) / step))
-    corners = [slot * PERIOD + sae + WINDOW[0] + k * step for slot in range(slots) for k in range(count + 1)]
-    pairs = ["0 0"] + ["%.6g %s" % (at, "1m" if k % 2 else "0") for k, at in enumerate(corners)]
-    lines = ["VCOMB COMB 0 PWL("]
-    for start in range(0, len(pairs), 8):
-        lines.append("+ " + " ".join(pairs[start:start + 8]))
-    lines += ["+ )", "RCOMB COMB 0 1meg"]
+def currents(read, sae, differential):
+    """PWL values (time, value, time, value and so on) of the BL and BLB current-control
+    sources for one firing at a differential (V), with the nominal run's edges. Both lines
+    stop at the same instant, written alike in every source. With PULSE sources, whose ends
+    ngspice adds up from delay, rise and width, a slot at tt stopped with "timestep too
+    small" where they ended; the same slot ran with these."""
+    current = read.slew * (BITLINE_FF + SENSE_SIDE_FF) * 1e-15
+    return {name: (0.0, 0.0, begin, 0.0, begin + 1e-12, current, end, current, end + 1e-12, 0.0)
+            for name, (begin, end) in ramps(read, sae, differential).items()}
+
+
+def numbers(values):
+    return " ".join("%.9g" % value for value in values)
+
+
+def search_sources(vdd, read, sae):
+    """RBL, precharge and a pair of current-control sources for each amplifier, for one
+    firing from the start of a transient. The precharge turns off before the earliest line
+    of the widest differential of the search, the same in every slot."""
+    rbl = [(0.0, vdd), (RBL_START, vdd), (RBL_START + vdd / read.replica_slew, 0.0)]
+    first = min(begin for begin, _ in ramps(read, sae, SEARCH_MV * 1e-3).values())
+    if first - 2 * EDGE <= 0:
+        raise ValueError("the lines start %.3f ns into the slot, before the precharge can turn off"
+                         % (first * 1e9))
+    lines = ["VDD VDD 0 %g" % vdd,
+             "VRBL RBL 0 " + pwl(rbl),
+             "VPRE PRE_N 0 " + pwl([(0.0, 0.0), (first - 2 * EDGE, 0.0), (first - EDGE, vdd)])]
+    sources = currents(read, sae, 0.0)
+    for amplifiers in groups():
+        for n in amplifiers:
+            lines += ["VIBL%d IBL%d 0 PWL(%s)" % (n, n, numbers(sources["BL"])),
+                      "VIBLB%d IBLB%d 0 PWL(%s)" % (n, n, numbers(sources["BLB"]))]
     return "\n".join(lines)
+
+
+def alter_lines(read, sae, differentials_mv):
+    """Control lines that set the sources of instances 0, 1 and so on to their own
+    differentials (mV)."""
+    lines = []
+    for n, differential in enumerate(differentials_mv):
+        for name, vector in currents(read, sae, differential * 1e-3).items():
+            lines.append("alter @vi%s%d[pwl] = [ %s ]" % (name.lower(), n, numbers(vector)))
+    return lines
+
+
+def comb(windows_ns, scale):
+    """The comb's PWL source, with a corner every deck.TOOTH_PER_STEP fine steps over each window."""
+    return "\n".join(deck.comb_source("COMB", deck.teeth(windows_ns, deck.SENSE_STEP_PS, scale)))
 
 
 def header(environment, title, mismatch):
@@ -203,21 +253,22 @@ def header(environment, title, mismatch):
     return "\n".join(lines)
 
 
-def group(index, amplifiers, supply="VDD", front=False):
-    """One read path and its amplifiers (whole, or front ends), each on a bitline pair of its own."""
+def group(index, amplifiers, supply="VDD", amplifier_supply="VDD", front=False, own_sources=False):
+    """One read path and its amplifiers (whole, or front ends), each on a bitline pair of its
+    own, driven by the shared current-control nodes IBL and IBLB or by its own."""
     lines = ["XPATH%d %s 0 RBL SAE%d GATE_B%d ISOLATE%d read_path" % (index, supply, index, index, index)]
     if front:
         lines.append("CGATE%d GATE_B%d 0 %dF" % (index, index, GATE_B_FF))
-        for n in amplifiers:
-            lines += ["XLINES%d VDD PRE_N IBL IBLB BL%d BLB%d bitline_pair" % (n, n, n),
-                      "XSA%d VDD 0 SAE%d ISOLATE%d BL%d BLB%d senseamp_front" % (n, index, index, n, n)]
-        return lines
     for n in amplifiers:
-        lines += [
-            "XLINES%d VDD PRE_N IBL IBLB BL%d BLB%d bitline_pair" % (n, n, n),
-            "XSA%d VDD 0 SAE%d GATE_B%d ISOLATE%d BL%d BLB%d Q%d ricbo_senseamp" % (n, index, index, index, n, n, n),
-            "CQ%d Q%d 0 %dF" % (n, n, make_netlists.Q_WIRE_FF),
-        ]
+        currents = ("IBL%d IBLB%d" % (n, n)) if own_sources else "IBL IBLB"
+        lines.append("XLINES%d VDD PRE_N %s BL%d BLB%d bitline_pair" % (n, currents, n, n))
+        if front:
+            lines.append("XSA%d %s 0 SAE%d ISOLATE%d BL%d BLB%d senseamp_front"
+                         % (n, amplifier_supply, index, index, n, n))
+        else:
+            lines += ["XSA%d %s 0 SAE%d GATE_B%d ISOLATE%d BL%d BLB%d Q%d ricbo_senseamp"
+                      % (n, amplifier_supply, index, index, index, n, n, n),
+                      "CQ%d Q%d 0 %dF" % (n, n, make_netlists.Q_WIRE_FF)]
     return lines
 
 
@@ -244,17 +295,24 @@ def sae_instant(environment, read, folder):
 
 
 def nominal_deck(environment, read, sae, scale=1.0):
+    """Two firings, at +50 and -50 mV, of nominal whole amplifiers, each with a flop's input
+    on Q as in the macro. The amplifiers draw from VSA and their read path from VPATH."""
     vdd = environment["vdd"]
     half = vdd / 2
     sequence = [RESOLVE_SPLIT_MV, -RESOLVE_SPLIT_MV]
+    if sae + WINDOW_NS[1] * 1e-9 >= RESTORE:
+        raise ValueError("SAE at %.3f ns leaves its fine steps past the restore at %.3f ns"
+                         % (sae * 1e9, RESTORE * 1e9))
+    windows = [((slot * PERIOD + sae) * 1e9 + WINDOW_NS[0], (slot * PERIOD + sae) * 1e9 + WINDOW_NS[1])
+               for slot in range(len(sequence))]
     return "\n".join([
         header(environment, "ricbo_senseamp resolve time and charge, nominal devices", mismatch=False),
         stimulus(sequence, vdd, read, sae),
         "VSA VDD SUPPLY 0",
         "VPATH VDD PATH_SUPPLY 0",
-        "\n".join(group(0, range(GROUP), "PATH_SUPPLY")).replace("XSA0 VDD", "XSA0 SUPPLY", 1),
-        "XFLOP 0 Q0 0 0 VDD VDD CAPTURED sky130_fd_sc_hd__dfxtp_1",
-        comb(len(sequence), sae, scale),
+        "\n".join(group(0, range(GROUP), "PATH_SUPPLY", "SUPPLY")),
+        "\n".join("XFLOP%d 0 Q%d 0 0 VDD VDD CAPTURED%d sky130_fd_sc_hd__dfxtp_1" % (n, n, n) for n in range(GROUP)),
+        comb(windows, scale),
         "\n".join(".ic v(xsa%d.hold)=0" % n for n in range(GROUP)),
         ".meas tran resolve_one TRIG v(sae0) VAL=%g RISE=1 TARG v(xsa0.set) VAL=%g RISE=1" % (half, half),
         ".meas tran resolve_zero TRIG v(sae0) VAL=%g RISE=2 TARG v(xsa0.reset) VAL=%g RISE=1" % (half, half),
@@ -267,6 +325,7 @@ def nominal_deck(environment, read, sae, scale=1.0):
         ".meas tran path_charge INTEG i(vpath) FROM=0 TO=%g" % (2 * PERIOD),
         ".control",
         "set num_threads=1",
+        ] + deck.SOLVER + [
         "save v(sae0) v(q0) v(xsa0.set) v(xsa0.reset) i(vsa) i(vpath)",
         "tran %g %g 0 %g" % (GRID, 2 * PERIOD, LOOSE_STEP * scale),
         "quit",
@@ -278,134 +337,220 @@ def nominal_deck(environment, read, sae, scale=1.0):
 
 def groups():
     """Amplifiers of each read path: every path drives GROUP of them as in the macro, and
-    the last path's amplifiers past SAMPLES are its load only."""
+    the last path's amplifiers past SAMPLES are its load only, fired at 0 mV in every slot."""
     count = -(-SAMPLES // GROUP)
     return [range(index * GROUP, (index + 1) * GROUP) for index in range(count)]
 
 
+def recorded():
+    """Vectors written after each slot: SAE of every path, then BL, BLB, SBL and SBLB of
+    every instance."""
+    vectors = ["v(sae%d)" % index for index in range(len(groups()))]
+    vectors += ["v(bl%d) v(blb%d) v(xsa%d.sbl) v(xsa%d.sblb)" % ((n,) * 4) for n in range(SAMPLES)]
+    return " ".join(vectors)
+
+
 def mismatch_deck(environment, read, sae, scale=1.0):
+    """The population with a pair of sources of its own on every amplifier; the search's
+    session sets them and runs each slot."""
     vdd = environment["vdd"]
-    stop = len(SWEEP_MV) * PERIOD
     instances = []
     for index, amplifiers in enumerate(groups()):
-        instances += group(index, amplifiers, front=True)
-    saved = " ".join("v(sae%d)" % index for index in range(len(groups())))
-    saved += " " + " ".join("v(bl%d) v(blb%d) v(xsa%d.sbl) v(xsa%d.sblb)" % ((n,) * 4) for n in range(SAMPLES))
-    differences = "\n".join("let split%d = v(bl%d) - v(blb%d)\nlet latch%d = v(xsa%d.sbl) - v(xsa%d.sblb)"
-                            % ((n,) * 6) for n in range(SAMPLES))
-    written = " ".join("v(sae%d)" % index for index in range(len(groups())))
-    written += " " + " ".join("split%d latch%d" % (n, n) for n in range(SAMPLES))
+        instances += group(index, amplifiers, front=True, own_sources=True)
+    window = (sae * 1e9 + WINDOW_NS[0], sae * 1e9 + WINDOW_NS[1])
     return "\n".join([
         header(environment, "ricbo_senseamp offset, %d instances with the kit's mismatch" % SAMPLES,
                mismatch=True),
-        stimulus(SWEEP_MV, vdd, read, sae),
+        search_sources(vdd, read, sae),
         "\n".join(instances),
-        comb(len(SWEEP_MV), sae, scale),
+        comb([window], scale),
         ".control",
         "set num_threads=1",
-        "save " + saved,
-        "tran %g %g 0 %g" % (GRID, stop, LOOSE_STEP * scale),
-        # Every time step, with each read path's SAE, for the step check; then the solution
-        # on a 10 ps grid for the samples.
-        "wrdata steps.txt " + " ".join("v(sae%d)" % index for index in range(len(groups()))),
-        "linearize",
-        differences,
-        "wrdata outputs.txt " + written,
-        "quit",
+        # The slots run without reset, so these options, given once, hold for every slot
+        ] + deck.SOLVER + [
+        "save " + recorded(),
         ".endc",
         ".end",
         "",
     ])
 
 
-def sample(time, table, offset):
-    """Columns of a table at one instant of every slot."""
-    instants = np.arange(len(SWEEP_MV)) * PERIOD + offset
-    picked = np.empty((len(instants), table.shape[1]))
-    for column in range(table.shape[1]):
-        picked[:, column] = np.interp(instants, time, table[:, column])
-    if not np.all(np.isfinite(picked)):
-        raise spice.SimulationError("non-finite samples in the mismatch run")
-    return picked
-
-
-def at_sae(time, sae, table, vdd, slots):
-    """Columns of a table as SAE rises in each slot, one row a slot."""
-    picked = np.empty((slots, table.shape[1]))
-    for slot in range(slots):
-        start = slot * PERIOD
-        rise = waveform.crossing(time, sae, vdd / 2, True, after=start, before=start + RESTORE)
-        picked[slot] = waveform.sample(time, table, rise)[0]
-    return picked
+def slot_lines(read, sae, differentials_mv, table, scale=1.0):
+    """Control lines of one slot: every instance's differential, a transient from the
+    operating point to the end of the comb, and every time point of the recorded vectors."""
+    stop = sae + WINDOW_NS[1] * 1e-9
+    return alter_lines(read, sae, differentials_mv) + [
+        "tran %g %g 0 %g" % (GRID, stop, LOOSE_STEP * scale),
+        "wrdata %s %s" % (table, recorded()),
+    ]
 
 
 def check_firings(time, sae, vdd, scale=1.0):
-    """SAE must rise once in every slot and each firing must have had the fine step; the
-    longest step over any firing (ps) is returned."""
-    rises = waveform.crossings(time, sae, vdd / 2, True)
-    slots = sorted(int(rise // PERIOD) for rise in rises)
-    if slots != list(range(len(SWEEP_MV))):
-        raise waveform.MeasureError("SAE rose in slots %s, not once in each of %d" % (slots, len(SWEEP_MV)))
-    longest = deck.longest_step_ps(time, rises * 1e9, deck.FIRING_NS)
+    """SAE's rise (s) on each read path (a column of sae) in one slot, and the longest step
+    (ps) over any firing. Each SAE must rise once, the record must run past its span, and
+    each firing must have had the fine step, or the run is void."""
+    sae = np.atleast_2d(np.asarray(sae, dtype=float).T).T
+    rises = []
+    for index in range(sae.shape[1]):
+        found = waveform.crossings(time, sae[:, index], vdd / 2, True)
+        if len(found) != 1:
+            raise waveform.MeasureError("SAE of path %d rose %d times in a slot" % (index, len(found)))
+        rises.append(found[0])
+    rises = np.array(rises)
+    if time[-1] < rises.max() + FIRING_NS[1] * 1e-9:
+        raise waveform.MeasureError("the slot ends %.1f ps after SAE, before the end of its firing"
+                                    % ((time[-1] - rises.max()) * 1e12))
+    longest = deck.longest_step_ps(time, rises * 1e9, FIRING_NS)
     if longest > deck.SENSE_STEP_PS * scale * 1.001:
-        raise waveform.MeasureError("a firing had a %.2f ps step, against %g ps"
-                                    % (longest, deck.SENSE_STEP_PS * scale))
-    return longest
+        raise waveform.MeasureError("a firing had a %.2f ps step, against %g ps" % (longest, deck.SENSE_STEP_PS * scale))
+    return rises, longest
 
 
-def decision(sae):
-    """Instant in each slot at which the latches are read: the end of the firing's fine
-    steps, before RBL returns."""
-    instant = sae + deck.FIRING_NS[1] * 1e-9
-    if sae + WINDOW[1] >= RESTORE:
-        raise ValueError("SAE at %.3f ns leaves its fine steps past the restore at %.3f ns"
-                         % (sae * 1e9, RESTORE * 1e9))
-    return instant
+def firing(time, table, vdd, sae, scale=1.0):
+    """One slot's record (SAE of every path, then BL, BLB, SBL and SBLB of every instance):
+    BL - BLB (mV) at each instance's own SAE rise, SBL - SBLB (V) at the decision instant,
+    and the longest step over any firing (ps)."""
+    paths = len(groups())
+    rises, longest = check_firings(time, table[:, :paths], vdd, scale)
+    nodes = table[:, paths:]
+    if nodes.shape[1] != 4 * SAMPLES:
+        raise spice.SimulationError("a slot recorded %d node columns, not %d" % (nodes.shape[1], 4 * SAMPLES))
+    splits = np.empty(SAMPLES)
+    for index, amplifiers in enumerate(groups()):
+        columns = [n for n in amplifiers if n < SAMPLES]
+        level = waveform.sample(time, nodes[:, [4 * n + k for n in columns for k in (0, 1)]], rises[index])[0]
+        splits[columns] = (level[0::2] - level[1::2]) * 1e3
+    level = waveform.sample(time, nodes[:, 2::4] - nodes[:, 3::4], sae + DECISION_NS * 1e-9)[0]
+    return splits, level, longest
+
+
+def bisect(brackets, levels):
+    """Each instance's bracket (mV, rows of low and high) after a firing at its middle.
+
+    levels is SBL - SBLB (V) of each instance at the decision instant: a latch on BL's side
+    puts the switching point below the middle, one on BLB's side above it. A latch still
+    near its midpoint there is taken by the sign of its level, as in the 31-slot sweep that
+    this search replaced: at ss 197 of its 3100 latches were within VDD/2 of their midpoint
+    at the decision instant (measured), each with the sign of its split less its switching
+    point, down to a level of 2 mV at 11 uV from it; voiding such runs would void every run
+    at ss. A sign taken wrongly that close to the switching point moves the result by no
+    more than that distance. A level of zero, a non-finite one, or a missing or extra one
+    voids the run.
+    """
+    brackets = np.array(brackets, dtype=float)
+    if brackets.ndim != 2 or brackets.shape[1] != 2 or not np.all(brackets[:, 0] < brackets[:, 1]):
+        raise ValueError("brackets must be rows of low and high, low below high")
+    try:
+        levels = np.asarray(levels, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("decisions are not numbers: %r" % (levels,)) from error
+    if levels.shape != (len(brackets),):
+        raise ValueError("%s decisions for %d instances" % (levels.shape, len(brackets)))
+    unread = np.nonzero(~np.isfinite(levels) | (levels == 0))[0]
+    if len(unread):
+        raise ValueError("instances %s have no decision (levels %s)" % (unread.tolist(), levels[unread].tolist()))
+    middle = brackets.mean(axis=1)
+    above = levels > 0
+    brackets[above, 1] = middle[above]
+    brackets[~above, 0] = middle[~above]
+    return brackets
+
+
+def switching_points(levels, splits):
+    """Each instance's switching point (mV) and final bracket (mV), from its firings: rows
+    are slots, columns instances, splits the BL - BLB measured at SAE. The point is
+    interpolated between the two firings that end the final bracket, each weighed by its
+    signed level, as in the 31-slot sweep (the middle when both latches are at full swing).
+
+    An instance whose latch took one side at every firing has its bracket at the edge of
+    the search, and its switching point may lie outside it: that fails, as does a level or
+    split that is missing or unread, or firings whose decisions change sign more than once.
+    """
+    levels = np.asarray(levels, dtype=float)
+    splits = np.asarray(splits, dtype=float)
+    if levels.ndim != 2 or levels.shape != splits.shape or len(levels) < 1:
+        raise ValueError("levels %s and splits %s are not one row a slot" % (levels.shape, splits.shape))
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(splits))) or np.any(levels == 0):
+        raise ValueError("a decision or a split is missing")
+    points = np.empty(levels.shape[1])
+    widths = np.empty(levels.shape[1])
+    for column in range(levels.shape[1]):
+        low = np.nonzero(levels[:, column] < 0)[0]
+        high = np.nonzero(levels[:, column] > 0)[0]
+        if not len(low) or not len(high):
+            side = "BL's" if len(high) else "BLB's"
+            raise ValueError("instance %d took %s side at every firing: its bracket ends at the edge "
+                             "of +/-%g mV" % (column, side, SEARCH_MV))
+        below, above = splits[low[-1], column], splits[high[-1], column]
+        try:
+            points[column] = switching_point(zip(splits[:, column], levels[:, column]))
+        except ValueError as error:
+            raise ValueError("instance %d: %s" % (column, error)) from error
+        if not below < points[column] < above:
+            raise ValueError("instance %d: its bracket's ends had splits of %.3f and %.3f mV, in the wrong order"
+                             % (column, below, above))
+        widths[column] = above - below
+    return points, widths
+
+
+@dataclass(frozen=True)
+class Search:
+    offsets: np.ndarray                  # mV, one an instance
+    widths: np.ndarray                   # final bracket, mV
+    longest_step_ps: float               # over any firing of any slot
+    weak_decisions: int                  # latches within VDD/2 of their midpoint at the decision
+
+
+def search(environment, read=READ_TT, scale=1.0, sae=None):
+    """Bisect every instance's switching point, SLOTS slots in one ngspice process. sae is
+    SAE's rise in the timing run, run here when not given."""
+    folder = Path(environment["dir"])
+    vdd = environment["vdd"]
+    if sae is None:
+        sae = sae_instant(environment, read, folder)
+    brackets = np.tile([-SEARCH_MV, SEARCH_MV], (SAMPLES, 1))
+    levels, splits, longest, weak = [], [], 0.0, 0
+    with spice.Session(mismatch_deck(environment, read, sae, scale), folder, "sense_mismatch") as session:
+        for slot in range(SLOTS):
+            table = folder / ("slot%d.txt" % slot)
+            if table.exists():
+                table.unlink()
+            differentials = brackets.mean(axis=1)
+            session.send(slot_lines(read, sae, differentials, table.name, scale))
+            time, columns = spice.read_table(table, len(groups()) + 4 * SAMPLES)
+            split, level, step = firing(time, columns, vdd, sae, scale)
+            longest = max(longest, step)
+            brackets = bisect(brackets, level)
+            weak += int(np.count_nonzero(np.abs(level) < vdd / 2))
+            levels.append(level)
+            splits.append(split)
+    offsets, widths = switching_points(levels, splits)
+    return Search(offsets, widths, longest, weak)
 
 
 def offsets_mv(environment, read=READ_TT, scale=1.0):
     """Switching point of every instance in the mismatch run, in mV of bitline split at SAE."""
-    folder = Path(environment["dir"])
-    vdd = environment["vdd"]
-    sae = sae_instant(environment, read, folder)
-    spice.run(mismatch_deck(environment, read, sae, scale), folder, "sense_mismatch")
-    paths = len(groups())
-    steps_time, steps_sae = spice.read_table(folder / "steps.txt", paths)
-    for index in range(paths):
-        check_firings(steps_time, steps_sae[:, index], vdd, scale)
-    time, table = spice.read_table(folder / "outputs.txt", paths + 2 * SAMPLES)
-    sense = table[:, paths:]
-    splits = np.empty((len(SWEEP_MV), SAMPLES))
-    for index, amplifiers in enumerate(groups()):
-        columns = [n for n in amplifiers if n < SAMPLES]
-        picked = at_sae(time, table[:, index], sense[:, [2 * n for n in columns]], vdd, len(SWEEP_MV))
-        splits[:, columns] = picked * 1e3
-    # Each latch is read at the end of its firing's fine steps; one still near the middle
-    # there is an instance at its switching point, and its signed level weighs the
-    # interpolation.
-    latch = sample(time, sense[:, 1::2], decision(sae))
-
-    offsets = []
-    for column in range(SAMPLES):
-        try:
-            offsets.append(switching_point(zip(splits[:, column], latch[:, column])))
-        except ValueError as error:
-            raise spice.SimulationError("instance %d: %s" % (column, error)) from error
-    return np.array(offsets)
+    return search(environment, read, scale).offsets
 
 
 def offset_sigma_mv(environment, read=READ_TT, scale=1.0):
     return float(np.std(offsets_mv(environment, read, scale), ddof=1))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sense amplifier offset population and nominal firing")
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="fine and loose steps times this (0.5 for the convergence rerun)")
+    args = parser.parse_args(argv)
+    if not 0 < args.scale <= 1:
+        raise ValueError("--scale must be in (0, 1], not %g" % args.scale)
     environment = spice.environment()
     vdd = environment["vdd"]
     folder = Path(environment["dir"])
 
     # NOMINAL RUN
     sae = sae_instant(environment, READ_TT, folder)
-    text = spice.run(nominal_deck(environment, READ_TT, sae), folder, "sense_nominal")
+    text = spice.run(nominal_deck(environment, READ_TT, sae, args.scale), folder, "sense_nominal")
     nominal = spice.values(text, ["resolve_one", "resolve_zero", "q_one", "q_zero", "q_end_one",
                                   "q_end_zero", "charge", "path_charge", "sae_edge"])
     if nominal["q_end_one"] < 0.9 * vdd or nominal["q_end_zero"] > 0.1 * vdd:
@@ -413,7 +558,8 @@ def main():
                                     % (nominal["q_end_one"], nominal["q_end_zero"], RESOLVE_SPLIT_MV))
 
     # MISMATCH RUN
-    offsets = offsets_mv(environment)
+    result = search(environment, READ_TT, args.scale, sae)
+    offsets = result.offsets
 
     # FIGURES
     figures = {
@@ -422,10 +568,14 @@ def main():
         "offset_worst_mv": float(np.max(np.abs(offsets))),
         "resolve_ps": max(nominal["resolve_one"], nominal["resolve_zero"]) * 1e12,
         "q_delay_ps": max(nominal["q_one"], nominal["q_zero"]) * 1e12,
-        "fire_charge_fc": nominal["charge"] / 2 * 1e15,
+        "fire_charge_fc": nominal["charge"] / 2 / GROUP * 1e15,
         "drive_charge_fc": nominal["path_charge"] / 2 / GROUP * 1e15,
         "sae_edge_ps": nominal["sae_edge"] * 1e12,
         "n_samples": len(offsets),
+        "search_slots": SLOTS,
+        "bracket_mv": float(np.max(result.widths)),
+        "weak_decisions": result.weak_decisions,
+        "firing_step_ps": result.longest_step_ps,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

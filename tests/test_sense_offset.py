@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sense_offset  # noqa: E402
-from ricbo import waveform  # noqa: E402
+from ricbo import deck, waveform  # noqa: E402
 
 VDD = 1.8
 READ = sense_offset.Read(slew=2e9, replica_slew=10e9, split=0.2, drop=0.5)
@@ -76,65 +76,6 @@ def test_every_path_drives_a_whole_group():
     assert len(groups) * sense_offset.GROUP >= sense_offset.SAMPLES > (len(groups) - 1) * sense_offset.GROUP
 
 
-def slots_wave(fires, slots=3):
-    """SAE rising fires[k] after the start of slot k, and two columns, t and 2t."""
-    time = np.arange(0.0, slots * sense_offset.PERIOD, 1e-12)
-    sae = np.zeros_like(time)
-    for slot, fire in enumerate(fires):
-        start = slot * sense_offset.PERIOD
-        sae[(time >= start + fire) & (time < start + sense_offset.RESTORE)] = VDD
-    return time, sae, np.column_stack([time, 2 * time])
-
-
-@pytest.mark.parametrize("fires", [(0.5e-9, 0.6e-9, 0.7e-9), (0.7e-9, 0.6e-9, 0.5e-9)])
-def test_sampled_at_each_sae_rise(fires):
-    time, sae, table = slots_wave(fires)
-    picked = sense_offset.at_sae(time, sae, table, VDD, len(fires))
-    expected = [slot * sense_offset.PERIOD + fire for slot, fire in enumerate(fires)]
-    assert picked[:, 0] == pytest.approx(expected, abs=2e-12)
-    assert picked[:, 1] == pytest.approx(2 * np.array(expected), abs=4e-12)
-
-
-def test_a_slot_without_sae_fails():
-    time, sae, table = slots_wave((0.5e-9, 0.6e-9))
-    with pytest.raises(waveform.MeasureError):
-        sense_offset.at_sae(time, sae, table, VDD, 3)
-
-
-def firing_wave(step, skip=None):
-    """SAE rising 1 ns into every slot, sampled at `step` (s) and at 1 ps over each rise."""
-    slots = len(sense_offset.SWEEP_MV)
-    coarse = np.arange(0.0, slots * sense_offset.PERIOD, step)
-    fine = np.concatenate([slot * sense_offset.PERIOD + 1e-9 + np.arange(-0.2e-9, 0.6e-9, 1e-12)
-                           for slot in range(slots)])
-    time = np.unique(np.concatenate([coarse, fine]))
-    phase = np.mod(time, sense_offset.PERIOD)
-    sae = np.where((phase > 1e-9) & (phase < 2e-9), VDD, 0.0)
-    if skip is not None:
-        sae[(time >= skip * sense_offset.PERIOD) & (time < (skip + 1) * sense_offset.PERIOD)] = 0.0
-    return time, sae
-
-
-def test_firings_with_fine_steps_pass():
-    time, sae = firing_wave(0.25e-9)
-    assert sense_offset.check_firings(time, sae, VDD) <= 1.001
-
-
-def test_a_slot_without_a_firing_fails():
-    time, sae = firing_wave(0.25e-9, skip=3)
-    with pytest.raises(waveform.MeasureError, match="slots"):
-        sense_offset.check_firings(time, sae, VDD)
-
-
-def test_a_coarse_firing_fails():
-    slots = len(sense_offset.SWEEP_MV)
-    time = np.arange(0.0, slots * sense_offset.PERIOD, 20e-12)
-    phase = np.mod(time, sense_offset.PERIOD)
-    sae = np.where((phase > 1e-9) & (phase < 2e-9), VDD, 0.0)
-    with pytest.raises(waveform.MeasureError, match="step"):
-        sense_offset.check_firings(time, sae, VDD)
-
-
 def test_front_end_holds_the_amplifier_up_to_the_sr_latch():
     text = sense_offset.front_end(sense_offset.SENSEAMP.read_text())
     devices = [line.split()[0] for line in text.splitlines() if line.startswith("XM")]
@@ -149,10 +90,197 @@ def test_front_end_without_a_device_fails():
         sense_offset.front_end(text)
 
 
-def test_latches_are_read_at_the_end_of_the_fine_steps():
-    assert sense_offset.decision(0.7e-9) == pytest.approx(1.1e-9)
+# BISECTION
+
+WIDTH = 2 * sense_offset.SEARCH_MV / 2 ** sense_offset.SLOTS
 
 
-def test_a_firing_too_late_for_its_slot_fails():
-    with pytest.raises(ValueError, match="restore"):
-        sense_offset.decision(sense_offset.RESTORE - 0.3e-9)
+def latch(points, differentials):
+    """SBL - SBLB of ideal amplifiers with the given switching points (mV) fired at the
+    given differentials (mV): full swing to BL's side above the point."""
+    return np.where(np.asarray(differentials) > np.asarray(points), VDD, -VDD)
+
+
+def bisected(points):
+    """Search ideal amplifiers as the bench does: the levels and splits of every slot."""
+    brackets = np.tile([-sense_offset.SEARCH_MV, sense_offset.SEARCH_MV], (len(points), 1))
+    levels, splits = [], []
+    for _ in range(sense_offset.SLOTS):
+        differentials = brackets.mean(axis=1)
+        level = latch(points, differentials)
+        brackets = sense_offset.bisect(brackets, level)
+        levels.append(level)
+        splits.append(differentials)
+    return brackets, levels, splits
+
+
+def test_the_final_bracket_is_under_a_millivolt():
+    assert WIDTH < 1.0
+
+
+@pytest.mark.parametrize("points", [[7.3, -13.9], [-13.9, 7.3], [0.01, -41.2, 58.5], [58.5, 0.01, -41.2]])
+def test_the_bisection_closes_on_each_switching_point(points):
+    brackets, levels, splits = bisected(points)
+    assert brackets[:, 1] - brackets[:, 0] == pytest.approx(np.full(len(points), WIDTH))
+    assert np.all((brackets[:, 0] < points) & (points < brackets[:, 1]))
+    found, widths = sense_offset.switching_points(levels, splits)
+    assert found == pytest.approx(points, abs=WIDTH / 2)
+    assert found == pytest.approx(brackets.mean(axis=1))
+    assert widths == pytest.approx(np.full(len(points), WIDTH))
+
+
+@pytest.mark.parametrize("outside", [70.0, -70.0, 59.9, -59.9])
+def test_a_switching_point_at_or_past_the_edge_fails(outside):
+    _, levels, splits = bisected([3.0, outside])
+    with pytest.raises(ValueError, match="edge"):
+        sense_offset.switching_points(levels, splits)
+
+
+def test_splits_out_of_order_fail():
+    _, levels, splits = bisected([3.0])
+    with pytest.raises(ValueError, match="order"):
+        sense_offset.switching_points(levels, -np.array(splits))
+
+
+@pytest.mark.parametrize("levels", [
+    [VDD, np.nan],                 # garbled
+    [VDD, "high"],
+    [VDD, None],
+    [VDD],                         # missing
+    [VDD, -VDD, VDD],              # one too many
+    [VDD, 0.0],                    # no sign at all
+    [VDD, np.inf],
+])
+def test_a_garbled_or_missing_decision_fails(levels):
+    brackets = [[-60.0, 60.0], [-60.0, 60.0]]
+    with pytest.raises(ValueError):
+        sense_offset.bisect(brackets, levels)
+
+
+def test_a_latch_near_its_midpoint_halves_by_its_sign_and_weighs_the_result():
+    brackets = sense_offset.bisect([[-60.0, 60.0], [-60.0, 60.0]], [0.002, -0.002])
+    assert brackets.tolist() == [[-60.0, 0.0], [0.0, 60.0]]
+    # a weak level at one end of the final bracket pulls the point towards that end
+    levels = [[-VDD], [0.1 * VDD]]
+    splits = [[1.0], [2.0]]
+    found, widths = sense_offset.switching_points(levels, splits)
+    assert found[0] == pytest.approx(1.0 + 1.0 / 1.1)
+    assert widths[0] == pytest.approx(1.0)
+
+
+def test_a_missing_slot_record_fails():
+    _, levels, splits = bisected([3.0, -5.0])
+    with pytest.raises(ValueError):
+        sense_offset.switching_points(levels, splits[:-1])
+    levels = np.array(levels)
+    levels[2, 1] = np.nan
+    with pytest.raises(ValueError, match="missing"):
+        sense_offset.switching_points(levels, splits)
+
+
+def test_alter_lines_set_each_instance_its_own_differential():
+    sae = 0.6e-9
+    lines = sense_offset.alter_lines(READ, sae, [12.0, -4.0])
+    assert [line.split()[1] for line in lines] == ["@vibl0[pwl]", "@viblb0[pwl]", "@vibl1[pwl]", "@viblb1[pwl]"]
+    ends = set()
+    for n, differential in enumerate([12e-3, -4e-3]):
+        bl, blb = [[float(value) for value in line.split("[ ")[1].split(" ]")[0].split()]
+                   for line in lines[2 * n:2 * n + 2]]
+        # BL starts later by differential / slew, and every source stops at the same instant
+        assert bl[2] - blb[2] == pytest.approx(differential / READ.slew, abs=1e-15)
+        assert bl[5] == blb[5] == pytest.approx(READ.slew * (sense_offset.BITLINE_FF + sense_offset.SENSE_SIDE_FF) * 1e-15)
+        ends.update(line.split()[-5] for line in lines[2 * n:2 * n + 2])
+    assert len(ends) == 1
+
+
+def test_the_search_deck_gives_every_amplifier_its_own_sources():
+    lines = sense_offset.group(0, range(2), front=True, own_sources=True)
+    assert "XLINES1 VDD PRE_N IBL1 IBLB1 BL1 BLB1 bitline_pair" in lines
+    assert "XSA1 VDD 0 SAE0 ISOLATE0 BL1 BLB1 senseamp_front" in lines
+
+
+def test_the_amplifiers_supply_is_an_argument():
+    lines = sense_offset.group(0, range(2), "PATH_SUPPLY", "SUPPLY")
+    assert lines[0].startswith("XPATH0 PATH_SUPPLY 0 ")
+    assert [line.split()[1] for line in lines if line.startswith("XSA")] == ["SUPPLY", "SUPPLY"]
+    assert "XLINES0 VDD PRE_N IBL IBLB BL0 BLB0 bitline_pair" in lines
+
+
+def test_the_comb_is_the_deck_writer_over_the_bench_window():
+    text = sense_offset.comb([(0.5 + sense_offset.WINDOW_NS[0], 0.5 + sense_offset.WINDOW_NS[1])], 0.5)
+    corners = [float(value[:-1]) for value in text.replace("+", " ").split() if value.endswith("n")]
+    assert text.startswith("VCOMB COMB 0 pwl(")
+    tooth = deck.TOOTH_PER_STEP * deck.SENSE_STEP_PS * 0.5e-3
+    assert corners[0] == pytest.approx(0.4) and corners[-1] == pytest.approx(0.95, abs=tooth)
+    assert np.diff(corners).max() == pytest.approx(tooth, abs=1e-5)
+
+
+def test_the_bench_keeps_its_own_window_and_decision_instant():
+    assert sense_offset.WINDOW_NS == (-0.1, 0.45)
+    assert sense_offset.DECISION_NS == pytest.approx(0.40)
+    text = Path(sense_offset.__file__).read_text()
+    assert "SENSE_WINDOW_NS" not in text and "deck.FIRING_NS" not in text
+
+
+# ONE SLOT'S RECORD
+
+PATHS = len(sense_offset.groups())
+SAE = 0.6e-9
+
+
+def slot_record(step, rises=None, stop=None, fine=1e-12):
+    """SAE of every path rising at rises (s), BL - BLB of instance n at n/10 mV and its
+    latch resolving to the sign of (-1)**n, sampled at `step` and at `fine` over the firings."""
+    rises = [SAE] * PATHS if rises is None else rises
+    stop = SAE + sense_offset.WINDOW_NS[1] * 1e-9 if stop is None else stop
+    fine_points = np.arange(SAE + sense_offset.WINDOW_NS[0] * 1e-9, stop, fine)
+    time = np.unique(np.concatenate([np.arange(0.0, stop, step), fine_points, [stop]]))
+    sae = np.column_stack([np.where(time >= rise, VDD, 0.0) for rise in rises])
+    nodes = []
+    for n in range(sense_offset.SAMPLES):
+        split = n * 1e-4
+        sign = 1.0 if n % 2 == 0 else -1.0
+        resolved = np.clip((time - SAE) / 0.2e-9, 0.0, 1.0) * VDD / 2
+        nodes += [VDD - 0.1 + split / 2 + 0 * time, VDD - 0.1 - split / 2 + 0 * time,
+                  VDD / 2 + sign * resolved, VDD / 2 - sign * resolved]
+    return time, np.column_stack([sae] + nodes)
+
+
+def test_one_slot_gives_splits_at_sae_and_levels_at_the_decision():
+    time, table = slot_record(0.25e-9)
+    splits, levels, longest = sense_offset.firing(time, table, VDD, SAE)
+    assert splits == pytest.approx(np.arange(sense_offset.SAMPLES) * 0.1, abs=1e-9)
+    assert levels == pytest.approx(np.where(np.arange(sense_offset.SAMPLES) % 2 == 0, VDD, -VDD))
+    assert longest <= 1.001
+
+
+def test_a_path_whose_sae_never_rose_fails():
+    rises = [SAE] * PATHS
+    rises[3] = 1.0
+    time, table = slot_record(0.25e-9, rises)
+    with pytest.raises(waveform.MeasureError, match="path 3"):
+        sense_offset.check_firings(time, table[:, :PATHS], VDD)
+
+
+def test_a_coarse_firing_fails():
+    time, table = slot_record(20e-12, fine=20e-12)
+    with pytest.raises(waveform.MeasureError, match="step"):
+        sense_offset.check_firings(time, table[:, :PATHS], VDD)
+
+
+def test_a_slot_that_ends_before_the_firing_does_fails():
+    time, table = slot_record(0.25e-9, stop=SAE + 0.3e-9)
+    with pytest.raises(waveform.MeasureError, match="ends"):
+        sense_offset.check_firings(time, table[:, :PATHS], VDD)
+
+
+def test_a_half_step_run_needs_half_the_step():
+    time, table = slot_record(0.25e-9, fine=4e-12)
+    assert sense_offset.check_firings(time, table[:, :PATHS], VDD)[1] <= 5.0
+    with pytest.raises(waveform.MeasureError, match="step"):
+        sense_offset.check_firings(time, table[:, :PATHS], VDD, scale=0.5)
+
+
+def test_the_scale_argument_is_checked():
+    with pytest.raises(ValueError, match="scale"):
+        sense_offset.main(["--scale", "2"])
