@@ -52,6 +52,12 @@ WINDOW_NS = (-0.1, 0.45)                 # comb about SAE's rise in the timing r
 FIRING_NS = (-0.05, 0.40)                # about each path's own SAE rise, checked
 DECISION_NS = FIRING_NS[1]               # after SAE's rise in the timing run
 LOOSE_STEP = 0.25e-9                     # outside the firings the sources are linear ramps
+# Device bypass, without KLU: with KLU and bypass the mismatch deck's operating point at tt
+# came out false after dynamic gmin stepping failed (SAE at 0.96 V, sense nodes at 1.07 V),
+# and with KLU alone it took 54 s of gmin stepping; with the default solver and bypass it
+# converged at once (measured). Each slot checks the state it starts from.
+SOLVER = ["option bypass=1"]
+IDLE = 0.1                               # SAE below, and every line and sense node above 1 - IDLE, of VDD
 
 
 @dataclass(frozen=True)
@@ -325,7 +331,7 @@ def nominal_deck(environment, read, sae, scale=1.0):
         ".meas tran path_charge INTEG i(vpath) FROM=0 TO=%g" % (2 * PERIOD),
         ".control",
         "set num_threads=1",
-        ] + deck.SOLVER + [
+        ] + SOLVER + [
         "save v(sae0) v(q0) v(xsa0.set) v(xsa0.reset) i(vsa) i(vpath)",
         "tran %g %g 0 %g" % (GRID, 2 * PERIOD, LOOSE_STEP * scale),
         "quit",
@@ -367,7 +373,7 @@ def mismatch_deck(environment, read, sae, scale=1.0):
         ".control",
         "set num_threads=1",
         # The slots run without reset, so these options, given once, hold for every slot
-        ] + deck.SOLVER + [
+        ] + SOLVER + [
         "save " + recorded(),
         ".endc",
         ".end",
@@ -409,12 +415,17 @@ def check_firings(time, sae, vdd, scale=1.0):
 def firing(time, table, vdd, sae, scale=1.0):
     """One slot's record (SAE of every path, then BL, BLB, SBL and SBLB of every instance):
     BL - BLB (mV) at each instance's own SAE rise, SBL - SBLB (V) at the decision instant,
-    and the longest step over any firing (ps)."""
+    and the longest step over any firing (ps). The slot must start idle: SAE low, lines and
+    sense nodes high."""
     paths = len(groups())
-    rises, longest = check_firings(time, table[:, :paths], vdd, scale)
     nodes = table[:, paths:]
     if nodes.shape[1] != 4 * SAMPLES:
         raise spice.SimulationError("a slot recorded %d node columns, not %d" % (nodes.shape[1], 4 * SAMPLES))
+    # A false operating point would start the slot with SAE and the latches part way
+    if np.max(table[0, :paths]) > IDLE * vdd or np.min(nodes[0]) < (1 - IDLE) * vdd:
+        raise waveform.MeasureError("the slot starts from SAE at %.3f V and a line or sense node at %.3f V, "
+                                    "not from the idle state" % (np.max(table[0, :paths]), np.min(nodes[0])))
+    rises, longest = check_firings(time, table[:, :paths], vdd, scale)
     splits = np.empty(SAMPLES)
     for index, amplifiers in enumerate(groups()):
         columns = [n for n in amplifiers if n < SAMPLES]

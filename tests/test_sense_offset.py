@@ -230,7 +230,8 @@ SAE = 0.6e-9
 
 def slot_record(step, rises=None, stop=None, fine=1e-12):
     """SAE of every path rising at rises (s), BL - BLB of instance n at n/10 mV and its
-    latch resolving to the sign of (-1)**n, sampled at `step` and at `fine` over the firings."""
+    latch, precharged high, resolving to the sign of (-1)**n; sampled at `step` and at
+    `fine` over the firings."""
     rises = [SAE] * PATHS if rises is None else rises
     stop = SAE + sense_offset.WINDOW_NS[1] * 1e-9 if stop is None else stop
     fine_points = np.arange(SAE + sense_offset.WINDOW_NS[0] * 1e-9, stop, fine)
@@ -240,9 +241,9 @@ def slot_record(step, rises=None, stop=None, fine=1e-12):
     for n in range(sense_offset.SAMPLES):
         split = n * 1e-4
         sign = 1.0 if n % 2 == 0 else -1.0
-        resolved = np.clip((time - SAE) / 0.2e-9, 0.0, 1.0) * VDD / 2
+        fall = np.clip((time - SAE) / 0.2e-9, 0.0, 1.0) * VDD
         nodes += [VDD - 0.1 + split / 2 + 0 * time, VDD - 0.1 - split / 2 + 0 * time,
-                  VDD / 2 + sign * resolved, VDD / 2 - sign * resolved]
+                  VDD - fall * (sign < 0), VDD - fall * (sign > 0)]
     return time, np.column_stack([sae] + nodes)
 
 
@@ -252,6 +253,14 @@ def test_one_slot_gives_splits_at_sae_and_levels_at_the_decision():
     assert splits == pytest.approx(np.arange(sense_offset.SAMPLES) * 0.1, abs=1e-9)
     assert levels == pytest.approx(np.where(np.arange(sense_offset.SAMPLES) % 2 == 0, VDD, -VDD))
     assert longest <= 1.001
+
+
+@pytest.mark.parametrize("column, level", [(0, 0.96), (PATHS + 2, 1.07)])
+def test_a_slot_that_starts_part_way_fails(column, level):
+    time, table = slot_record(0.25e-9)
+    table[0, column] = level
+    with pytest.raises(waveform.MeasureError, match="idle"):
+        sense_offset.firing(time, table, VDD, SAE)
 
 
 def test_a_path_whose_sae_never_rose_fails():
