@@ -24,7 +24,7 @@ GROUP = make_netlists.COLUMNS            # amplifiers on one read path, as in th
 # the brackets start at +/-60 mV.
 SEARCH_MV = 60.0
 # Seven slots leave a bracket of 120 mV / 2**7 = 0.94 mV; taking its middle adds a variance
-# of width**2 / 12 = 0.07 mV**2, under 0.2 % of a sigma of 5 mV or more.
+# of width**2 / 12 = 0.07 mV**2, under 0.1 % of sigma squared at tt (11.8 mV).
 SLOTS = 7
 RESOLVE_SPLIT_MV = 50
 BITLINE_FF = 25                          # 11 fF of wire and the junctions of 16 cells, clamp, precharge and write driver
@@ -36,13 +36,19 @@ SENSE_SIDE_FF = 11
 EDGE = 75e-12
 RBL_START = 0.2e-9
 GRID = 10e-12
-# The nominal run fires twice in one transient: a slot of 3 ns left a few mV of the previous
+# Firings follow each other PERIOD apart: a slot of 3 ns left a few mV of the previous
 # firing on the bitlines, so that each decision moved the next slot's split by about 1.4 mV
 # (fast_n_slow_p); the restore has 2.2 ns after ISOLATE reopens and a 4 um bench precharge.
-# Each slot of the search is a transient of its own from the operating point.
 PERIOD = 3.5e-9
 RESTORE = 1.3e-9
 SAMPLE = 2.5e-9
+# Each slot of the search is a transient of its own: from the operating point, a read that
+# conditions the amplifiers (every instance at CONDITION_MV), its restore, and then the read
+# at each instance's own differential PERIOD later. Without it each slot fired from the
+# operating point, where the latch's tail stands at 1.375 V against 1.15 V 2.2 ns after a
+# restore (tt), and offset sigma came out 4.0 % below the 31-slot sweep's at tt and 2.0 %
+# below at ss (measured).
+CONDITION_MV = -RESOLVE_SPLIT_MV
 # Fine steps over each firing, at most 5 ps (half the latch's regeneration time constant),
 # from a comb whose teeth stand deck.TOOTH_PER_STEP steps apart. The window is the bench's
 # own, longer than the macro's: slots near a switching point start the latch from under a
@@ -52,10 +58,15 @@ WINDOW_NS = (-0.1, 0.45)                 # comb about SAE's rise in the timing r
 FIRING_NS = (-0.05, 0.40)                # about each path's own SAE rise, checked
 DECISION_NS = FIRING_NS[1]               # after SAE's rise in the timing run
 LOOSE_STEP = 0.25e-9                     # outside the firings the sources are linear ramps
-# Device bypass, without KLU: with KLU and bypass the mismatch deck's operating point at tt
-# came out false after dynamic gmin stepping failed (SAE at 0.96 V, sense nodes at 1.07 V),
-# and with KLU alone it took 54 s of gmin stepping; with the default solver and bypass it
-# converged at once (measured). Each slot checks the state it starts from.
+# SOLVER (measured at tt)
+# Device bypass in the nominal run, without KLU: with KLU and bypass the mismatch deck's
+# operating point came out false after dynamic gmin stepping failed (SAE at 0.96 V, sense
+# nodes at 1.07 V), and with KLU alone it took 54 s of gmin stepping. The search runs
+# without bypass: with it, each instance's BL - BLB at SAE strayed from slot to slot by up
+# to 1.9 mV (a standard deviation of 0.5 to 0.8 mV a slot, against 0.01 mV without), twice
+# the final bracket; offset sigma moved 1.0 %, and 0.9 % more at half the step; and the
+# search took as long (166 CPU s either way, before the conditioning read). Each slot checks
+# the state it starts from.
 SOLVER = ["option bypass=1"]
 IDLE = 0.1                               # SAE below, and every line and sense node above 1 - IDLE, of VDD
 
@@ -199,13 +210,22 @@ def stimulus(differentials_mv, vdd, read, sae):
 
 def currents(read, sae, differential):
     """PWL values (time, value, time, value and so on) of the BL and BLB current-control
-    sources for one firing at a differential (V), with the nominal run's edges. Both lines
-    stop at the same instant, written alike in every source. With PULSE sources, whose ends
-    ngspice adds up from delay, rise and width, a slot at tt stopped with "timestep too
-    small" where they ended; the same slot ran with these."""
+    sources of one slot: the conditioning read, then the read at a differential (V) PERIOD
+    later, each with the nominal run's edges. Both lines stop at the same instant, written
+    alike in every source. With PULSE sources, whose ends ngspice adds up from delay, rise
+    and width, a slot at tt stopped with "timestep too small" where they ended; the same
+    slot ran with these."""
     current = read.slew * (BITLINE_FF + SENSE_SIDE_FF) * 1e-15
-    return {name: (0.0, 0.0, begin, 0.0, begin + 1e-12, current, end, current, end + 1e-12, 0.0)
-            for name, (begin, end) in ramps(read, sae, differential).items()}
+    first = ramps(read, sae, CONDITION_MV * 1e-3)
+    second = ramps(read, sae, differential)
+    values = {}
+    for name in ("BL", "BLB"):
+        points = [(0.0, 0.0)]
+        for start, (begin, end) in ((0.0, first[name]), (PERIOD, second[name])):
+            points += [(start + begin, 0.0), (start + begin + 1e-12, current),
+                       (start + end, current), (start + end + 1e-12, 0.0)]
+        values[name] = tuple(value for point in points for value in point)
+    return values
 
 
 def numbers(values):
@@ -214,16 +234,22 @@ def numbers(values):
 
 def search_sources(vdd, read, sae):
     """RBL, precharge and a pair of current-control sources for each amplifier, for one
-    firing from the start of a transient. The precharge turns off before the earliest line
-    of the widest differential of the search, the same in every slot."""
-    rbl = [(0.0, vdd), (RBL_START, vdd), (RBL_START + vdd / read.replica_slew, 0.0)]
+    slot from the start of a transient. For the second read the precharge turns off before
+    the earliest line of the widest differential of the search, the same in every slot."""
+    fall = vdd / read.replica_slew
+    rbl = [(0.0, vdd), (RBL_START, vdd), (RBL_START + fall, 0.0), (RESTORE, 0.0), (RESTORE + EDGE, vdd),
+           (PERIOD + RBL_START, vdd), (PERIOD + RBL_START + fall, 0.0)]
+    conditioning = min(begin for begin, _ in ramps(read, sae, CONDITION_MV * 1e-3).values())
     first = min(begin for begin, _ in ramps(read, sae, SEARCH_MV * 1e-3).values())
-    if first - 2 * EDGE <= 0:
-        raise ValueError("the lines start %.3f ns into the slot, before the precharge can turn off"
-                         % (first * 1e9))
+    if min(first, conditioning) - 2 * EDGE <= 0 or sae + WINDOW_NS[1] * 1e-9 >= RESTORE:
+        raise ValueError("SAE at %.3f ns leaves no room for the precharge before it or the restore after it"
+                         % (sae * 1e9))
+    precharge = [(0.0, 0.0), (conditioning - 2 * EDGE, 0.0), (conditioning - EDGE, vdd),
+                 (RESTORE, vdd), (RESTORE + EDGE, 0.0),
+                 (PERIOD + first - 2 * EDGE, 0.0), (PERIOD + first - EDGE, vdd)]
     lines = ["VDD VDD 0 %g" % vdd,
              "VRBL RBL 0 " + pwl(rbl),
-             "VPRE PRE_N 0 " + pwl([(0.0, 0.0), (first - 2 * EDGE, 0.0), (first - EDGE, vdd)])]
+             "VPRE PRE_N 0 " + pwl(precharge)]
     sources = currents(read, sae, 0.0)
     for amplifiers in groups():
         for n in amplifiers:
@@ -343,7 +369,7 @@ def nominal_deck(environment, read, sae, scale=1.0):
 
 def groups():
     """Amplifiers of each read path: every path drives GROUP of them as in the macro, and
-    the last path's amplifiers past SAMPLES are its load only, fired at 0 mV in every slot."""
+    the last path's amplifiers past SAMPLES are its load only, at 0 mV in every second read."""
     count = -(-SAMPLES // GROUP)
     return [range(index * GROUP, (index + 1) * GROUP) for index in range(count)]
 
@@ -363,17 +389,15 @@ def mismatch_deck(environment, read, sae, scale=1.0):
     instances = []
     for index, amplifiers in enumerate(groups()):
         instances += group(index, amplifiers, front=True, own_sources=True)
-    window = (sae * 1e9 + WINDOW_NS[0], sae * 1e9 + WINDOW_NS[1])
+    windows = [((start + sae) * 1e9 + WINDOW_NS[0], (start + sae) * 1e9 + WINDOW_NS[1]) for start in (0.0, PERIOD)]
     return "\n".join([
         header(environment, "ricbo_senseamp offset, %d instances with the kit's mismatch" % SAMPLES,
                mismatch=True),
         search_sources(vdd, read, sae),
         "\n".join(instances),
-        comb([window], scale),
+        comb(windows, scale),
         ".control",
         "set num_threads=1",
-        # The slots run without reset, so these options, given once, hold for every slot
-        ] + SOLVER + [
         "save " + recorded(),
         ".endc",
         ".end",
@@ -383,8 +407,9 @@ def mismatch_deck(environment, read, sae, scale=1.0):
 
 def slot_lines(read, sae, differentials_mv, table, scale=1.0):
     """Control lines of one slot: every instance's differential, a transient from the
-    operating point to the end of the comb, and every time point of the recorded vectors."""
-    stop = sae + WINDOW_NS[1] * 1e-9
+    operating point to the end of the second read's comb, and every time point of the
+    recorded vectors."""
+    stop = PERIOD + sae + WINDOW_NS[1] * 1e-9
     return alter_lines(read, sae, differentials_mv) + [
         "tran %g %g 0 %g" % (GRID, stop, LOOSE_STEP * scale),
         "wrdata %s %s" % (table, recorded()),
@@ -392,31 +417,33 @@ def slot_lines(read, sae, differentials_mv, table, scale=1.0):
 
 
 def check_firings(time, sae, vdd, scale=1.0):
-    """SAE's rise (s) on each read path (a column of sae) in one slot, and the longest step
-    (ps) over any firing. Each SAE must rise once, the record must run past its span, and
-    each firing must have had the fine step, or the run is void."""
+    """SAE's rise (s) in the second read on each read path (a column of sae) in one slot,
+    and the longest step (ps) over any firing. Each SAE must rise once in each read, the
+    record must run past the second firing's span, and each firing must have had the fine
+    step, or the run is void."""
     sae = np.atleast_2d(np.asarray(sae, dtype=float).T).T
     rises = []
     for index in range(sae.shape[1]):
         found = waveform.crossings(time, sae[:, index], vdd / 2, True)
-        if len(found) != 1:
-            raise waveform.MeasureError("SAE of path %d rose %d times in a slot" % (index, len(found)))
-        rises.append(found[0])
+        if len(found) != 2 or found[0] >= PERIOD or found[1] < PERIOD:
+            raise waveform.MeasureError("SAE of path %d rose at %s ns in a slot, not once in each read"
+                                        % (index, np.round(found * 1e9, 3).tolist()))
+        rises.append(found)
     rises = np.array(rises)
     if time[-1] < rises.max() + FIRING_NS[1] * 1e-9:
         raise waveform.MeasureError("the slot ends %.1f ps after SAE, before the end of its firing"
                                     % ((time[-1] - rises.max()) * 1e12))
-    longest = deck.longest_step_ps(time, rises * 1e9, FIRING_NS)
+    longest = deck.longest_step_ps(time, rises.ravel() * 1e9, FIRING_NS)
     if longest > deck.SENSE_STEP_PS * scale * 1.001:
         raise waveform.MeasureError("a firing had a %.2f ps step, against %g ps" % (longest, deck.SENSE_STEP_PS * scale))
-    return rises, longest
+    return rises[:, 1], longest
 
 
 def firing(time, table, vdd, sae, scale=1.0):
     """One slot's record (SAE of every path, then BL, BLB, SBL and SBLB of every instance):
-    BL - BLB (mV) at each instance's own SAE rise, SBL - SBLB (V) at the decision instant,
-    and the longest step over any firing (ps). The slot must start idle: SAE low, lines and
-    sense nodes high."""
+    in the second read, BL - BLB (mV) at each instance's own SAE rise and SBL - SBLB (V) at
+    the decision instant; and the longest step over any firing (ps). The slot must start
+    idle: SAE low, lines and sense nodes high."""
     paths = len(groups())
     nodes = table[:, paths:]
     if nodes.shape[1] != 4 * SAMPLES:
@@ -431,7 +458,7 @@ def firing(time, table, vdd, sae, scale=1.0):
         columns = [n for n in amplifiers if n < SAMPLES]
         level = waveform.sample(time, nodes[:, [4 * n + k for n in columns for k in (0, 1)]], rises[index])[0]
         splits[columns] = (level[0::2] - level[1::2]) * 1e3
-    level = waveform.sample(time, nodes[:, 2::4] - nodes[:, 3::4], sae + DECISION_NS * 1e-9)[0]
+    level = waveform.sample(time, nodes[:, 2::4] - nodes[:, 3::4], PERIOD + sae + DECISION_NS * 1e-9)[0]
     return splits, level, longest
 
 

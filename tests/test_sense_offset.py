@@ -183,14 +183,19 @@ def test_alter_lines_set_each_instance_its_own_differential():
     lines = sense_offset.alter_lines(READ, sae, [12.0, -4.0])
     assert [line.split()[1] for line in lines] == ["@vibl0[pwl]", "@viblb0[pwl]", "@vibl1[pwl]", "@viblb1[pwl]"]
     ends = set()
+    conditioning = set()
     for n, differential in enumerate([12e-3, -4e-3]):
         bl, blb = [[float(value) for value in line.split("[ ")[1].split(" ]")[0].split()]
                    for line in lines[2 * n:2 * n + 2]]
+        # (time, value) pairs: the conditioning read's four corners, then the second read's
+        assert len(bl) == len(blb) == 18
+        conditioning.add(tuple(bl[:10] + blb[:10]))
         # BL starts later by differential / slew, and every source stops at the same instant
-        assert bl[2] - blb[2] == pytest.approx(differential / READ.slew, abs=1e-15)
-        assert bl[5] == blb[5] == pytest.approx(READ.slew * (sense_offset.BITLINE_FF + sense_offset.SENSE_SIDE_FF) * 1e-15)
+        assert bl[10] - blb[10] == pytest.approx(differential / READ.slew, abs=1e-15)
+        assert bl[10] > sense_offset.PERIOD
+        assert bl[13] == blb[13] == pytest.approx(READ.slew * (sense_offset.BITLINE_FF + sense_offset.SENSE_SIDE_FF) * 1e-15)
         ends.update(line.split()[-5] for line in lines[2 * n:2 * n + 2])
-    assert len(ends) == 1
+    assert len(ends) == 1 and len(conditioning) == 1
 
 
 def test_the_search_deck_gives_every_amplifier_its_own_sources():
@@ -226,22 +231,26 @@ def test_the_bench_keeps_its_own_window_and_decision_instant():
 
 PATHS = len(sense_offset.groups())
 SAE = 0.6e-9
+SECOND = sense_offset.PERIOD + SAE
 
 
 def slot_record(step, rises=None, stop=None, fine=1e-12):
-    """SAE of every path rising at rises (s), BL - BLB of instance n at n/10 mV and its
-    latch, precharged high, resolving to the sign of (-1)**n; sampled at `step` and at
-    `fine` over the firings."""
-    rises = [SAE] * PATHS if rises is None else rises
-    stop = SAE + sense_offset.WINDOW_NS[1] * 1e-9 if stop is None else stop
-    fine_points = np.arange(SAE + sense_offset.WINDOW_NS[0] * 1e-9, stop, fine)
-    time = np.unique(np.concatenate([np.arange(0.0, stop, step), fine_points, [stop]]))
-    sae = np.column_stack([np.where(time >= rise, VDD, 0.0) for rise in rises])
+    """A slot's record: SAE of every path rising at SAE in the conditioning read (falling
+    at the restore) and at rises (s) in the second read; BL - BLB of instance n at n/10 mV
+    and its latch, precharged high, resolving after the second rise to the sign of
+    (-1)**n. Sampled at `step`, and at `fine` over both firings."""
+    rises = [SECOND] * PATHS if rises is None else rises
+    stop = SECOND + sense_offset.WINDOW_NS[1] * 1e-9 if stop is None else stop
+    fine_points = [np.arange(start + sense_offset.WINDOW_NS[0] * 1e-9, min(start + 0.5e-9, stop), fine)
+                   for start in (SAE, SECOND)]
+    time = np.unique(np.concatenate([np.arange(0.0, stop, step), *fine_points, [stop]]))
+    first = (time >= SAE) & (time < sense_offset.RESTORE)
+    sae = np.column_stack([np.where(first | (time >= rise), VDD, 0.0) for rise in rises])
     nodes = []
     for n in range(sense_offset.SAMPLES):
         split = n * 1e-4
         sign = 1.0 if n % 2 == 0 else -1.0
-        fall = np.clip((time - SAE) / 0.2e-9, 0.0, 1.0) * VDD
+        fall = np.clip((time - SECOND) / 0.2e-9, 0.0, 1.0) * VDD
         nodes += [VDD - 0.1 + split / 2 + 0 * time, VDD - 0.1 - split / 2 + 0 * time,
                   VDD - fall * (sign < 0), VDD - fall * (sign > 0)]
     return time, np.column_stack([sae] + nodes)
@@ -255,6 +264,13 @@ def test_one_slot_gives_splits_at_sae_and_levels_at_the_decision():
     assert longest <= 1.001
 
 
+def test_the_second_read_is_the_one_measured():
+    rises = [SECOND + 5e-12 * index for index in range(PATHS)]
+    time, table = slot_record(0.25e-9, rises)
+    found, _ = sense_offset.check_firings(time, table[:, :PATHS], VDD)
+    assert found == pytest.approx(rises, abs=1e-12)
+
+
 @pytest.mark.parametrize("column, level", [(0, 0.96), (PATHS + 2, 1.07)])
 def test_a_slot_that_starts_part_way_fails(column, level):
     time, table = slot_record(0.25e-9)
@@ -264,10 +280,17 @@ def test_a_slot_that_starts_part_way_fails(column, level):
 
 
 def test_a_path_whose_sae_never_rose_fails():
-    rises = [SAE] * PATHS
+    rises = [SECOND] * PATHS
     rises[3] = 1.0
     time, table = slot_record(0.25e-9, rises)
     with pytest.raises(waveform.MeasureError, match="path 3"):
+        sense_offset.check_firings(time, table[:, :PATHS], VDD)
+
+
+def test_a_path_that_missed_the_conditioning_read_fails():
+    time, table = slot_record(0.25e-9)
+    table[time < sense_offset.PERIOD, 5] = 0.0
+    with pytest.raises(waveform.MeasureError, match="path 5"):
         sense_offset.check_firings(time, table[:, :PATHS], VDD)
 
 
@@ -278,7 +301,7 @@ def test_a_coarse_firing_fails():
 
 
 def test_a_slot_that_ends_before_the_firing_does_fails():
-    time, table = slot_record(0.25e-9, stop=SAE + 0.3e-9)
+    time, table = slot_record(0.25e-9, stop=SECOND + 0.3e-9)
     with pytest.raises(waveform.MeasureError, match="ends"):
         sense_offset.check_firings(time, table[:, :PATHS], VDD)
 
