@@ -62,11 +62,12 @@ LOOSE_STEP = 0.25e-9                     # outside the firings the sources are l
 # Device bypass in the nominal run, without KLU: with KLU and bypass the mismatch deck's
 # operating point came out false after dynamic gmin stepping failed (SAE at 0.96 V, sense
 # nodes at 1.07 V), and with KLU alone it took 54 s of gmin stepping. The search runs
-# without bypass: with it, each instance's BL - BLB at SAE strayed from slot to slot by up
-# to 1.9 mV (a standard deviation of 0.5 to 0.8 mV a slot, against 0.01 mV without), twice
+# without bypass. Without it, each instance's BL - BLB at SAE less its set differential
+# held to 0.01 mV from slot to slot; with it, that error's spread over the instances grew
+# from 0.34 mV to up to 0.80 mV in some slots and its largest from 1.15 to 1.9 mV, twice
 # the final bracket; offset sigma moved 1.0 %, and 0.9 % more at half the step; and the
-# search took as long (166 CPU s either way, before the conditioning read). Each slot checks
-# the state it starts from.
+# search took as long (166 CPU s either way, before the conditioning read). Each slot
+# checks the state it starts from.
 SOLVER = ["option bypass=1"]
 IDLE = 0.1                               # SAE below, and every line and sense node above 1 - IDLE, of VDD
 
