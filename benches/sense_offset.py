@@ -293,8 +293,8 @@ def group(index, amplifiers, supply="VDD", amplifier_supply="VDD", front=False, 
     if front:
         lines.append("CGATE%d GATE_B%d 0 %dF" % (index, index, GATE_B_FF))
     for n in amplifiers:
-        currents = ("IBL%d IBLB%d" % (n, n)) if own_sources else "IBL IBLB"
-        lines.append("XLINES%d VDD PRE_N %s BL%d BLB%d bitline_pair" % (n, currents, n, n))
+        controls = ("IBL%d IBLB%d" % (n, n)) if own_sources else "IBL IBLB"
+        lines.append("XLINES%d VDD PRE_N %s BL%d BLB%d bitline_pair" % (n, controls, n, n))
         if front:
             lines.append("XSA%d %s 0 SAE%d ISOLATE%d BL%d BLB%d senseamp_front"
                          % (n, amplifier_supply, index, index, n, n))
