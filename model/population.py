@@ -5,7 +5,7 @@ import numpy as np
 
 from model.cell import COLUMNS
 from ricbo import butterfly, waveform
-from ricbo.spice import BYPASS, SimulationError, read_table
+from ricbo.spice import SimulationError, read_table
 
 STEP = 0.005                   # input sweep step, V, as snm_mismatch
 KINDS = {"xpu": "pfet", "xpd": "nfet", "xpg": "nfet"}
@@ -82,7 +82,7 @@ def field_deck(header, netlist, vdd, temp, cells, table, offsets=None):
              "* SUPPLY, CLAMPED BITLINE, WORD LINE AT VDD, SWEPT INPUT",
              "vdd vdd 0 %g" % vdd, "vbl bl 0 %g" % vdd, "vwl wl 0 %g" % vdd, "vin in 0 0", ""]
     lines += ["xhalf%d in out%d bl wl vdd 0 ricbo_halfcell" % (half, half) for half in range(halves)]
-    lines += ["", ".control", "set num_threads=1", BYPASS]
+    lines += ["", ".control", "set num_threads=1"]
     for cell, row in enumerate(offsets):
         for column, offset in zip(COLUMNS, row):
             lines += add_lines(device_path(pair_names(cell), column), offset)
@@ -139,7 +139,9 @@ def flip_deck(header, netlist, vdd, temp, boost, skews, fixed, states, table):
     lines += ["%s bl bl wl vdd 0 ricbo_bitcell" % name for name in names]
     lines += [".ic " + " ".join("v(%s.q)=%g v(%s.qb)=%g" % (name, vdd * state, name, vdd * (1 - state))
                                 for name, state in zip(names, states))]
-    lines += ["", ".control", "set num_threads=1", BYPASS]
+    # No device bypass here: at tt it moved the tail check's flip threshold from 10.1 to
+    # 6.1 mV and one of its 24 calls, and saved no time.
+    lines += ["", ".control", "set num_threads=1"]
     for index, row in enumerate(skews):
         for column, offset in zip(COLUMNS, row):
             lines += add_lines(device_path(bit_names(names[index]), column), offset)
