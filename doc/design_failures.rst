@@ -593,10 +593,55 @@ Split at SAE set by the loose step
   half-step reruns had not shown it, because halving a 1 ns loose bound still leaves the
   edges coarse. The other whole-macro figures are edge times and bits, which held at half
   the step (convergence table).
-- Fix: sense_margin alone puts a 10 ps comb over each read's bitline development, from
-  about the rising edge to the sense comb, and voids a run whose development had a longer
-  step. Its split at ss is then 231.8 mV, against 231.8 mV with a 10 ps bound everywhere
-  and 229.7 mV at half its step (-0.9 %).
+- Fix: sense_margin alone puts a 10 ps comb over each firing cycle, from its rising edge
+  to 2.1 ns after it (past the slowest SAE), and voids a run whose last 0.85 ns before
+  SAE had a longer step. A first cut moved that comb with the probe's SAE, as the sense
+  comb is moved, and ran without it during the probe: the finely stepped reads then
+  fired SAE 50 ps before the probe's at ss, ahead of the sense comb, and the firing check
+  voided the run (8.2 ps steps). The comb now stands still and the probe runs on it.
+
+Offset search by bisection
+--------------------------
+
+The offset population's 31-slot sweep (-60 to +60 mV in 4 mV steps, one shared
+differential) gave way to a bisection: every slot fires each amplifier at the middle of its
+own bracket, seven slots from +/-60 mV leave a 0.94 mV bracket, and the slots run as
+transients of one ngspice process in pipe mode, with each amplifier's bitline sources set
+by ``alter`` between them. Its first cuts failed in four ways (``signoff sim
+signoff/ricbo.toml sense_offset`` at tt and ss, amplifier schematic):
+
+- PULSE sources for each amplifier's bitlines stopped a slot at tt with "timestep too
+  small" where about 200 pulses ended within a rounding error of each other. PWL sources,
+  whose stop instant is written alike in every source, ran.
+- With KLU and device bypass the population's operating point came out false at tt (SAE
+  at 0.96 V, sense nodes at 1.07 V) and every instance ended at the edge of its bracket;
+  KLU alone took 54 s of gmin stepping. The search uses the default solver, and each slot
+  fails unless it starts idle.
+- With bypass the bitline split at SAE less its set differential scattered from slot to
+  slot by up to 0.80 mV over the instances (1.9 mV at most, twice the final bracket,
+  against 0.01 mV without), and sigma moved 1.0 %, for no saving (166 CPU s either way).
+  The search runs without bypass; the nominal run keeps it.
+- A slot that fired from the operating point found the latch's tail at 1.375 V against
+  1.15 V after a restore, and sigma came out 4.0 % below the sweep's at tt and 2.0 % below
+  at ss. Each slot now reads once at -50 mV and restores before the read that is measured,
+  as every slot of the sweep followed a read.
+
+A latch still within VDD/2 of its midpoint at the decision instant halves its bracket by
+its sign, and the final point is interpolated between the two firings that close the
+bracket by their signed levels, as the sweep did: in the sweep at ss 197 of 3100 latches
+were that close, all with the right sign. A zero or missing level, or a bracket still at
+the +/-60 mV edge, voids the run. Against the sweep on the same samples (offsets of the
+two correlate at 0.995 at tt and 0.99995 at ss):
+
+======= ============ ============ ====== ============ ============
+Corner  Sweep sigma  Search sigma Change Sweep CPU s  Search CPU s
+======= ============ ============ ====== ============ ============
+tt      11.940 mV    11.756 mV    -1.5 % 436          245
+ss      15.642 mV    15.552 mV    -0.6 % 487          242
+======= ============ ============ ====== ============ ============
+
+At tt, 0.94 of the 1.55 % comes from the sweep's own 4 mV cells (the search's offsets put
+on those cells give 11.867 mV). At half the step the search gave 11.752 mV at tt (-0.03 %).
 
 CI time
 -------

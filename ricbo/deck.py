@@ -34,11 +34,13 @@ OPENING_NS = (-0.1, 1.9)
 # The split at SAE depends on when the word line, the replica and SAE move against the
 # bitlines' fall, and ngspice's own step control placed those edges well enough for every
 # figure but the split itself, which came out 2 to 4 % above a run with a 10 ps bound
-# everywhere. sense_margin, whose figure is that split, puts a 10 ps comb over the
-# development of its reads, from about the rising edge to the sense comb.
+# everywhere. sense_margin, whose figure is that split, puts a 10 ps comb over each firing
+# cycle from its rising edge to past the slowest SAE. The comb does not follow the probe:
+# with it SAE fired 50 ps before the loosely stepped probe's at ss, so the probe runs on the
+# same comb.
 DEVELOP_STEP_PS = 10.0
-DEVELOP_NS = (-1.5, SENSE_WINDOW_NS[0])
-DEVELOP_CHECKED_NS = (-1.4, FIRING_NS[0])
+DEVELOP_NS = (0.0, 2.1)             # after the rising edge
+DEVELOP_CHECKED_NS = (-0.9, FIRING_NS[0])
 KICK_THRESHOLD_V = 0.1          # VDDWL this far above VDD marks a kick
 
 SOLVER = ["option klu", spice.BYPASS]
@@ -76,14 +78,16 @@ class Windows:
         self.scale = scale
         self.sense = []
         self.stress = []
+        self.develop = []
         for index, cycle in enumerate(cycles):
             rise = stimulus.rise_ns(index)
+            if cycle.fires and develop:
+                self.develop.append((rise + DEVELOP_NS[0], rise + DEVELOP_NS[1]))
             if cycle.fires:
                 self.sense.append((rise + NOMINAL_SAE_NS + SENSE_WINDOW_NS[0],
                                    rise + NOMINAL_SAE_NS + SENSE_WINDOW_NS[1]))
             if cycle.test:
                 self.stress.append((rise + STRESS_WINDOW_NS[0], rise + STRESS_WINDOW_NS[1]))
-        self.develop = [(start - SENSE_WINDOW_NS[0] + DEVELOP_NS[0], start) for start, _ in self.sense] if develop else []
         probes = [index for index, cycle in enumerate(cycles) if cycle.probe]
         if self.sense and not probes:
             raise ValueError("a run with reads needs a probe read to place its windows")
@@ -105,7 +109,7 @@ class Windows:
         if stress:
             lines += comb_source("stresscomb", stress)
         if self.develop:
-            lines += comb_source("developcomb", teeth(self.develop, DEVELOP_STEP_PS, self.scale), "sense_shift")
+            lines += comb_source("developcomb", teeth(self.develop, DEVELOP_STEP_PS, self.scale))
         return "\n".join(lines) + "\n"
 
     def probe(self):

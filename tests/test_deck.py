@@ -83,17 +83,17 @@ def test_sense_comb_waits_for_the_probe():
     assert times == sorted(times)
 
 
-def test_development_comb_runs_up_to_each_sense_window():
+def test_development_comb_covers_each_firing_cycle_from_its_edge():
     plain = deck.Windows(stimulus.sense())
     windows = deck.Windows(stimulus.sense(), develop=True)
     assert "developcomb" not in plain.comb()
-    assert len(windows.develop) == len(windows.sense)
-    for (start, stop), (sense_start, _) in zip(windows.develop, windows.sense):
-        assert stop == pytest.approx(sense_start)
-        assert stop - start == pytest.approx(deck.DEVELOP_NS[1] - deck.DEVELOP_NS[0])
-    line = [text for text in windows.comb().splitlines() if text.startswith("Vdevelopcomb")]
-    assert line
-    assert windows.comb().count("td={sense_shift}") == 2
+    firing = [index for index, cycle in enumerate(stimulus.sense()) if cycle.fires]
+    assert len(windows.develop) == len(firing)
+    for (start, stop), index in zip(windows.develop, firing):
+        assert start == pytest.approx(stimulus.rise_ns(index) + deck.DEVELOP_NS[0])
+        assert stop == pytest.approx(stimulus.rise_ns(index) + deck.DEVELOP_NS[1])
+    line = [text for text in windows.comb().splitlines() if text.startswith("+ )")]
+    assert len(line) == 2 and line[-1] == "+ )"
 
 
 def test_probe_moves_the_comb_before_the_run():
