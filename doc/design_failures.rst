@@ -540,13 +540,18 @@ Fine-step spans set by hand
   ================== =============== ============= =========== ========== ==========
 
 - Fix: the firing span is 0.05 ns before to 0.22 ns after SAE, 16 ps before the earliest
-  start and 25 % past the latest end. The sense comb runs from 0.07 ns before to 0.27 ns
-  after the probe's SAE, because a read's SAE lands from 10 ps before the probe's to 27 ps
-  after it. The first comb ended 0.24 ns after, from the march at tt (-8.4 to +1.0 ps) and
-  access at ss (-5.6 to +3.7 ps), but in bist_cosim at tt every read after a test read fired
-  13.3 ps late, and one at half the step 26.7 ps late, so that read's firing span ran past
-  the comb onto 4.1 ps steps. The half-step runs now check their steps against half the
-  limits, which the benches had checked against the whole ones. The opening span is
+  start and 25 % past the latest end. The sense comb runs from 0.10 ns before to 0.27 ns
+  after the probe's SAE, because a read's SAE lands from 29 ps before the probe's to 27 ps
+  after it. The first comb ran from 0.07 ns before to 0.24 ns after, from the march at tt
+  (-8.4 to +1.0 ps) and access at ss (-5.6 to +3.7 ps). In bist_cosim at tt every read
+  after a test read fired 13.3 ps late, and one at half the step 26.7 ps late, so that
+  read's firing span ran past the comb onto 4.1 ps steps: the comb's end went to 0.27 ns,
+  and the half-step runs now check their steps against half the limits, which the benches
+  had checked against the whole ones. Then the whole CI of commit a69cdc3 voided weak_cell
+  and bist_cosim at ff and fast_n_slow_p (a firing with a 30.2 ps step): at 1.62 V the
+  probe, which runs on loose steps, put SAE 21 to 29 ps later than the finely stepped reads
+  fired, the probe's own cycle included. The comb's start went to 0.10 ns before. The
+  opening span is
   0.1 ns before to 1.9 ns after the kick, and the stress comb runs from 2.2 to 5.9 ns after
   the rising edge. sense_margin prints the latch span and weak_cell the flip span at every
   corner, and each voids its run where the span leaves the checked one. The march at tt

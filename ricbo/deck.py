@@ -16,7 +16,7 @@ STRESS_STEP_PS = 50.0           # under half a boosted cell's regeneration time 
 TOOTH_PER_STEP = 1.6            # tooth spacing over the longest step it must allow
 LOOSE_STEP_NS = 1.0             # largest step outside the windows
 NOMINAL_SAE_NS = 1.5            # SAE after the rising edge, before the probe moves the windows
-SENSE_WINDOW_NS = (-0.07, 0.27) # about the probe's SAE rise; a read's SAE lands from 10 ps before it to 27 ps after
+SENSE_WINDOW_NS = (-0.10, 0.27) # about the probe's SAE rise; a read's SAE lands from 29 ps before it to 27 ps after
 STRESS_WINDOW_NS = (2.2, 5.9)   # after the rising edge of a test read: the kick and the opening
 PROBE_NS = 5.0                  # the probe run ends this long after its rising edge
 
