@@ -550,10 +550,12 @@ Fine-step spans set by hand
   had checked against the whole ones. Then the whole CI of commit a69cdc3 voided weak_cell
   and bist_cosim at ff and fast_n_slow_p (a firing with a 30.2 ps step): at 1.62 V the
   probe, which runs on loose steps, put SAE 21 to 29 ps later than the finely stepped reads
-  fired, the probe's own cycle included. The comb's start went to 0.10 ns before. The
-  opening span is
-  0.1 ns before to 1.9 ns after the kick, and the stress comb runs from 2.2 to 5.9 ns after
-  the rising edge. sense_margin prints the latch span and weak_cell the flip span at every
+  fired, the probe's own cycle included. The comb's start went to 0.10 ns before.
+- The opening span is 0.1 ns before to 1.9 ns after the kick. The kicks come 2.6 to 3.8 ns
+  after the rising edge but only 1.28 to 1.81 ns after the probe's SAE, so the stress comb
+  moves with the probe as the sense comb does, from 1.05 to 3.85 ns after the probe's SAE
+  (2.8 ns, against 3.7 ns for a comb fixed to the rising edge). Each kick must fall early
+  in its own test read. sense_margin prints the latch span and weak_cell the flip span at every
   corner, and each voids its run where the span leaves the checked one. The march at tt
   fell from 17,872 to 13,774 time points.
 

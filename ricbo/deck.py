@@ -17,16 +17,17 @@ TOOTH_PER_STEP = 1.6            # tooth spacing over the longest step it must al
 LOOSE_STEP_NS = 1.0             # largest step outside the windows
 NOMINAL_SAE_NS = 1.5            # SAE after the rising edge, before the probe moves the windows
 SENSE_WINDOW_NS = (-0.10, 0.27) # about the probe's SAE rise; a read's SAE lands from 29 ps before it to 27 ps after
-STRESS_WINDOW_NS = (2.2, 5.9)   # after the rising edge of a test read: the kick and the opening
+STRESS_WINDOW_NS = (1.05, 3.85) # about the probe's SAE rise in a test read: the kick and the opening
 PROBE_NS = 5.0                  # the probe run ends this long after its rising edge
 
 # SPANS THAT MUST HAVE HAD FINE STEPS
 # A sense latch regenerates from SAE at a quarter of VDD (at most 34 ps before SAE's
 # midpoint) until its nodes are 90 % of VDD apart (at most 177 ps after, at ss). A weak cell
 # flipped by a test read regenerates from the kick until it holds 90 % of its stressed level
-# the other way (at most 1.50 ns after the kick, at ss; kicks come 2.6 to 3.8 ns after the
-# rising edge). Each span leaves about 25 % of margin past the slowest corner (regeneration
-# table in the design failures note).
+# the other way (at most 1.50 ns after the kick, at ss). The kick follows the probe's SAE
+# by 1.28 to 1.81 ns over the corners at 1.62 V, so the stress comb moves with the probe as
+# the sense comb does. Each span leaves about 25 % of margin past the slowest corner
+# (regeneration table in the design failures note).
 FIRING_NS = (-0.05, 0.22)
 OPENING_NS = (-0.1, 1.9)
 
@@ -87,27 +88,29 @@ class Windows:
                 self.sense.append((rise + NOMINAL_SAE_NS + SENSE_WINDOW_NS[0],
                                    rise + NOMINAL_SAE_NS + SENSE_WINDOW_NS[1]))
             if cycle.test:
-                self.stress.append((rise + STRESS_WINDOW_NS[0], rise + STRESS_WINDOW_NS[1]))
+                self.stress.append((rise + NOMINAL_SAE_NS + STRESS_WINDOW_NS[0],
+                                    rise + NOMINAL_SAE_NS + STRESS_WINDOW_NS[1]))
         probes = [index for index, cycle in enumerate(cycles) if cycle.probe]
         if self.sense and not probes:
             raise ValueError("a run with reads needs a probe read to place its windows")
         self.probe_index = probes[0] if probes else None
 
     def corners(self):
-        """Breakpoint instants in ns: the sense comb before its shift, and the stress comb."""
+        """Breakpoint instants in ns of the sense and stress combs, before their shift."""
         return (teeth(self.sense, SENSE_STEP_PS, self.scale),
                 teeth(self.stress, STRESS_STEP_PS, self.scale))
 
     def comb(self):
         """The combs, each a PWL source with a corner at every tooth on a node of its own.
 
-        The sense comb starts a second late, out of the run, until the probe sets its shift."""
+        The sense and stress combs start a second late, out of the run, until the probe sets
+        their shift."""
         sense, stress = self.corners()
         lines = ["* STEP COMBS", ".param sense_shift=1"]
         if sense:
             lines += comb_source("sensecomb", sense, "sense_shift")
         if stress:
-            lines += comb_source("stresscomb", stress)
+            lines += comb_source("stresscomb", stress, "sense_shift")
         if self.develop:
             lines += comb_source("developcomb", teeth(self.develop, DEVELOP_STEP_PS, self.scale))
         return "\n".join(lines) + "\n"
@@ -155,12 +158,17 @@ class Windows:
         return rises, longest
 
     def check_stress(self, time, vddwl, vdd):
-        """Kicks (ns) and the longest step over any stress-window opening (ps)."""
+        """Kicks (ns) and the longest step over any stress-window opening (ps).
+
+        VDDWL must kick once in the high half of every test read and nowhere else, and each
+        opening must have had the fine step, or the run is void."""
         kicks = waveform.crossings(time, vddwl, vdd + KICK_THRESHOLD_V, True) * 1e9
-        missed = outside(kicks, [(start - OPENING_NS[0], stop - OPENING_NS[1]) for start, stop in self.stress])
-        if missed or len(kicks) != len(self.stress):
-            raise waveform.MeasureError("VDDWL kicks at %s ns, against %d test reads with windows %s"
-                                        % (", ".join("%.3f" % at for at in kicks), len(self.stress), self.stress))
+        expected = [index for index, cycle in enumerate(self.cycles) if cycle.test]
+        found = sorted(int((kick - stimulus.rise_ns(0)) // stimulus.PERIOD_NS) for kick in kicks)
+        late = [kick for kick in kicks if (kick - stimulus.rise_ns(0)) % stimulus.PERIOD_NS > stimulus.PERIOD_NS / 2]
+        if found != expected or late:
+            raise waveform.MeasureError("VDDWL kicked at %s ns, not once early in each of the test reads %s"
+                                        % (", ".join("%.3f" % at for at in kicks), expected))
         longest = longest_step_ps(time, kicks, OPENING_NS)
         if longest > STRESS_STEP_PS * self.scale * 1.001:
             raise waveform.MeasureError("a stress-window opening had a %.2f ps step, against %g ps"
@@ -179,11 +187,6 @@ def longest_step_ps(time, events_ns, span_ns):
             raise waveform.MeasureError("no time step near the event at %.3f ns" % event)
         longest = max(longest, float(steps[overlapping].max()))
     return longest * 1e12
-
-
-def outside(events_ns, windows):
-    """Events (ns) that no window holds."""
-    return [event for event in events_ns if not any(start <= event <= stop for start, stop in windows)]
 
 
 def macro(cycles, include, flip_column=None, flip_from=0, levels=None, launch=None, driven=None):

@@ -50,7 +50,8 @@ def test_test_reads_get_a_stress_window():
     windows = deck.Windows(cycles)
     tested = [index for index, cycle in enumerate(cycles) if cycle.test]
     assert len(windows.stress) == 1
-    assert windows.stress[0][0] == pytest.approx(stimulus.rise_ns(tested[0]) + deck.STRESS_WINDOW_NS[0])
+    assert windows.stress[0][0] == pytest.approx(stimulus.rise_ns(tested[0]) + deck.NOMINAL_SAE_NS
+                                                 + deck.STRESS_WINDOW_NS[0])
 
 
 def test_reads_without_a_probe_are_refused():
@@ -170,11 +171,27 @@ def test_kick_inside_its_window_passes():
     assert longest == pytest.approx(2.0)
 
 
-def test_kick_outside_the_stress_window_fails():
+def test_kick_after_the_falling_edge_fails():
     cycles = stimulus.boost()
-    time, vddwl = kick_wave(cycles, deck.STRESS_WINDOW_NS[1] + 0.5)
-    with pytest.raises(waveform.MeasureError):
+    time, vddwl = kick_wave(cycles, stimulus.PERIOD_NS / 2 + 0.5)
+    with pytest.raises(waveform.MeasureError, match="not once early"):
         deck.Windows(cycles).check_stress(time, vddwl, VDD)
+
+
+def test_kick_in_a_normal_read_fails():
+    cycles = stimulus.boost()
+    time, vddwl = kick_wave(cycles, 3.0)
+    after = [index for index, cycle in enumerate(cycles) if cycle.test][0] + 1
+    kick = (stimulus.rise_ns(after) + 3.0) * 1e-9
+    vddwl[(time >= kick) & (time < kick + 5e-9)] = VDD + 0.3
+    with pytest.raises(waveform.MeasureError, match="not once early"):
+        deck.Windows(cycles).check_stress(time, vddwl, VDD)
+
+
+def test_stress_comb_waits_for_the_probe():
+    text = deck.Windows(stimulus.boost()).comb()
+    stress = text[text.index("Vstresscomb"):]
+    assert stress.split("\n+ )", 1)[1].startswith(" td={sense_shift}")
 
 
 def test_missing_kick_fails():
