@@ -23,9 +23,10 @@ GROUP = make_netlists.COLUMNS            # amplifiers on one read path, as in th
 # had its switching point at the edge of a sweep of +/-39 mV (about 3.4 offset sigmas), so
 # the brackets start at +/-60 mV.
 SEARCH_MV = 60.0
-# Seven slots leave a bracket of 120 mV / 2**7 = 0.94 mV; taking its middle adds a variance
-# of width**2 / 12 = 0.07 mV**2, under 0.1 % of sigma squared at tt (11.8 mV).
-SLOTS = 7
+# Six slots leave a bracket of 120 mV / 2**6 = 1.9 mV; taking its middle adds a variance
+# of width**2 / 12 = 0.29 mV**2, 0.2 % of sigma squared at tt (11.8 mV), and a seventh slot
+# would cost a seventh more time.
+SLOTS = 6
 RESOLVE_SPLIT_MV = 50
 BITLINE_FF = 25                          # 11 fF of wire and the junctions of 16 cells, clamp, precharge and write driver
 # What the isolation device, the sense node behind it and the bench precharge add to each
