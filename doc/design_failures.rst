@@ -612,7 +612,7 @@ Offset search by bisection
 
 The offset population's 31-slot sweep (-60 to +60 mV in 4 mV steps, one shared
 differential) gave way to a bisection: every slot fires each amplifier at the middle of its
-own bracket, seven slots from +/-60 mV leave a 0.94 mV bracket, and the slots run as
+own bracket, six slots from +/-60 mV leave a 1.9 mV bracket, and the slots run as
 transients of one ngspice process in pipe mode, with each amplifier's bitline sources set
 by ``alter`` between them. Its first cuts failed in four ways (``signoff sim
 signoff/ricbo.toml sense_offset`` at tt and ss, amplifier schematic):
@@ -640,15 +640,19 @@ were that close, all with the right sign. A zero or missing level, or a bracket 
 the +/-60 mV edge, voids the run. Against the sweep on the same samples (offsets of the
 two correlate at 0.995 at tt and 0.99995 at ss):
 
-======= ============ ============ ====== ============ ============
-Corner  Sweep sigma  Search sigma Change Sweep CPU s  Search CPU s
-======= ============ ============ ====== ============ ============
-tt      11.940 mV    11.756 mV    -1.5 % 436          245
-ss      15.642 mV    15.552 mV    -0.6 % 487          242
-======= ============ ============ ====== ============ ============
+======= ============ ============== ============== ============================
+Corner  Sweep sigma  Seven slots    Six slots      CPU s (sweep, seven, six)
+======= ============ ============== ============== ============================
+tt      11.940 mV    11.756 mV      11.833 mV      436, 245, 198
+                     (-1.5 %)       (-0.9 %)
+ss      15.642 mV    15.552 mV      15.551 mV      487, 242, 191
+                     (-0.6 %)       (-0.6 %)
+======= ============ ============== ============== ============================
 
-At tt, 0.94 of the 1.55 % comes from the sweep's own 4 mV cells (the search's offsets put
-on those cells give 11.867 mV). At half the step the search gave 11.752 mV at tt (-0.03 %).
+With seven slots, 0.94 of the 1.55 % at tt comes from the sweep's own 4 mV cells (the
+search's offsets put on those cells give 11.867 mV), and at half the step the search gave
+11.752 mV at tt (-0.03 %). The bench takes six slots, whose 1.9 mV bracket adds 0.2 % to
+sigma squared at tt, to bring the whole CI within its budget (note "CI time").
 
 CI time
 -------

@@ -182,9 +182,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the 
 - `make` types out the netlists and decks and runs the march at tt.
 - `make test` runs the pytest tests and `signoff run` on every configuration in signoff/,
   then prints signoff/pending. This is the test command that CI runs (`.ci/run`).
-- `make convergence` runs the march, weak_cell and bist_cosim at tt and access at ss
-  -40 C at their step and at half of it, and prints the table of the design failures note
-  with each run's CPU seconds. `make crossing-marches` runs the march at the six crossing
+- `make convergence` runs the march, weak_cell and bist_cosim at tt, access at ss and
+  -40 C and sense_margin at ss at their step and at half of it, and prints the table of the
+  design failures note with each run's CPU seconds. `make crossing-marches` runs the march at the six crossing
   corners. Neither is part of CI.
 - `make march-flipped` runs the march with one column written inverted and checks that it
   reads fewer than 512 bits back correct. It took 25 minutes at tt on the present cells,
