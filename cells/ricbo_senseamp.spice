@@ -2,13 +2,13 @@
 
 * ISOLATION
 * PMOS devices pass the split while the lower bitline is high. In a read it is about 0.25 V
-* below VDD when the feet turn on (a split of 234 to 285 mV at SAE over the corners) and
+* below VDD when the feet turn on (a split of 229 to 299 mV at SAE over the corners) and
 * falls to its lowest, 0.86 V at ss, only after ISOLATE is high.
 XMPIL BL ISOLATE SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; near minimum, small turn-off charge on the latch node
 XMPIR BLB ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to XMPIL
 
 * LATCH
-XMNL SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the offset, sigma 9.5 mV at tt against splits above 600 mV
+XMNL SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the offset, 11.0 to 14.4 mV sigma at the bitlines against splits of 229 to 299 mV
 XMNR SBLB SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XMNL
 XMPL SBL SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns on after the NMOS pair has decided, speed only
 XMPR SBLB SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMPL

@@ -680,3 +680,59 @@ CI time
 - Status after three attempts: not met, 249.3 CPU minutes against 150; it stays on the
   pending list. What is left would need fewer time points a firing than a breakpoint
   comb gives (about four a tooth), or fewer whole-macro runs, which the rows do not allow.
+- Attempt 4: device bypass in every whole-macro deck, combs that span only the measured
+  regeneration (the sense comb from 0.55 to 0.34 ns a firing, the stress comb from 3.7 to
+  2.8 ns a test read and moved with the probe), and the offset search by bisection in six
+  slots in place of the 31-slot sweep (notes "Fine-step spans set by hand", "Split at SAE
+  set by the loose step" and "Offset search by bisection"). Scratch runs of the access deck
+  at ss and -40 C measured bypass alone at 63.5 s of analysis against 79.8 s without (the
+  same 7,924 Newton iterations with bypass), and showed that tolerances were no lever:
+  abstol at 1e-10 left the iterations as they were, trtol at 10 and trapezoidal
+  integration cut them by 8 and 12 % but left a firing with too long a step.
+- Convergence: each change was run against the run before it, and the final decks at half
+  the step, with ``signoff sim`` on the same cells (extracted core). The columns are commit
+  a20ab45 (march, access, weak_cell and bist_cosim from the table above, sense_margin rerun
+  on that commit), commit 99741d4 (bypass alone), the whole CI of commit 12d956d, and
+  commit 2a5f3d7, whose decks are those of 12d956d, at half the step. CPU seconds are
+  those of each run (wall seconds of the run folder in the CI run); the second column's
+  runs shared the machine with up to nine others and read about a fifth high.
+
+  ============ ========= ================ ========= ========= ========= ========= ======================
+  Bench        Corner    Figure           a20ab45   Bypass    Final     Half step CPU s (each column)
+  ============ ========= ================ ========= ========= ========= ========= ======================
+  march        tt        bits_correct     512       512       512       512       906, 633, 572, 671
+  march        tt        idd_ua           133.85    133.93    134.00    134.02
+  access       ss, -40 C access_ns        2.4543    2.4538    2.464     2.4574    217, 116, 107, 117
+  weak_cell    tt        flips, neighbour 1, 0      1, 0      1, 0      1, 0      206, 150, 146, 154
+  bist_cosim   tt        map_bits_correct 16        16        16        16        858, 551, 608, 610
+  sense_margin ss        split_sigmas     16.921    16.834    15.882    15.772    607, 551, 388, 471
+  ============ ========= ================ ========= ========= ========= ========= ======================
+
+  Against the tolerances (bits identical, idd_ua 0.3 %, access 1 %, split sigmas 2 %),
+  bypass moved idd_ua by +0.06 %, access by -0.02 % and split_sigmas by -0.5 %. The final
+  decks moved idd_ua by +0.11 % and access by +0.39 % against a20ab45, and every figure held
+  at half their step (idd_ua +0.01 %, access -0.27 %, split_sigmas -0.69 %). split_sigmas
+  at ss fell 6.1 % against a20ab45, past the 2 % that the table allows: its split at SAE
+  went from 242.1 to 229.5 mV, because the old figure was about 4 % above a run with a
+  10 ps bound everywhere (note "Split at SAE set by the loose step"), and its offset sigma
+  from 14.30 to 14.45 mV. It is the old figure that had not converged. With the first
+  windows (sense comb 0.07 ns before to 0.24 ns after SAE, no development comb, commit
+  e518792) the march at tt gave 512 bits and 133.94 uA, access 2.4614 ns, weak_cell 1 and
+  0, bist_cosim 16 and sense_margin 16.473. The offset search against the sweep is in its
+  own note.
+- Device bypass stays off where it moved a figure: in the offset search (note "Offset
+  search by bisection") and in the model's populations, where at tt the tail check's flip
+  threshold went from 10.1 to 6.1 mV and one of 24 tail calls changed, for no saving. The
+  SNM population gave the same figures with it at tt.
+- Result: the whole CI of commit cd6ffb1 (sense comb to 0.27 ns, firing span to 0.22 ns,
+  seven search slots) took 152.0 CPU minutes and 32.7 minutes on 8 cores; that of commit
+  12d956d, which does a little less, took 177.2 CPU minutes and 38.6 minutes. Both ended
+  SIGNOFF PASS for both configurations. Every bench took longer in the second run (march
+  46.1 against 47.4 minutes, bist_cosim 39.6 against 50.9, sense_margin 27.8 against
+  31.1), with nothing else running, so a run's CPU time on this machine varies by about a
+  sixth. A whole CI before that one, of commit a69cdc3, failed: weak_cell and bist_cosim
+  were voided at ff and fast_n_slow_p by a firing outside the sense comb (note "Fine-step
+  spans set by hand"); it took 139.1 CPU minutes up to its stop.
+- Status after four attempts: not met, 152.0 to 177.2 CPU minutes against 150, from 244.6
+  to 256.9 before. A 2-core machine would take about half of that, inside CI's 120
+  minutes. It stays on the pending list.

@@ -48,33 +48,31 @@ falling edge.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`) on a fresh clone of
-commit 0f1440f, with an empty HOME: 51.9 minutes of wall time on 8 cores and 249.3 CPU
+commit 12d956d, with an empty HOME: 38.6 minutes of wall time on 8 cores and 177.2 CPU
 minutes (user plus system). It ended SIGNOFF PASS for signoff/ricbo.toml and for
-signoff/ricbo_wlcore.toml. A second whole run, of commit a2a6b52 (documents, comments, the
-plot script and a refactor of the offset bench that types out the same deck), gave the
-same figures, SIGNOFF PASS for both, in 244.6 CPU minutes and 50.8 minutes of wall time. A range spans the five
-corners tt, ss, ff, fast_n_slow_p and slow_n_fast_p. "Extracted core" means that the
-word-line core (booster and drivers) was simulated from its extracted layout and every
-other block from its schematic (transistors with junction areas, and wire loads estimated
-from the drawn bitcell on every net that crosses the array and on each Q pin). No
-whole-macro transient has a global step bound: breakpoint combs give steps of at most 5 ps
-over every sense firing and at most 50 ps over the opening of every stress window, and each
-run fails if a firing or an opening had a longer step (design failures note, "Sense
-decisions inside one time step", with the convergence table). The datasheet
-(doc/datasheet.rst) gives the same figures with the design's operation.
+signoff/ricbo_wlcore.toml. A range spans the five corners tt, ss, ff, fast_n_slow_p and
+slow_n_fast_p. "Extracted core" means that the word-line core (booster and drivers) was
+simulated from its extracted layout and every other block from its schematic (transistors
+with junction areas, and wire loads estimated from the drawn bitcell on every net that
+crosses the array and on each Q pin). No whole-macro transient has a global step bound:
+breakpoint combs give steps of at most 5 ps over every sense firing and at most 50 ps over
+the opening of every stress window, each comb placed by a probe read of the same run, and
+each run fails if a firing or an opening had a longer step. Device bypass runs in every
+whole-macro deck. The design failures note has the convergence table ("CI time"), and the
+datasheet (doc/datasheet.rst) gives the same figures with the design's operation.
 
 | Row | Specification | Figure | Bench | Source |
 |---|---|---|---|---|
 | checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march | extracted core |
 | Q held between reads | (architecture) | 0 bits moved at every corner | march | extracted core |
-| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 133.85 uA (134.05 uA at half the step) | march | extracted core |
-| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.454 and 2.299 ns | access | extracted core |
-| bitline split at SAE over offset sigma | >= 6 | 16.9 (ss) to 25.4 (ff) | sense_margin | extracted core |
+| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 134.00 uA (134.02 uA at half the step) | march | extracted core |
+| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.464 and 2.306 ns | access | extracted core |
+| bitline split at SAE over offset sigma | >= 6 | 15.9 (ss) to 27.2 (ff) | sense_margin | extracted core |
 | field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch | schematic cells, boost from the extracted core |
 | Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.9836 to 0.9887 | snm_mismatch | as above |
 | field mean - boosted mean | >= 45 mV | 69.9 to 78.4 mV | snm_mismatch | as above |
-| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 280.5 to 298.3 mV | boost | extracted core |
-| boosted word-line peak | <= 1.98 V | 1.902 to 1.920 V | boost | extracted core |
+| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 281.6 to 298.4 mV | boost | extracted core |
+| boosted word-line peak | <= 1.98 V | 1.903 to 1.920 V | boost | extracted core |
 | core boost, drawn core alone | >= 260 mV | 280.5 to 295.2 mV | wlcore (ricbo_wlcore.toml) | extracted core |
 | skewed cell's field SNM | < 30 mV | 17.5 mV | weak_cell | schematic cell |
 | skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell | extracted core |
@@ -87,51 +85,61 @@ decisions inside one time step", with the convergence table). The datasheet
 | controller setup and hold slack, 5 % derate | >= 0 ns | 3.353 and 0.108 ns | bist_flow | OpenROAD, sky130hd |
 | controller routing violations | 0 | 0 | bist_flow | OpenROAD, sky130hd |
 
-Beside the rows, sense_margin prints at every corner the split at SAE (233.6 to 285.3 mV),
-the split at the latch's inputs as SAE crosses VDD/2 (150.6 to 193.6 mV, at least 0.62 of
-the bitline split), the lowest bitline of a normal read (0.856 V at ss to 1.163 V at ff) and
+Beside the rows, sense_margin prints at every corner the split at SAE (229.5 to 298.5 mV),
+the split at the latch's inputs as SAE crosses VDD/2 (136.4 to 195.2 mV, at least 0.59 of
+the bitline split), the lowest bitline of a normal read (0.864 V at ss to 1.145 V at ff),
 the offset sigma referred to the bitlines under the read's own slew, common mode and read
-path (11.06 to 14.30 mV). A test read draws 1.27 to 1.63 mA from VDD over its stress window,
-a static current through the clamps (boost bench). Both planted faults of the macro are
-caught: Cc drawn as one unit (model_detection, 0 % at tt) and the fail bit set on the
-neighbouring row (bist_bench). The core's configuration catches its own two: a Cc unit's
-bottom plate on VSS (LVS) and MP_TEST released from raw DWLF (core_boost, 168.1 to
-207.6 mV).
+path (10.98 to 14.45 mV), and the span in which the latches regenerate (from 21.5 to
+31.9 ps before SAE's midpoint until 101.9 to 178.9 ps after it). weak_cell prints the span
+of the weak cell's flip, which ends 1.13 to 1.49 ns after the kick. A test read draws 1.27
+to 1.63 mA from VDD over its stress window, a static current through the clamps (boost
+bench). Both planted faults of the macro are caught: Cc drawn as one unit
+(model_detection, 0 % at tt) and the fail bit set on the neighbouring row (bist_bench).
+The core's configuration catches its own two: a Cc unit's bottom plate on VSS (LVS) and
+MP_TEST released from raw DWLF (core_boost).
 
-The march reads 512 of 512 bits at all six crossing corners of
-crossings/ricbo_crossings.toml (note "Crossing corners and input edges"), and sense_margin
-at fast_n_slow_p_cold gives 13.8 sigmas with a latch-input split of 114.2 mV against a
-bitline split of 209.9 mV; both were run outside CI on the cells of this run.
+The split at SAE is lower than in earlier runs (it was 233.6 to 285.3 mV, 16.9 to 25.4
+sigmas) because sense_margin now integrates each read's bitline development on a 10 ps
+comb, and the earlier figure was about 4 % high (design failures note, "Split at SAE set
+by the loose step"). The march read 512 of 512 bits at all six crossing corners of
+crossings/ricbo_crossings.toml on the decks of commit 0f1440f (note "Crossing corners and
+input edges"). It has not been rerun on the present combs, which are narrower.
 
-Not met: CI costs 244.6 to 249.3 CPU minutes against a budget of 150, so it would take
-about 122 to 125 minutes on a 2-core machine, past CI's 120. It stays on signoff/pending, which CI
-prints, after three recorded attempts (design failures note, "CI time").
+Not met: CI's budget of 150 CPU minutes. The run above took 177.2 CPU minutes, and a whole
+run of commit cd6ffb1, whose combs were slightly wider and whose offset search had seven
+slots, took 152.0 CPU minutes and 32.7 minutes of wall time, also SIGNOFF PASS for both.
+The two runs did nearly the same work, so a run's CPU time here varies by about a sixth
+from run to run. On a 2-core machine CI would take about half its CPU time, 76 to 89
+minutes, inside CI's 120.
+The row stays on signoff/pending, which CI prints (design failures note, "CI time").
 
 ### CI time by bench
 
-Wall minutes of each bench's runs in that CI run, from their run folders' file times. Each
-run is one single-threaded ngspice or tool process, and at most five ran side by side on 8
-cores, so these stand for CPU minutes to within the contention of the shared machine.
+Wall minutes of each bench's runs in the run of commit 12d956d, from their run folders'
+file times. Each run is one single-threaded ngspice or tool process, and at most five ran
+side by side on 8 cores, so these stand for CPU minutes to within the contention of the
+shared machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| march | 5 | 80.0 |
-| bist_cosim | 5 | 67.0 |
-| sense_margin | 5 | 56.7 |
-| weak_cell | 5 | 16.0 |
-| boost | 5 | 7.8 |
-| access | 2 | 5.3 |
-| model | 5 | 3.3 |
-| snm_mismatch | 5 | 2.7 |
-| cc_single_unit (fault) | 1 | 2.0 |
-| bist_flow | 1 | 1.1 |
-| bist_rtl, fail_bit_neighbour_row | 2 | under 0.1 |
-| wlcore (core's configuration) | 5 | 1.8 |
-| all of the above | | 243.8 |
-| whole CI, measured by /usr/bin/time (user plus system) | | 249.3 |
+| bist_cosim | 5 | 50.9 |
+| march | 5 | 47.4 |
+| sense_margin | 5 | 31.1 |
+| weak_cell | 5 | 12.4 |
+| boost | 5 | 5.5 |
+| cc_single_unit (fault, model bench) | 5 | 5.0 |
+| model | 5 | 4.9 |
+| access | 2 | 3.4 |
+| snm_mismatch | 5 | 3.4 |
+| wlcore (core's configuration) | 5 | 2.8 |
+| release_from_raw_dwlf (fault, core bench) | 5 | 2.8 |
+| bist_flow | 1 | 1.7 |
+| bist_rtl, fail_bit_neighbour_row, cc_unit_on_vss | 3 | under 0.2 |
+| all of the above | | 171.3 |
+| whole CI, measured by /usr/bin/time (user plus system) | | 177.2 |
 
-The rest, about 5.5 minutes, is the core's extraction, DRC and LVS, the netlists, the
-layout, the pytest tests and signoff itself.
+The rest, about 6 minutes, is the core's extraction, DRC and LVS, the netlists, the layout,
+the pytest tests and signoff itself.
 
 ## Drawn core
 
