@@ -539,10 +539,12 @@ Fine-step spans set by hand
   fast_n_slow_p cold -34.1           172.1         3.23        0.840      1.483
   ================== =============== ============= =========== ========== ==========
 
-- Fix: the firing span is 0.05 ns before to 0.22 ns after SAE, 16 ps before the earliest
-  start and 25 % past the latest end. The sense comb runs from 0.10 ns before to 0.27 ns
-  after the probe's SAE, because a read's SAE lands from 29 ps before the probe's to 27 ps
-  after it. The first comb ran from 0.07 ns before to 0.24 ns after, from the march at tt
+- Fix: the firing span is 0.05 ns before to 0.21 ns after SAE, 16 ps before the earliest
+  start and 30 ps (17 %) past the latest end (180 ps at ss in later runs). The sense comb
+  runs from 0.10 ns before to 0.24 ns after the probe's SAE, because a read's SAE lands
+  from 29 ps before the probe's to 27 ps after it. The firing span first ran to 0.22 ns
+  and the comb to 0.27 ns (commit cd6ffb1); both were cut by 10 and 30 ps to bring CI
+  nearer its budget (note "CI time"). The first comb ran from 0.07 ns before to 0.24 ns after, from the march at tt
   (-8.4 to +1.0 ps) and access at ss (-5.6 to +3.7 ps). In bist_cosim at tt every read
   after a test read fired 13.3 ps late, and one at half the step 26.7 ps late, so that
   read's firing span ran past the comb onto 4.1 ps steps: the comb's end went to 0.27 ns,
@@ -736,3 +738,6 @@ CI time
 - Status after four attempts: not met, 152.0 to 177.2 CPU minutes against 150, from 244.6
   to 256.9 before. A 2-core machine would take about half of that, inside CI's 120
   minutes. It stays on the pending list.
+- ``make`` (the netlists and the march at tt) took 11.0 CPU minutes alone on a clone of
+  commit 12d956d, against 8; the march at tt took 8.4 CPU minutes beside five other runs
+  (commit 80227e0) and 9.5 in the CI run of 12d956d. Not met, on the pending list.

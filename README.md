@@ -187,7 +187,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the 
 
 ## Use
 
-- `make` types out the netlists and decks and runs the march at tt.
+- `make` types out the netlists and decks and runs the march at tt. On a clone of commit
+  12d956d with nothing else running it took 11.0 CPU minutes, against a budget of 8, which
+  is not met (signoff/pending). The same march took 8.4 to 9.5 CPU minutes in other runs
+  of the day.
 - `make test` runs the pytest tests and `signoff run` on every configuration in signoff/,
   then prints signoff/pending. This is the test command that CI runs (`.ci/run`).
 - `make convergence` runs the march, weak_cell and bist_cosim at tt, access at ss and
