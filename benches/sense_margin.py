@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ricbo import spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import (DEVELOP_CHECKED_NS, DEVELOP_STEP_PS, FIRING_NS, Windows, longest_step_ps,  # noqa: E402
-                        macro)
+from ricbo.deck import (DEVELOP_CHECKED_NS, DEVELOP_STEP_PS, FIRING_NS, Windows, check_span,  # noqa: E402
+                        check_step, longest_step_ps, macro)
 import sense_offset  # noqa: E402
 
 
@@ -30,15 +30,13 @@ def split_deck(env, table, scale=1.0):
     return "\n".join(lines)
 
 
-def firings(time, sae, vdd, sequence):
-    """(cycle index, SAE's rise) of each read, the rise taken from its rising clock edge to
-    half a period later."""
+def firings(rises_ns, sequence):
+    """(cycle index, SAE's rise in s) of each read, from the rises that check_sense found."""
     fires = []
-    for index, cycle in enumerate(sequence):
-        if cycle.read:
-            rise = stimulus.rise_ns(index) * 1e-9
-            fires.append((index, waveform.crossing(time, sae, vdd / 2, True, after=rise,
-                                                   before=rise + stimulus.PERIOD_NS * 0.5e-9)))
+    for rise in rises_ns:
+        index = int((rise - stimulus.rise_ns(0)) // stimulus.PERIOD_NS)
+        if sequence[index].read:
+            fires.append((index, rise * 1e-9))
     if not fires:
         raise waveform.MeasureError("no read in the sequence")
     return fires
@@ -141,12 +139,10 @@ def main(scale=1.0):
     sense_nodes = columns[:, 2 + 2 * stimulus.BITS:]
     rises, firing = Windows(sequence, scale).check_sense(time, sae, env["vdd"])
     developing = longest_step_ps(time, rises, DEVELOP_CHECKED_NS)
-    if developing > DEVELOP_STEP_PS * scale * 1.001:
-        raise waveform.MeasureError("a read's bitline development had a %.2f ps step, against %g ps"
-                                    % (developing, DEVELOP_STEP_PS * scale))
+    check_step("a read's bitline development", developing, DEVELOP_STEP_PS * scale)
     print("firing_step_ps = %.3f" % firing)
     print("develop_step_ps = %.3f" % developing)
-    fires = firings(time, sae, env["vdd"], sequence)
+    fires = firings(rises, sequence)
     split = 1e3 * splits(time, bitlines, fires).min()
     latch = 1e3 * latch_splits(time, bitlines, sense_nodes, fires).min()
     lowest = bitline_minimum(time, bitlines, sequence)
@@ -157,9 +153,7 @@ def main(scale=1.0):
     start, end = regeneration(time, sae, sense_nodes, env["vdd"], fires)
     print("regeneration_start_ps = %.1f" % (start * 1e12))
     print("regeneration_end_ps = %.1f" % (end * 1e12))
-    if start < FIRING_NS[0] * 1e-9 or end > FIRING_NS[1] * 1e-9:
-        raise waveform.MeasureError("the latches regenerated from %.1f to %.1f ps about SAE, outside the "
-                                    "fine-step span %s ns" % (start * 1e12, end * 1e12, FIRING_NS))
+    check_span("the latches regenerated about SAE", (start, end), FIRING_NS)
 
     sigma = sense_offset.offset_sigma_mv(env, read, scale)
     print("split_mv = %.2f" % split)

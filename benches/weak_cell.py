@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ricbo import butterfly, spice, stimulus, waveform  # noqa: E402
-from ricbo.deck import OPENING_NS, Windows, macro  # noqa: E402
+from ricbo.deck import OPENING_NS, Windows, check_span, macro  # noqa: E402
 
 ROW, COLUMN = 5, 6          # an inner cell, with neighbours on every side
 FIELD_TEMP = 125.0
@@ -167,9 +167,7 @@ def main(half="left", scale=1.0):
     if span is not None:
         print("flip_zero_ns = %.3f" % (span[0] * 1e9))
         print("flip_end_ns = %.3f" % (span[1] * 1e9))
-        if span[0] < OPENING_NS[0] * 1e-9 or span[1] > OPENING_NS[1] * 1e-9:
-            raise waveform.MeasureError("the weak cell flipped from %.3f to %.3f ns about the kick, outside the "
-                                        "fine-step span %s ns" % (span[0] * 1e9, span[1] * 1e9, OPENING_NS))
+        check_span("the weak cell flipped about the kick", span, OPENING_NS)
     weak, neighbours = flips(time, columns[:, 5:], env["vdd"], cycles())
     print("weak_flips = %d" % weak)
     print("neighbour_flips = %d" % neighbours)

@@ -153,9 +153,7 @@ class Windows:
         if found != expected:
             raise waveform.MeasureError("SAE rose in cycles %s, not in the reads %s" % (found, expected))
         longest = longest_step_ps(time, rises, FIRING_NS)
-        if longest > SENSE_STEP_PS * self.scale * 1.001:
-            raise waveform.MeasureError("a sense firing had a %.2f ps step, against %g ps"
-                                        % (longest, SENSE_STEP_PS * self.scale))
+        check_step("a sense firing", longest, SENSE_STEP_PS * self.scale)
         return rises, longest
 
     def check_stress(self, time, vddwl, vdd):
@@ -171,10 +169,21 @@ class Windows:
             raise waveform.MeasureError("VDDWL kicked at %s ns, not once early in each of the test reads %s"
                                         % (", ".join("%.3f" % at for at in kicks), expected))
         longest = longest_step_ps(time, kicks, OPENING_NS)
-        if longest > STRESS_STEP_PS * self.scale * 1.001:
-            raise waveform.MeasureError("a stress-window opening had a %.2f ps step, against %g ps"
-                                        % (longest, STRESS_STEP_PS * self.scale))
+        check_step("a stress-window opening", longest, STRESS_STEP_PS * self.scale)
         return kicks, longest
+
+
+def check_span(what, span_s, allowed_ns):
+    """A measured span (s, about its event) must lie inside a span that had the fine step."""
+    if span_s[0] < allowed_ns[0] * 1e-9 or span_s[1] > allowed_ns[1] * 1e-9:
+        raise waveform.MeasureError("%s from %.1f to %.1f ps, outside the fine-step span %s ns"
+                                    % (what, span_s[0] * 1e12, span_s[1] * 1e12, allowed_ns))
+
+
+def check_step(what, longest_ps, allowed_ps):
+    """The longest step over a checked span (ps) must not pass its bound."""
+    if longest_ps > allowed_ps * 1.001:
+        raise waveform.MeasureError("%s had a %.2f ps step, against %g ps" % (what, longest_ps, allowed_ps))
 
 
 def longest_step_ps(time, events_ns, span_ns):

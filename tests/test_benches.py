@@ -17,6 +17,11 @@ VDD = 1.8
 STEP = 0.01e-9
 
 
+def rises_ns(time, sae):
+    """SAE's rising crossings of VDD/2 (ns), as Windows.check_sense returns them."""
+    return waveform.crossings(time, sae, VDD / 2, True) * 1e9
+
+
 def read_outputs(cycles, delays_ns, overrides=None):
     """Ideal Q waveforms: each read's word appears delays_ns[bit] after its rising edge."""
     stop = len(cycles) * stimulus.PERIOD_NS * 1e-9
@@ -229,7 +234,7 @@ def test_split_takes_each_column_at_sae(small, large):
             slope[small] = 0.1 / 0.7e-9
             slope[large] = 0.3 / 0.7e-9
             bitlines[falling, 0::2] = VDD - np.outer(time[falling] - rise - 0.5e-9, slope)
-    split = sense_margin.splits(time, bitlines, sense_margin.firings(time, sae, VDD, cycles))
+    split = sense_margin.splits(time, bitlines, sense_margin.firings(rises_ns(time, sae), cycles))
     assert split.shape == (2, stimulus.BITS)
     assert split.min() == pytest.approx(0.1, abs=0.005)
     assert split[0, large] == pytest.approx(0.3, abs=0.005)
@@ -289,7 +294,7 @@ def test_latch_split_takes_each_column_at_sae(small, large):
     slope[small] = 0.1 / 0.7e-9
     slope[large] = 0.3 / 0.7e-9
     time, sae, _, bitlines, sense_nodes = sense_read(cycles, [slope, slope])
-    latch = sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(time, sae, VDD, cycles))
+    latch = sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(rises_ns(time, sae), cycles))
     assert latch.shape == (2, stimulus.BITS)
     assert latch.min() == pytest.approx(0.05, abs=0.003)
     assert latch[1, large] == pytest.approx(0.15, abs=0.003)
@@ -300,7 +305,7 @@ def test_latch_split_the_wrong_way_is_negative():
     slope = np.full(stimulus.BITS, 0.2 / 0.7e-9)
     time, sae, _, bitlines, sense_nodes = sense_read(cycles, [slope, slope])
     sense_nodes[:, [0, 1]] = sense_nodes[:, [1, 0]]
-    latch = sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(time, sae, VDD, cycles))
+    latch = sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(rises_ns(time, sae), cycles))
     assert latch[:, 0] == pytest.approx([-0.1, -0.1], abs=0.003)
 
 
@@ -308,14 +313,14 @@ def test_latch_split_without_a_bitline_split_fails():
     cycles = stimulus.sense()
     time, sae, _, bitlines, sense_nodes = sense_read(cycles, [np.zeros(stimulus.BITS)] * 2)
     with pytest.raises(waveform.MeasureError):
-        sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(time, sae, VDD, cycles))
+        sense_margin.latch_splits(time, bitlines, sense_nodes, sense_margin.firings(rises_ns(time, sae), cycles))
 
 
 @pytest.mark.parametrize("first, second", [(2e8, 3e8), (3e8, 2e8)])
 def test_read_conditions_take_the_smaller_split(first, second):
     cycles = stimulus.sense()
     time, sae, rbl, bitlines, _ = sense_read(cycles, [np.full(stimulus.BITS, first), np.full(stimulus.BITS, second)])
-    read = sense_margin.read_conditions(time, rbl, bitlines, VDD, sense_margin.firings(time, sae, VDD, cycles))
+    read = sense_margin.read_conditions(time, rbl, bitlines, VDD, sense_margin.firings(rises_ns(time, sae), cycles))
     slow = min(first, second)
     assert read.slew == pytest.approx(slow, rel=0.01)
     assert read.split == pytest.approx(slow * 0.7e-9, abs=0.003)
@@ -327,14 +332,14 @@ def test_read_conditions_without_sae_fail():
     cycles = stimulus.sense()
     time, sae, rbl, bitlines, _ = sense_read(cycles, [np.full(stimulus.BITS, 2e9)] * 2)
     with pytest.raises(waveform.MeasureError):
-        sense_margin.firings(time, np.zeros_like(sae), VDD, cycles)
+        sense_margin.firings(rises_ns(time, np.zeros_like(sae)), cycles)
 
 
 def test_read_conditions_with_still_bitlines_fail():
     cycles = stimulus.sense()
     time, sae, rbl, bitlines, _ = sense_read(cycles, [np.zeros(stimulus.BITS)] * 2)
     with pytest.raises(waveform.MeasureError):
-        sense_margin.read_conditions(time, rbl, bitlines, VDD, sense_margin.firings(time, sae, VDD, cycles))
+        sense_margin.read_conditions(time, rbl, bitlines, VDD, sense_margin.firings(rises_ns(time, sae), cycles))
 
 
 def regenerating(cycles, ends_ps, column=3):
@@ -360,7 +365,7 @@ def regenerating(cycles, ends_ps, column=3):
 def test_regeneration_spans_sae_quarter_to_the_slowest_latch(ends, latest):
     cycles = stimulus.sense()
     time, sae, nodes = regenerating(cycles, ends)
-    fires = sense_margin.firings(time, sae, VDD, cycles)
+    fires = sense_margin.firings(rises_ns(time, sae), cycles)
     start, end = sense_margin.regeneration(time, sae, nodes, VDD, fires)
     assert start == pytest.approx(-25e-12, abs=1.5e-12)
     assert end == pytest.approx(latest * 1e-12, abs=1.5e-12)
@@ -371,7 +376,7 @@ def test_regeneration_of_a_latch_that_never_resolves_fails():
     time, sae, nodes = regenerating(cycles, (150.0, 150.0))
     nodes[:, 6] = VDD
     nodes[:, 7] = VDD
-    fires = sense_margin.firings(time, sae, VDD, cycles)
+    fires = sense_margin.firings(rises_ns(time, sae), cycles)
     with pytest.raises(waveform.MeasureError):
         sense_margin.regeneration(time, sae, nodes, VDD, fires)
 

@@ -214,3 +214,19 @@ def test_crossings_finds_every_edge():
     wave = np.where((time % 4) < 2, 0.0, 1.0)
     assert len(waveform.crossings(time, wave, 0.5, True)) == 2
     assert len(waveform.crossings(time, wave, 0.5, False)) == 2
+
+
+@pytest.mark.parametrize("span", [(-0.06e-9, 0.1e-9), (-0.01e-9, 0.22e-9)])
+def test_a_span_past_its_fine_steps_fails(span):
+    with pytest.raises(waveform.MeasureError):
+        deck.check_span("a latch", span, deck.FIRING_NS)
+
+
+def test_a_span_inside_its_fine_steps_passes():
+    deck.check_span("a latch", (-0.03e-9, 0.2e-9), deck.FIRING_NS)
+
+
+def test_a_step_past_its_bound_fails():
+    deck.check_step("a firing", 5.0, 5.0)
+    with pytest.raises(waveform.MeasureError):
+        deck.check_step("a firing", 5.1, 5.0)
