@@ -9,10 +9,11 @@ XMP1 BL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XMP2 BLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TEST CLAMP
-* Static during a test read, so its width costs no charge in normal cycles. Each clamp is two
-* 4 um fingers on one shared drain, which halves the junction that every bitline swing charges.
-XMP4 BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ under 30 mV droop against a boosted cell
-XMP5 BLB CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Static during a test read, so its width costs no charge in normal cycles. Both clamps share
+* one diffusion of eight 5 um fingers, four a bitline, with two drains each on the bitline
+* and the sources between them on VDD, so the drain junction grows only with the width.
+XMP4 BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=3.3 as=3.925 pd=1.32 ps=6.57  $ 2.5x the 8 um clamp: 22 mV droop at fast_n_slow_p on the schematic, 30 mV allowed; 16 um gave 27.6
+XMP5 BLB CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=3.3 as=3.925 pd=1.32 ps=6.57
 
 * WRITE DRIVER
 XMN1 BL dqb nb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ still far stronger than a cell's pass gate at slow_n_fast_p
