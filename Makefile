@@ -11,7 +11,8 @@ GENERATED := cells/ricbo_array.spice cells/ricbo.spice benches/march.sp benches/
 	tests/cases/march_flipped_column.sp
 WLCORE_GDS := build/layout/ricbo_wlcore.gds
 BITCELL_GDS := build/layout/ricbo_halfcell.gds build/layout/ricbo_bitcell.gds
-LAYOUT := $(WLCORE_GDS) $(BITCELL_GDS)
+COLUMN_GDS := build/layout/ricbo_column.gds
+LAYOUT := $(WLCORE_GDS) $(BITCELL_GDS) $(COLUMN_GDS)
 
 .PHONY: all netlists layout layout-png plots main test pytest signoff march-flipped crossings crossing-runs convergence \
 	crossing-marches march-crossing-runs \
@@ -48,10 +49,20 @@ $(BITCELL_GDS) &: layout/ricbo_bitcell.tcl layout/draw.tcl
 		test -s $$gds || { tail -20 build/layout/ricbo_bitcell.log; echo "layout: $$gds was not written"; exit 1; }; \
 	done
 
-layout-png: doc/ricbo_wlcore_layout.png doc/ricbo_bitcell_layout.png
+$(COLUMN_GDS): layout/ricbo_column.tcl layout/draw.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_column.tcl \
+		< /dev/null > build/layout/ricbo_column.log 2>&1
+	@test -s $@ || (tail -20 build/layout/ricbo_column.log; echo "layout: $@ was not written"; exit 1)
+
+layout-png: doc/ricbo_wlcore_layout.png doc/ricbo_bitcell_layout.png doc/ricbo_column_layout.png
 
 doc/ricbo_wlcore_layout.png: layout/plot_layout.py $(WLCORE_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(WLCORE_GDS) $@
+
+doc/ricbo_column_layout.png: layout/plot_layout.py $(COLUMN_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(COLUMN_GDS) $@ 800
 
 doc/ricbo_bitcell_layout.png: layout/plot_layout.py build/layout/ricbo_bitcell.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ricbo_bitcell.gds $@ 500

@@ -60,7 +60,8 @@ XDUT vdd vss clk d pre_n clamp_n wren bl blb ricbo_column
 
 * FLIP COMB
 * Breakpoints every comb step from the word-line driver's edge in each timed write, so the
-* flip is stepped at most that over 400 steps. The corners are typed out by benches/make_column_comb.py.
+* flip is stepped at most that. 800 steps hold the slowest flip (ss) at half the step too.
+* The corners are typed out by benches/make_column_comb.py.
 * COMB BEGIN
 VCOMB comb 0 PWL(5.4n 0 {5.4n+1*comb} 1 {5.4n+2*comb} 0 {5.4n+3*comb} 1 {5.4n+4*comb} 0
 + {5.4n+5*comb} 1 {5.4n+6*comb} 0 {5.4n+7*comb} 1 {5.4n+8*comb} 0 {5.4n+9*comb} 1
@@ -142,7 +143,87 @@ VCOMB comb 0 PWL(5.4n 0 {5.4n+1*comb} 1 {5.4n+2*comb} 0 {5.4n+3*comb} 1 {5.4n+4*
 + {5.4n+385*comb} 1 {5.4n+386*comb} 0 {5.4n+387*comb} 1 {5.4n+388*comb} 0 {5.4n+389*comb} 1
 + {5.4n+390*comb} 0 {5.4n+391*comb} 1 {5.4n+392*comb} 0 {5.4n+393*comb} 1 {5.4n+394*comb} 0
 + {5.4n+395*comb} 1 {5.4n+396*comb} 0 {5.4n+397*comb} 1 {5.4n+398*comb} 0 {5.4n+399*comb} 1
-+ {5.4n+400*comb} 0)
++ {5.4n+400*comb} 0 {5.4n+401*comb} 1 {5.4n+402*comb} 0 {5.4n+403*comb} 1 {5.4n+404*comb} 0
++ {5.4n+405*comb} 1 {5.4n+406*comb} 0 {5.4n+407*comb} 1 {5.4n+408*comb} 0 {5.4n+409*comb} 1
++ {5.4n+410*comb} 0 {5.4n+411*comb} 1 {5.4n+412*comb} 0 {5.4n+413*comb} 1 {5.4n+414*comb} 0
++ {5.4n+415*comb} 1 {5.4n+416*comb} 0 {5.4n+417*comb} 1 {5.4n+418*comb} 0 {5.4n+419*comb} 1
++ {5.4n+420*comb} 0 {5.4n+421*comb} 1 {5.4n+422*comb} 0 {5.4n+423*comb} 1 {5.4n+424*comb} 0
++ {5.4n+425*comb} 1 {5.4n+426*comb} 0 {5.4n+427*comb} 1 {5.4n+428*comb} 0 {5.4n+429*comb} 1
++ {5.4n+430*comb} 0 {5.4n+431*comb} 1 {5.4n+432*comb} 0 {5.4n+433*comb} 1 {5.4n+434*comb} 0
++ {5.4n+435*comb} 1 {5.4n+436*comb} 0 {5.4n+437*comb} 1 {5.4n+438*comb} 0 {5.4n+439*comb} 1
++ {5.4n+440*comb} 0 {5.4n+441*comb} 1 {5.4n+442*comb} 0 {5.4n+443*comb} 1 {5.4n+444*comb} 0
++ {5.4n+445*comb} 1 {5.4n+446*comb} 0 {5.4n+447*comb} 1 {5.4n+448*comb} 0 {5.4n+449*comb} 1
++ {5.4n+450*comb} 0 {5.4n+451*comb} 1 {5.4n+452*comb} 0 {5.4n+453*comb} 1 {5.4n+454*comb} 0
++ {5.4n+455*comb} 1 {5.4n+456*comb} 0 {5.4n+457*comb} 1 {5.4n+458*comb} 0 {5.4n+459*comb} 1
++ {5.4n+460*comb} 0 {5.4n+461*comb} 1 {5.4n+462*comb} 0 {5.4n+463*comb} 1 {5.4n+464*comb} 0
++ {5.4n+465*comb} 1 {5.4n+466*comb} 0 {5.4n+467*comb} 1 {5.4n+468*comb} 0 {5.4n+469*comb} 1
++ {5.4n+470*comb} 0 {5.4n+471*comb} 1 {5.4n+472*comb} 0 {5.4n+473*comb} 1 {5.4n+474*comb} 0
++ {5.4n+475*comb} 1 {5.4n+476*comb} 0 {5.4n+477*comb} 1 {5.4n+478*comb} 0 {5.4n+479*comb} 1
++ {5.4n+480*comb} 0 {5.4n+481*comb} 1 {5.4n+482*comb} 0 {5.4n+483*comb} 1 {5.4n+484*comb} 0
++ {5.4n+485*comb} 1 {5.4n+486*comb} 0 {5.4n+487*comb} 1 {5.4n+488*comb} 0 {5.4n+489*comb} 1
++ {5.4n+490*comb} 0 {5.4n+491*comb} 1 {5.4n+492*comb} 0 {5.4n+493*comb} 1 {5.4n+494*comb} 0
++ {5.4n+495*comb} 1 {5.4n+496*comb} 0 {5.4n+497*comb} 1 {5.4n+498*comb} 0 {5.4n+499*comb} 1
++ {5.4n+500*comb} 0 {5.4n+501*comb} 1 {5.4n+502*comb} 0 {5.4n+503*comb} 1 {5.4n+504*comb} 0
++ {5.4n+505*comb} 1 {5.4n+506*comb} 0 {5.4n+507*comb} 1 {5.4n+508*comb} 0 {5.4n+509*comb} 1
++ {5.4n+510*comb} 0 {5.4n+511*comb} 1 {5.4n+512*comb} 0 {5.4n+513*comb} 1 {5.4n+514*comb} 0
++ {5.4n+515*comb} 1 {5.4n+516*comb} 0 {5.4n+517*comb} 1 {5.4n+518*comb} 0 {5.4n+519*comb} 1
++ {5.4n+520*comb} 0 {5.4n+521*comb} 1 {5.4n+522*comb} 0 {5.4n+523*comb} 1 {5.4n+524*comb} 0
++ {5.4n+525*comb} 1 {5.4n+526*comb} 0 {5.4n+527*comb} 1 {5.4n+528*comb} 0 {5.4n+529*comb} 1
++ {5.4n+530*comb} 0 {5.4n+531*comb} 1 {5.4n+532*comb} 0 {5.4n+533*comb} 1 {5.4n+534*comb} 0
++ {5.4n+535*comb} 1 {5.4n+536*comb} 0 {5.4n+537*comb} 1 {5.4n+538*comb} 0 {5.4n+539*comb} 1
++ {5.4n+540*comb} 0 {5.4n+541*comb} 1 {5.4n+542*comb} 0 {5.4n+543*comb} 1 {5.4n+544*comb} 0
++ {5.4n+545*comb} 1 {5.4n+546*comb} 0 {5.4n+547*comb} 1 {5.4n+548*comb} 0 {5.4n+549*comb} 1
++ {5.4n+550*comb} 0 {5.4n+551*comb} 1 {5.4n+552*comb} 0 {5.4n+553*comb} 1 {5.4n+554*comb} 0
++ {5.4n+555*comb} 1 {5.4n+556*comb} 0 {5.4n+557*comb} 1 {5.4n+558*comb} 0 {5.4n+559*comb} 1
++ {5.4n+560*comb} 0 {5.4n+561*comb} 1 {5.4n+562*comb} 0 {5.4n+563*comb} 1 {5.4n+564*comb} 0
++ {5.4n+565*comb} 1 {5.4n+566*comb} 0 {5.4n+567*comb} 1 {5.4n+568*comb} 0 {5.4n+569*comb} 1
++ {5.4n+570*comb} 0 {5.4n+571*comb} 1 {5.4n+572*comb} 0 {5.4n+573*comb} 1 {5.4n+574*comb} 0
++ {5.4n+575*comb} 1 {5.4n+576*comb} 0 {5.4n+577*comb} 1 {5.4n+578*comb} 0 {5.4n+579*comb} 1
++ {5.4n+580*comb} 0 {5.4n+581*comb} 1 {5.4n+582*comb} 0 {5.4n+583*comb} 1 {5.4n+584*comb} 0
++ {5.4n+585*comb} 1 {5.4n+586*comb} 0 {5.4n+587*comb} 1 {5.4n+588*comb} 0 {5.4n+589*comb} 1
++ {5.4n+590*comb} 0 {5.4n+591*comb} 1 {5.4n+592*comb} 0 {5.4n+593*comb} 1 {5.4n+594*comb} 0
++ {5.4n+595*comb} 1 {5.4n+596*comb} 0 {5.4n+597*comb} 1 {5.4n+598*comb} 0 {5.4n+599*comb} 1
++ {5.4n+600*comb} 0 {5.4n+601*comb} 1 {5.4n+602*comb} 0 {5.4n+603*comb} 1 {5.4n+604*comb} 0
++ {5.4n+605*comb} 1 {5.4n+606*comb} 0 {5.4n+607*comb} 1 {5.4n+608*comb} 0 {5.4n+609*comb} 1
++ {5.4n+610*comb} 0 {5.4n+611*comb} 1 {5.4n+612*comb} 0 {5.4n+613*comb} 1 {5.4n+614*comb} 0
++ {5.4n+615*comb} 1 {5.4n+616*comb} 0 {5.4n+617*comb} 1 {5.4n+618*comb} 0 {5.4n+619*comb} 1
++ {5.4n+620*comb} 0 {5.4n+621*comb} 1 {5.4n+622*comb} 0 {5.4n+623*comb} 1 {5.4n+624*comb} 0
++ {5.4n+625*comb} 1 {5.4n+626*comb} 0 {5.4n+627*comb} 1 {5.4n+628*comb} 0 {5.4n+629*comb} 1
++ {5.4n+630*comb} 0 {5.4n+631*comb} 1 {5.4n+632*comb} 0 {5.4n+633*comb} 1 {5.4n+634*comb} 0
++ {5.4n+635*comb} 1 {5.4n+636*comb} 0 {5.4n+637*comb} 1 {5.4n+638*comb} 0 {5.4n+639*comb} 1
++ {5.4n+640*comb} 0 {5.4n+641*comb} 1 {5.4n+642*comb} 0 {5.4n+643*comb} 1 {5.4n+644*comb} 0
++ {5.4n+645*comb} 1 {5.4n+646*comb} 0 {5.4n+647*comb} 1 {5.4n+648*comb} 0 {5.4n+649*comb} 1
++ {5.4n+650*comb} 0 {5.4n+651*comb} 1 {5.4n+652*comb} 0 {5.4n+653*comb} 1 {5.4n+654*comb} 0
++ {5.4n+655*comb} 1 {5.4n+656*comb} 0 {5.4n+657*comb} 1 {5.4n+658*comb} 0 {5.4n+659*comb} 1
++ {5.4n+660*comb} 0 {5.4n+661*comb} 1 {5.4n+662*comb} 0 {5.4n+663*comb} 1 {5.4n+664*comb} 0
++ {5.4n+665*comb} 1 {5.4n+666*comb} 0 {5.4n+667*comb} 1 {5.4n+668*comb} 0 {5.4n+669*comb} 1
++ {5.4n+670*comb} 0 {5.4n+671*comb} 1 {5.4n+672*comb} 0 {5.4n+673*comb} 1 {5.4n+674*comb} 0
++ {5.4n+675*comb} 1 {5.4n+676*comb} 0 {5.4n+677*comb} 1 {5.4n+678*comb} 0 {5.4n+679*comb} 1
++ {5.4n+680*comb} 0 {5.4n+681*comb} 1 {5.4n+682*comb} 0 {5.4n+683*comb} 1 {5.4n+684*comb} 0
++ {5.4n+685*comb} 1 {5.4n+686*comb} 0 {5.4n+687*comb} 1 {5.4n+688*comb} 0 {5.4n+689*comb} 1
++ {5.4n+690*comb} 0 {5.4n+691*comb} 1 {5.4n+692*comb} 0 {5.4n+693*comb} 1 {5.4n+694*comb} 0
++ {5.4n+695*comb} 1 {5.4n+696*comb} 0 {5.4n+697*comb} 1 {5.4n+698*comb} 0 {5.4n+699*comb} 1
++ {5.4n+700*comb} 0 {5.4n+701*comb} 1 {5.4n+702*comb} 0 {5.4n+703*comb} 1 {5.4n+704*comb} 0
++ {5.4n+705*comb} 1 {5.4n+706*comb} 0 {5.4n+707*comb} 1 {5.4n+708*comb} 0 {5.4n+709*comb} 1
++ {5.4n+710*comb} 0 {5.4n+711*comb} 1 {5.4n+712*comb} 0 {5.4n+713*comb} 1 {5.4n+714*comb} 0
++ {5.4n+715*comb} 1 {5.4n+716*comb} 0 {5.4n+717*comb} 1 {5.4n+718*comb} 0 {5.4n+719*comb} 1
++ {5.4n+720*comb} 0 {5.4n+721*comb} 1 {5.4n+722*comb} 0 {5.4n+723*comb} 1 {5.4n+724*comb} 0
++ {5.4n+725*comb} 1 {5.4n+726*comb} 0 {5.4n+727*comb} 1 {5.4n+728*comb} 0 {5.4n+729*comb} 1
++ {5.4n+730*comb} 0 {5.4n+731*comb} 1 {5.4n+732*comb} 0 {5.4n+733*comb} 1 {5.4n+734*comb} 0
++ {5.4n+735*comb} 1 {5.4n+736*comb} 0 {5.4n+737*comb} 1 {5.4n+738*comb} 0 {5.4n+739*comb} 1
++ {5.4n+740*comb} 0 {5.4n+741*comb} 1 {5.4n+742*comb} 0 {5.4n+743*comb} 1 {5.4n+744*comb} 0
++ {5.4n+745*comb} 1 {5.4n+746*comb} 0 {5.4n+747*comb} 1 {5.4n+748*comb} 0 {5.4n+749*comb} 1
++ {5.4n+750*comb} 0 {5.4n+751*comb} 1 {5.4n+752*comb} 0 {5.4n+753*comb} 1 {5.4n+754*comb} 0
++ {5.4n+755*comb} 1 {5.4n+756*comb} 0 {5.4n+757*comb} 1 {5.4n+758*comb} 0 {5.4n+759*comb} 1
++ {5.4n+760*comb} 0 {5.4n+761*comb} 1 {5.4n+762*comb} 0 {5.4n+763*comb} 1 {5.4n+764*comb} 0
++ {5.4n+765*comb} 1 {5.4n+766*comb} 0 {5.4n+767*comb} 1 {5.4n+768*comb} 0 {5.4n+769*comb} 1
++ {5.4n+770*comb} 0 {5.4n+771*comb} 1 {5.4n+772*comb} 0 {5.4n+773*comb} 1 {5.4n+774*comb} 0
++ {5.4n+775*comb} 1 {5.4n+776*comb} 0 {5.4n+777*comb} 1 {5.4n+778*comb} 0 {5.4n+779*comb} 1
++ {5.4n+780*comb} 0 {5.4n+781*comb} 1 {5.4n+782*comb} 0 {5.4n+783*comb} 1 {5.4n+784*comb} 0
++ {5.4n+785*comb} 1 {5.4n+786*comb} 0 {5.4n+787*comb} 1 {5.4n+788*comb} 0 {5.4n+789*comb} 1
++ {5.4n+790*comb} 0 {5.4n+791*comb} 1 {5.4n+792*comb} 0 {5.4n+793*comb} 1 {5.4n+794*comb} 0
++ {5.4n+795*comb} 1 {5.4n+796*comb} 0 {5.4n+797*comb} 1 {5.4n+798*comb} 0 {5.4n+799*comb} 1
++ {5.4n+800*comb} 0)
 RCOMB comb 0 1k
 VCOMB2 comb2 0 PWL(19.2n 0 {19.2n+1*comb} 1 {19.2n+2*comb} 0 {19.2n+3*comb} 1 {19.2n+4*comb} 0
 + {19.2n+5*comb} 1 {19.2n+6*comb} 0 {19.2n+7*comb} 1 {19.2n+8*comb} 0 {19.2n+9*comb} 1
@@ -239,7 +320,107 @@ VCOMB2 comb2 0 PWL(19.2n 0 {19.2n+1*comb} 1 {19.2n+2*comb} 0 {19.2n+3*comb} 1 {1
 + {19.2n+388*comb} 0 {19.2n+389*comb} 1 {19.2n+390*comb} 0 {19.2n+391*comb} 1
 + {19.2n+392*comb} 0 {19.2n+393*comb} 1 {19.2n+394*comb} 0 {19.2n+395*comb} 1
 + {19.2n+396*comb} 0 {19.2n+397*comb} 1 {19.2n+398*comb} 0 {19.2n+399*comb} 1
-+ {19.2n+400*comb} 0)
++ {19.2n+400*comb} 0 {19.2n+401*comb} 1 {19.2n+402*comb} 0 {19.2n+403*comb} 1
++ {19.2n+404*comb} 0 {19.2n+405*comb} 1 {19.2n+406*comb} 0 {19.2n+407*comb} 1
++ {19.2n+408*comb} 0 {19.2n+409*comb} 1 {19.2n+410*comb} 0 {19.2n+411*comb} 1
++ {19.2n+412*comb} 0 {19.2n+413*comb} 1 {19.2n+414*comb} 0 {19.2n+415*comb} 1
++ {19.2n+416*comb} 0 {19.2n+417*comb} 1 {19.2n+418*comb} 0 {19.2n+419*comb} 1
++ {19.2n+420*comb} 0 {19.2n+421*comb} 1 {19.2n+422*comb} 0 {19.2n+423*comb} 1
++ {19.2n+424*comb} 0 {19.2n+425*comb} 1 {19.2n+426*comb} 0 {19.2n+427*comb} 1
++ {19.2n+428*comb} 0 {19.2n+429*comb} 1 {19.2n+430*comb} 0 {19.2n+431*comb} 1
++ {19.2n+432*comb} 0 {19.2n+433*comb} 1 {19.2n+434*comb} 0 {19.2n+435*comb} 1
++ {19.2n+436*comb} 0 {19.2n+437*comb} 1 {19.2n+438*comb} 0 {19.2n+439*comb} 1
++ {19.2n+440*comb} 0 {19.2n+441*comb} 1 {19.2n+442*comb} 0 {19.2n+443*comb} 1
++ {19.2n+444*comb} 0 {19.2n+445*comb} 1 {19.2n+446*comb} 0 {19.2n+447*comb} 1
++ {19.2n+448*comb} 0 {19.2n+449*comb} 1 {19.2n+450*comb} 0 {19.2n+451*comb} 1
++ {19.2n+452*comb} 0 {19.2n+453*comb} 1 {19.2n+454*comb} 0 {19.2n+455*comb} 1
++ {19.2n+456*comb} 0 {19.2n+457*comb} 1 {19.2n+458*comb} 0 {19.2n+459*comb} 1
++ {19.2n+460*comb} 0 {19.2n+461*comb} 1 {19.2n+462*comb} 0 {19.2n+463*comb} 1
++ {19.2n+464*comb} 0 {19.2n+465*comb} 1 {19.2n+466*comb} 0 {19.2n+467*comb} 1
++ {19.2n+468*comb} 0 {19.2n+469*comb} 1 {19.2n+470*comb} 0 {19.2n+471*comb} 1
++ {19.2n+472*comb} 0 {19.2n+473*comb} 1 {19.2n+474*comb} 0 {19.2n+475*comb} 1
++ {19.2n+476*comb} 0 {19.2n+477*comb} 1 {19.2n+478*comb} 0 {19.2n+479*comb} 1
++ {19.2n+480*comb} 0 {19.2n+481*comb} 1 {19.2n+482*comb} 0 {19.2n+483*comb} 1
++ {19.2n+484*comb} 0 {19.2n+485*comb} 1 {19.2n+486*comb} 0 {19.2n+487*comb} 1
++ {19.2n+488*comb} 0 {19.2n+489*comb} 1 {19.2n+490*comb} 0 {19.2n+491*comb} 1
++ {19.2n+492*comb} 0 {19.2n+493*comb} 1 {19.2n+494*comb} 0 {19.2n+495*comb} 1
++ {19.2n+496*comb} 0 {19.2n+497*comb} 1 {19.2n+498*comb} 0 {19.2n+499*comb} 1
++ {19.2n+500*comb} 0 {19.2n+501*comb} 1 {19.2n+502*comb} 0 {19.2n+503*comb} 1
++ {19.2n+504*comb} 0 {19.2n+505*comb} 1 {19.2n+506*comb} 0 {19.2n+507*comb} 1
++ {19.2n+508*comb} 0 {19.2n+509*comb} 1 {19.2n+510*comb} 0 {19.2n+511*comb} 1
++ {19.2n+512*comb} 0 {19.2n+513*comb} 1 {19.2n+514*comb} 0 {19.2n+515*comb} 1
++ {19.2n+516*comb} 0 {19.2n+517*comb} 1 {19.2n+518*comb} 0 {19.2n+519*comb} 1
++ {19.2n+520*comb} 0 {19.2n+521*comb} 1 {19.2n+522*comb} 0 {19.2n+523*comb} 1
++ {19.2n+524*comb} 0 {19.2n+525*comb} 1 {19.2n+526*comb} 0 {19.2n+527*comb} 1
++ {19.2n+528*comb} 0 {19.2n+529*comb} 1 {19.2n+530*comb} 0 {19.2n+531*comb} 1
++ {19.2n+532*comb} 0 {19.2n+533*comb} 1 {19.2n+534*comb} 0 {19.2n+535*comb} 1
++ {19.2n+536*comb} 0 {19.2n+537*comb} 1 {19.2n+538*comb} 0 {19.2n+539*comb} 1
++ {19.2n+540*comb} 0 {19.2n+541*comb} 1 {19.2n+542*comb} 0 {19.2n+543*comb} 1
++ {19.2n+544*comb} 0 {19.2n+545*comb} 1 {19.2n+546*comb} 0 {19.2n+547*comb} 1
++ {19.2n+548*comb} 0 {19.2n+549*comb} 1 {19.2n+550*comb} 0 {19.2n+551*comb} 1
++ {19.2n+552*comb} 0 {19.2n+553*comb} 1 {19.2n+554*comb} 0 {19.2n+555*comb} 1
++ {19.2n+556*comb} 0 {19.2n+557*comb} 1 {19.2n+558*comb} 0 {19.2n+559*comb} 1
++ {19.2n+560*comb} 0 {19.2n+561*comb} 1 {19.2n+562*comb} 0 {19.2n+563*comb} 1
++ {19.2n+564*comb} 0 {19.2n+565*comb} 1 {19.2n+566*comb} 0 {19.2n+567*comb} 1
++ {19.2n+568*comb} 0 {19.2n+569*comb} 1 {19.2n+570*comb} 0 {19.2n+571*comb} 1
++ {19.2n+572*comb} 0 {19.2n+573*comb} 1 {19.2n+574*comb} 0 {19.2n+575*comb} 1
++ {19.2n+576*comb} 0 {19.2n+577*comb} 1 {19.2n+578*comb} 0 {19.2n+579*comb} 1
++ {19.2n+580*comb} 0 {19.2n+581*comb} 1 {19.2n+582*comb} 0 {19.2n+583*comb} 1
++ {19.2n+584*comb} 0 {19.2n+585*comb} 1 {19.2n+586*comb} 0 {19.2n+587*comb} 1
++ {19.2n+588*comb} 0 {19.2n+589*comb} 1 {19.2n+590*comb} 0 {19.2n+591*comb} 1
++ {19.2n+592*comb} 0 {19.2n+593*comb} 1 {19.2n+594*comb} 0 {19.2n+595*comb} 1
++ {19.2n+596*comb} 0 {19.2n+597*comb} 1 {19.2n+598*comb} 0 {19.2n+599*comb} 1
++ {19.2n+600*comb} 0 {19.2n+601*comb} 1 {19.2n+602*comb} 0 {19.2n+603*comb} 1
++ {19.2n+604*comb} 0 {19.2n+605*comb} 1 {19.2n+606*comb} 0 {19.2n+607*comb} 1
++ {19.2n+608*comb} 0 {19.2n+609*comb} 1 {19.2n+610*comb} 0 {19.2n+611*comb} 1
++ {19.2n+612*comb} 0 {19.2n+613*comb} 1 {19.2n+614*comb} 0 {19.2n+615*comb} 1
++ {19.2n+616*comb} 0 {19.2n+617*comb} 1 {19.2n+618*comb} 0 {19.2n+619*comb} 1
++ {19.2n+620*comb} 0 {19.2n+621*comb} 1 {19.2n+622*comb} 0 {19.2n+623*comb} 1
++ {19.2n+624*comb} 0 {19.2n+625*comb} 1 {19.2n+626*comb} 0 {19.2n+627*comb} 1
++ {19.2n+628*comb} 0 {19.2n+629*comb} 1 {19.2n+630*comb} 0 {19.2n+631*comb} 1
++ {19.2n+632*comb} 0 {19.2n+633*comb} 1 {19.2n+634*comb} 0 {19.2n+635*comb} 1
++ {19.2n+636*comb} 0 {19.2n+637*comb} 1 {19.2n+638*comb} 0 {19.2n+639*comb} 1
++ {19.2n+640*comb} 0 {19.2n+641*comb} 1 {19.2n+642*comb} 0 {19.2n+643*comb} 1
++ {19.2n+644*comb} 0 {19.2n+645*comb} 1 {19.2n+646*comb} 0 {19.2n+647*comb} 1
++ {19.2n+648*comb} 0 {19.2n+649*comb} 1 {19.2n+650*comb} 0 {19.2n+651*comb} 1
++ {19.2n+652*comb} 0 {19.2n+653*comb} 1 {19.2n+654*comb} 0 {19.2n+655*comb} 1
++ {19.2n+656*comb} 0 {19.2n+657*comb} 1 {19.2n+658*comb} 0 {19.2n+659*comb} 1
++ {19.2n+660*comb} 0 {19.2n+661*comb} 1 {19.2n+662*comb} 0 {19.2n+663*comb} 1
++ {19.2n+664*comb} 0 {19.2n+665*comb} 1 {19.2n+666*comb} 0 {19.2n+667*comb} 1
++ {19.2n+668*comb} 0 {19.2n+669*comb} 1 {19.2n+670*comb} 0 {19.2n+671*comb} 1
++ {19.2n+672*comb} 0 {19.2n+673*comb} 1 {19.2n+674*comb} 0 {19.2n+675*comb} 1
++ {19.2n+676*comb} 0 {19.2n+677*comb} 1 {19.2n+678*comb} 0 {19.2n+679*comb} 1
++ {19.2n+680*comb} 0 {19.2n+681*comb} 1 {19.2n+682*comb} 0 {19.2n+683*comb} 1
++ {19.2n+684*comb} 0 {19.2n+685*comb} 1 {19.2n+686*comb} 0 {19.2n+687*comb} 1
++ {19.2n+688*comb} 0 {19.2n+689*comb} 1 {19.2n+690*comb} 0 {19.2n+691*comb} 1
++ {19.2n+692*comb} 0 {19.2n+693*comb} 1 {19.2n+694*comb} 0 {19.2n+695*comb} 1
++ {19.2n+696*comb} 0 {19.2n+697*comb} 1 {19.2n+698*comb} 0 {19.2n+699*comb} 1
++ {19.2n+700*comb} 0 {19.2n+701*comb} 1 {19.2n+702*comb} 0 {19.2n+703*comb} 1
++ {19.2n+704*comb} 0 {19.2n+705*comb} 1 {19.2n+706*comb} 0 {19.2n+707*comb} 1
++ {19.2n+708*comb} 0 {19.2n+709*comb} 1 {19.2n+710*comb} 0 {19.2n+711*comb} 1
++ {19.2n+712*comb} 0 {19.2n+713*comb} 1 {19.2n+714*comb} 0 {19.2n+715*comb} 1
++ {19.2n+716*comb} 0 {19.2n+717*comb} 1 {19.2n+718*comb} 0 {19.2n+719*comb} 1
++ {19.2n+720*comb} 0 {19.2n+721*comb} 1 {19.2n+722*comb} 0 {19.2n+723*comb} 1
++ {19.2n+724*comb} 0 {19.2n+725*comb} 1 {19.2n+726*comb} 0 {19.2n+727*comb} 1
++ {19.2n+728*comb} 0 {19.2n+729*comb} 1 {19.2n+730*comb} 0 {19.2n+731*comb} 1
++ {19.2n+732*comb} 0 {19.2n+733*comb} 1 {19.2n+734*comb} 0 {19.2n+735*comb} 1
++ {19.2n+736*comb} 0 {19.2n+737*comb} 1 {19.2n+738*comb} 0 {19.2n+739*comb} 1
++ {19.2n+740*comb} 0 {19.2n+741*comb} 1 {19.2n+742*comb} 0 {19.2n+743*comb} 1
++ {19.2n+744*comb} 0 {19.2n+745*comb} 1 {19.2n+746*comb} 0 {19.2n+747*comb} 1
++ {19.2n+748*comb} 0 {19.2n+749*comb} 1 {19.2n+750*comb} 0 {19.2n+751*comb} 1
++ {19.2n+752*comb} 0 {19.2n+753*comb} 1 {19.2n+754*comb} 0 {19.2n+755*comb} 1
++ {19.2n+756*comb} 0 {19.2n+757*comb} 1 {19.2n+758*comb} 0 {19.2n+759*comb} 1
++ {19.2n+760*comb} 0 {19.2n+761*comb} 1 {19.2n+762*comb} 0 {19.2n+763*comb} 1
++ {19.2n+764*comb} 0 {19.2n+765*comb} 1 {19.2n+766*comb} 0 {19.2n+767*comb} 1
++ {19.2n+768*comb} 0 {19.2n+769*comb} 1 {19.2n+770*comb} 0 {19.2n+771*comb} 1
++ {19.2n+772*comb} 0 {19.2n+773*comb} 1 {19.2n+774*comb} 0 {19.2n+775*comb} 1
++ {19.2n+776*comb} 0 {19.2n+777*comb} 1 {19.2n+778*comb} 0 {19.2n+779*comb} 1
++ {19.2n+780*comb} 0 {19.2n+781*comb} 1 {19.2n+782*comb} 0 {19.2n+783*comb} 1
++ {19.2n+784*comb} 0 {19.2n+785*comb} 1 {19.2n+786*comb} 0 {19.2n+787*comb} 1
++ {19.2n+788*comb} 0 {19.2n+789*comb} 1 {19.2n+790*comb} 0 {19.2n+791*comb} 1
++ {19.2n+792*comb} 0 {19.2n+793*comb} 1 {19.2n+794*comb} 0 {19.2n+795*comb} 1
++ {19.2n+796*comb} 0 {19.2n+797*comb} 1 {19.2n+798*comb} 0 {19.2n+799*comb} 1
++ {19.2n+800*comb} 0)
 RCOMB2 comb2 0 1k
 * COMB END
 

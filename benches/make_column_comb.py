@@ -3,7 +3,7 @@ import re
 import sys
 
 DECK = "benches/column.sp"
-CORNERS = 400
+CORNERS = 800
 WINDOWS = [("VCOMB", "comb", "5.4n"), ("VCOMB2", "comb2", "19.2n")]
 
 

@@ -12,7 +12,7 @@ XMP2 BLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * Static during a test read, so its width costs no charge in normal cycles. Both clamps share
 * one diffusion of eight 5 um fingers, four a bitline, with two drains each on the bitline
 * and the sources between them on VDD, so the drain junction grows only with the width.
-XMP4 BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=3.3 as=3.925 pd=1.32 ps=6.57  $ 2.5x the 8 um clamp: 22 mV droop at fast_n_slow_p on the schematic, 30 mV allowed; 16 um gave 27.6
+XMP4 BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=3.3 as=3.925 pd=1.32 ps=6.57  $ 2.5x the old 8 um: 21.9 mV droop at fast_n_slow_p extracted, 30 allowed; 16 um gave 27.6 on the schematic
 XMP5 BLB CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=3.3 as=3.925 pd=1.32 ps=6.57
 
 * WRITE DRIVER
