@@ -11,7 +11,8 @@ GENERATED := cells/ricbo_array.spice cells/ricbo.spice benches/march.sp benches/
 	tests/cases/march_flipped_column.sp
 WLCORE_GDS := build/layout/ricbo_wlcore.gds
 BITCELL_GDS := build/layout/ricbo_halfcell.gds build/layout/ricbo_bitcell.gds
-LAYOUT := $(WLCORE_GDS) $(BITCELL_GDS)
+SENSEAMP_GDS := build/layout/ricbo_senseamp.gds
+LAYOUT := $(WLCORE_GDS) $(BITCELL_GDS) $(SENSEAMP_GDS)
 
 .PHONY: all netlists layout layout-png plots main test pytest signoff march-flipped crossings crossing-runs convergence \
 	crossing-marches march-crossing-runs \
@@ -48,10 +49,20 @@ $(BITCELL_GDS) &: layout/ricbo_bitcell.tcl layout/draw.tcl
 		test -s $$gds || { tail -20 build/layout/ricbo_bitcell.log; echo "layout: $$gds was not written"; exit 1; }; \
 	done
 
-layout-png: doc/ricbo_wlcore_layout.png doc/ricbo_bitcell_layout.png
+$(SENSEAMP_GDS): layout/ricbo_senseamp.tcl layout/draw.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_senseamp.tcl \
+		< /dev/null > build/layout/ricbo_senseamp.log 2>&1
+	@test -s $@ || (tail -20 build/layout/ricbo_senseamp.log; echo "layout: $@ was not written"; exit 1)
+
+layout-png: doc/ricbo_wlcore_layout.png doc/ricbo_bitcell_layout.png doc/ricbo_senseamp_layout.png
 
 doc/ricbo_wlcore_layout.png: layout/plot_layout.py $(WLCORE_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(WLCORE_GDS) $@
+
+doc/ricbo_senseamp_layout.png: layout/plot_layout.py $(SENSEAMP_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(SENSEAMP_GDS) $@
 
 doc/ricbo_bitcell_layout.png: layout/plot_layout.py build/layout/ricbo_bitcell.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ricbo_bitcell.gds $@ 500

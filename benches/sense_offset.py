@@ -130,11 +130,12 @@ def read_path(text, devices=READ_PATH, ties=READ_TIES):
 # The offset is decided at the sense nodes, so the mismatch run holds each amplifier's
 # devices up to the SR latch's input stages (isolation, latch pair, loads, foot, the SET and
 # RESET inverters and the inverters behind them, which load those), copied out of the
-# amplifier's netlist at every run. The SR latch and Q buffer, 20 of its 35 devices, are
+# amplifier's netlist at every run. The SR latch and Q buffer, 20 of its 42 devices, are
 # left out: at 125 ms a time step the whole cells made the run take about 24 minutes at
 # fast_n_slow_p. Q's path is checked by the nominal run and by the march at every corner.
-FRONT_END = ["XMPIL", "XMPIR", "XMNL", "XMNR", "XMPL", "XMPR", "XMNF", "XMNSET", "XMPSET",
-             "XMNRST", "XMPRST", "XMNSB", "XMPSB", "XMNRB", "XMPRB"]
+FRONT_END = ["XMPIL", "XMPIR", "XMNL1", "XMNL2", "XMNR1", "XMNR2", "XDUM1", "XDUM2", "XDUM3", "XDUM4",
+             "XMPL", "XMPR", "XMNF1", "XMNF2", "XMNSET", "XMPSET", "XMNRST", "XMPRST", "XMNSB", "XMPSB",
+             "XMNRB", "XMPRB"]
 SENSEAMP = ROOT / "cells" / "ricbo_senseamp.spice"
 # GATE_B's load that the front ends leave out: four NOR inputs in each of 16 SR latches,
 # 0.84 um of NMOS and 3.36 um of PMOS gate, about 7.5 fF an amplifier.

@@ -8,11 +8,22 @@ XMPIL BL ISOLATE SBL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 XMPIR BLB ISOLATE SBLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to XMPIL
 
 * LATCH
-XMNL SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the offset, 11.0 to 14.4 mV sigma at the bitlines against splits of 229 to 299 mV
-XMNR SBLB SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XMNL
+* Each NMOS of the pair is two 1 um fingers in a cross-quad, each with a mismatch draw of
+* its own. Every drain is an end diffusion beside a dummy whose gate is on VSS and whose
+* both ends are on that drain; the drawn diffusions are split half and half where two gates
+* share them.
+XMNL1 SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29 ; sets the offset with the other three fingers
+XMNL2 SBL SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29 ; second finger of the left device, in the other row
+XMNR1 SBLB SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29 ; matched to XMNL1
+XMNR2 SBLB SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29 ; matched to XMNL2
+XDUM1 SBL VSS SBL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.29 pd=1.29 ps=2.58 ; dummy beside a drain, same size as the fingers
+XDUM2 SBL VSS SBL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.29 pd=1.29 ps=2.58 ; dummy
+XDUM3 SBLB VSS SBLB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.29 pd=1.29 ps=2.58 ; dummy
+XDUM4 SBLB VSS SBLB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.145 as=0.29 pd=1.29 ps=2.58 ; dummy
 XMPL SBL SBLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns on after the NMOS pair has decided, speed only
 XMPR SBLB SBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMPL
-XMNF TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; at 1 um, resolved latches reached Q too late at ss
+XMNF1 TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 ; 2 um of foot in two fingers about the shared tail; at 1 um, resolved latches reached Q too late at ss
+XMNF2 TAIL FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 ; mirror of XMNF1
 
 * SR LATCH
 * Inverters buffer the sense nodes so that their load does not depend on the stored bit.
