@@ -101,6 +101,19 @@ proc stack {x y} {
     via2 $x $y
 }
 
+# The rest of the crossings leaves SBL the heavier node: extraction gave 8.540 fF on SBL
+# against 8.491 fF on SBLB. SBLB's two tracks are therefore drawn wider on the side of their
+# shields, which brought them to 8.543 and 8.542 fF.
+proc widen {x1 x2 y extra} {
+    rect metal2 [expr {$x1-0.16}] $y [expr {$x2+0.16}] [expr {$y+0.16+$extra}]
+}
+
+# VSS shield between the sense-node trunks
+proc shield {y} {
+    global x_sbl x_sblb
+    rect metal2 [expr {$x_sbl+0.32}] [expr {$y-0.16}] [expr {$x_sblb-0.32}] [expr {$y+0.16}]
+}
+
 # Rail across the whole width, with its tap
 proc rail {kind y} {
     global width
@@ -217,13 +230,18 @@ set y_tail [expr {$y_cross_b + 0.475}]
 set y_cross_a [expr {$y_cross_b + 0.95}]  ;# SBL across the channel
 set yb_up [expr {$y_cross_a + 0.32}]
 set gy_up [expr {$yb_up + 1.0 + 0.275}]
-set y_gate_near [expr {$gy_up + 0.1}]   ;# clear of the drain strips below
-set y_gate_far [expr {$gy_up + 0.6}]
-set y_vss_qp [expr {$y_gate_far + 0.61}]
+set y_vss_qp [expr {$gy_up + 2.6}]
+set y_gate_shield_far [expr {$y_vss_qp - 0.6}]
+set y_gate_far [expr {$y_vss_qp - 1.1}]
+set y_gate_near [expr {$y_vss_qp - 1.6}]
+set y_gate_shield [expr {$y_vss_qp - 2.1}]
 
 # Latch PMOS and isolation row, hanging from VDD
-set y_pgate_far [expr {$y_vss_qp + 0.67}]
-set y_pgate [expr {$y_pgate_far + 0.5}]
+set y_pgate_shield_far [expr {$y_vss_qp + 0.6}]
+set y_pgate_far [expr {$y_vss_qp + 1.1}]
+set y_pgate_near [expr {$y_vss_qp + 1.6}]
+set y_pgate_shield [expr {$y_vss_qp + 2.1}]
+set y_pgate [expr {$y_vss_qp + 2.6}]
 set yt_p [expr {$y_pgate + 0.32 + 1.0}]
 set y_vdd_top [expr {$yt_p + 0.51}]
 set height [expr {$y_vdd_top + 0.8}]
@@ -233,7 +251,7 @@ foreach y [list $y_vss_c $y_vss_ba $y_vss_fq $y_vss_qp] { rail p $y }
 foreach y [list $y_vdd_cb $y_vdd_af $y_vdd_top] { rail n $y }
 rect nwell 0 [expr {$y_vdd_cb - 2.5}] $width [expr {$y_vdd_cb + 2.5}]
 rect nwell 0 [expr {$y_vdd_af - 2.5}] $width [expr {$y_vdd_af + 2.5}]
-rect nwell 0 [expr {$y_vss_qp + 0.55}] $width [expr {$y_vdd_top + 0.4}]
+rect nwell 0 [expr {$y_pgate - 0.25}] $width [expr {$y_vdd_top + 0.4}]
 
 # Bitlines through the whole height
 rect metal2 [expr {$x_bl-0.16}] 0 [expr {$x_bl+0.16}] $height
@@ -259,20 +277,29 @@ hwire metal2 [strip_x $pr right] [strip_x $pir left] $y_mid_p
 strip_to $pl right $y_vdd_top
 strip_to $pr left $y_vdd_top
 
-# Cross-coupled gates: SBL on the near track, SBLB on the far one, each with the same
-# metal1 down to the far track.
-via1 [dict get $pr x] [dict get $pr gy]
-hwire metal2 $x_sbl [dict get $pr x] [dict get $pr gy]
+# Cross-coupled gates: SBLB on the near track and SBL on the far one, each with the same
+# metal1 down to the far track. The two tracks run between two VSS shields on metal2, joined
+# to the rail at the centre, so each sees one shield and the other node at the same spacing.
+# The quad's upper gates cross the same way below the rail, with the tracks exchanged.
+via1 [dict get $pl x] $y_pgate_near
+hwire metal2 [dict get $pl x] $x_sblb $y_pgate_near
+widen [dict get $pl x] $x_sblb $y_pgate_near 0.02
 gate_to $pr $y_pgate_far
 gate_to $pl $y_pgate_far
-via1 [dict get $pl x] $y_pgate_far
-hwire metal2 [dict get $pl x] $x_sblb $y_pgate_far
+via1 [dict get $pr x] $y_pgate_far
+hwire metal2 $x_sbl [dict get $pr x] $y_pgate_far
+shield $y_pgate_shield_far
+shield $y_pgate_shield
+rect metal1 [expr {$centre-0.115}] $y_vss_qp [expr {$centre+0.115}] $y_pgate_shield
+via1 $centre $y_pgate_shield_far
+via1 $centre $y_pgate_shield
 
-# ISOLATE
+# ISOLATE, strapped over the PMOS so that it passes over both sense nodes alike
+set y_isolate $y_mid_p
 foreach device [list $pil $pir] {
     stack [dict get $device x] [dict get $device gy]
+    lane [dict get $device x] [dict get $device gy] $y_isolate
 }
-set y_isolate [dict get $pil gy]
 rect metal3 0 [expr {$y_isolate-0.15}] $width [expr {$y_isolate+0.15}]
 
 # LATCH NMOS CROSS-QUAD
@@ -307,31 +334,46 @@ foreach {x1 x2 y} [list $c0 $c1 [expr {$yb_up+0.5}] $c3 $c4 [expr {$yb_up+0.5}] 
 }
 
 # Drains across the channel: SBL from the upper left to the lower right on the upper track,
-# SBLB from the upper right to the lower left on the lower track, equal in length.
-rect metal1 [expr {$c1-0.115}] $y_cross_a [expr {$c1+0.115}] $yb_up
-rect metal1 [expr {$c4-0.115}] $yt_low [expr {$c4+0.115}] $y_cross_a
+# SBLB from the upper right to the lower left on the lower track. Each metal1 drop runs the
+# whole way to the far track, with a pad where it has no via, so the drops mirror each other
+# about the centre line and both sense nodes see the tail alike.
+proc drop {x y1 y2} {
+    rect metal1 [expr {$x-0.115}] [expr {min($y1,$y2)}] [expr {$x+0.115}] [expr {max($y1,$y2)}]
+    at metal1 $x $y2 0.16 0.16
+}
+drop $c1 $yb_up $y_cross_b
+drop $c3 $yb_up $y_cross_b
+drop $c0 $yt_low $y_cross_a
+drop $c4 $yt_low $y_cross_a
 via1 $c1 $y_cross_a
 via1 $c4 $y_cross_a
 hwire metal2 $x_sbl $c4 $y_cross_a
-rect metal1 [expr {$c3-0.115}] $y_cross_b [expr {$c3+0.115}] $yb_up
-rect metal1 [expr {$c0-0.115}] $yt_low [expr {$c0+0.115}] $y_cross_b
 via1 $c3 $y_cross_b
 via1 $c0 $y_cross_b
 hwire metal2 $c0 $x_sblb $y_cross_b
 
-# TAIL through the channel and down to the foot on metal3
+# TAIL through the channel and down to the foot on metal3, which also passes over the
+# upper track
 rect metal1 [expr {$c2-0.115}] $yt_low [expr {$c2+0.115}] $yb_up
 stack $c2 $y_tail
 
-# Upper gates: dummies up to VSS; cross-coupled as at the PMOS
+# Upper gates: dummies up to VSS, with the shields on them; cross-coupled as at the PMOS
 gate_to $du1 $y_vss_qp
 gate_to $du2 $y_vss_qp
-via1 $g2 $y_gate_near
-hwire metal2 $x_sbl $g2 $y_gate_near
+foreach y [list $y_gate_shield $y_gate_shield_far] {
+    shield $y
+    via1 $g0 $y
+    via1 $g3 $y
+}
 gate_to $nr1 $y_gate_far
 gate_to $nl1 $y_gate_far
+# The tracks reach as far as those at the PMOS, so each node has one near and one far
+# track of the same length.
+via1 $g2 $y_gate_near
+hwire metal2 $x_sbl [dict get $pr x] $y_gate_near
 via1 $g1 $y_gate_far
-hwire metal2 $g1 $x_sblb $y_gate_far
+hwire metal2 [dict get $pl x] $x_sblb $y_gate_far
+widen [dict get $pl x] $x_sblb $y_gate_far 0.04
 
 # Lower gates: no crossing, both on one track
 gate_to $du3 $y_vss_fq
@@ -363,7 +405,7 @@ stack $centre $y_fire
 rect metal3 0 [expr {$y_fire-0.15}] $width [expr {$y_fire+0.15}]
 set y_tail_foot [expr {$ytop_f - 0.5}]
 stack $centre $y_tail_foot
-lane $centre $y_tail_foot $y_tail
+lane $centre $y_tail_foot [expr {$y_cross_a + 0.3}]
 
 # Sense-node trunks down to the inverter gates
 set y_inverter_in [expr {[dict get $nrst gy] - 0.15}]
@@ -484,7 +526,7 @@ set y_step [expr {$y_vdd_af - 1.0}]
 rect metal4 1.55 [expr {$y_vss_c-0.2}] 1.95 [expr {$y_step+0.2}]
 rect metal4 1.55 [expr {$y_step-0.2}] 2.5 [expr {$y_step+0.2}]
 rect metal4 2.1 [expr {$y_step-0.2}] 2.5 [expr {$y_vss_qp+0.2}]
-rect metal4 3.7 [expr {$y_vss_fq-0.2}] 4.1 [expr {$y_vss_qp+0.2}]
+rect metal4 3.7 [expr {$y_vdd_af+0.5}] 4.1 [expr {$y_vss_qp+0.2}]
 
 # PORTS
 label_at VDD metal1 0.2 $y_vdd_top

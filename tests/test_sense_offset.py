@@ -78,7 +78,7 @@ def test_every_path_drives_a_whole_group():
 
 def test_front_end_holds_the_amplifier_up_to_the_sr_latch():
     text = sense_offset.front_end(sense_offset.SENSEAMP.read_text())
-    devices = [line.split()[0] for line in text.splitlines() if line.startswith("XM")]
+    devices = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
     assert devices == sense_offset.FRONT_END
     assert "XMNF1 TAIL FIRE VSS VSS" in text and "XMNF2 TAIL FIRE VSS VSS" in text
     assert ";" not in text and "HOLD" not in text
