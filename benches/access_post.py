@@ -31,17 +31,43 @@ def access_times(time, clk, q, vdd, reads):
     return max(rise), max(fall)
 
 
+def word_line_off(time, sae, word_lines, vdd, cycles):
+    """SAE at VDD/2 to the selected word line below 10 % of VDD, for every firing, in s.
+
+    word_lines maps a row to its waveform. The word line is taken from the cycle's rising
+    edge, so one that fell before SAE gives a negative figure."""
+    delays = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.fires:
+            continue
+        edge = stimulus.rise_ns(index) * 1e-9
+        limit = edge + stimulus.PERIOD_NS * 1e-9
+        fired = waveform.crossing(time, sae, vdd / 2, True, after=edge, before=limit)
+        low = waveform.crossing(time, word_lines[cycle.address], 0.1 * vdd, False, after=edge, before=limit)
+        delays.append(low - fired)
+    if not delays:
+        raise waveform.MeasureError("no read fired")
+    return delays
+
+
 def main(scale=1.0):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, columns = read_table(folder / "access_q.txt", 2 + stimulus.BITS)
+    rows = stimulus.ACCESS_ROWS
+    time, columns = read_table(folder / "access_q.txt", 2 + stimulus.BITS + len(rows))
     _, longest = Windows(stimulus.access(), scale).check_sense(time, columns[:, 1], vdd)
     print("firing_step_ps = %.3f" % longest)
     reads = stimulus.expected_reads(stimulus.access())
-    rise, fall = access_times(time, columns[:, 0], columns[:, 2:], vdd, reads)
+    q = columns[:, 2:2 + stimulus.BITS]
+    rise, fall = access_times(time, columns[:, 0], q, vdd, reads)
     print("access_rise_ns = %.4f" % (rise * 1e9))
     print("access_fall_ns = %.4f" % (fall * 1e9))
     print("access_ns = %.4f" % (max(rise, fall) * 1e9))
+
+    # Largest over every firing, the probe read included
+    word_lines = {row: columns[:, 2 + stimulus.BITS + k] for k, row in enumerate(rows)}
+    delays = word_line_off(time, columns[:, 1], word_lines, vdd, stimulus.access())
+    print("wl_off_after_sae_ps = %.1f" % (max(delays) * 1e12))
 
 
 if __name__ == "__main__":

@@ -37,17 +37,19 @@ wrdata march_q.txt v(clk) v(xdut.sae) %s
 def access_deck(scale=1.0):
     cycles = stimulus.access()
     windows = Windows(cycles, scale=scale)
-    outputs = " ".join("v(q%d)" % bit for bit in range(stimulus.BITS))
+    # Q, then the word lines of the rows read (access_post.py takes them in this order)
+    signals = "v(clk) v(xdut.sae) " + " ".join("v(q%d)" % bit for bit in range(stimulus.BITS))
+    signals += " " + " ".join("v(xdut.wl%d)" % row for row in stimulus.ACCESS_ROWS)
     title = "access: far-row reads that toggle every Q both ways" + (", half steps" if scale != 1 else "")
     return title + "\n" + BANNER + macro(
         cycles, "../cells/ricbo.spice") + windows.comb() + """
 .control
 set num_threads=1
 %s
-wrdata access_q.txt v(clk) v(xdut.sae) %s
+wrdata access_q.txt %s
 .endc
 .end
-""" % ("\n".join(windows.control(len(cycles) * stimulus.PERIOD_NS, "v(clk) v(xdut.sae) %s" % outputs)), outputs)
+""" % ("\n".join(windows.control(len(cycles) * stimulus.PERIOD_NS, signals)), signals)
 
 
 def boost_deck(scale=1.0):

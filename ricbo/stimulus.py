@@ -114,6 +114,9 @@ def pins(cycles):
     return levels
 
 
+ACCESS_ROWS = (0, 15)
+
+
 def access():
     """Rows 15 and 0 hold inverse words, so every Q toggles on every read after the first."""
     cycles = [PROBE, Cycle(True, 15, 0x5555), Cycle(True, 0, 0xAAAA)]

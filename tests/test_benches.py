@@ -97,6 +97,42 @@ def test_access_fails_without_a_q_edge():
         access_post.access_times(time, clock_wave(time, len(cycles)), q, VDD, stimulus.expected_reads(cycles))
 
 
+
+def access_word_lines(time, cycles, off_ps):
+    """SAE 1.5 ns after each firing's rising edge, and the selected word line high from
+    0.5 ns until off_ps[k] after the k-th SAE."""
+    sae = np.zeros_like(time)
+    word_lines = {row: np.zeros_like(time) for row in stimulus.ACCESS_ROWS}
+    firing = 0
+    for index, cycle in enumerate(cycles):
+        if not cycle.fires:
+            continue
+        rise = stimulus.rise_ns(index) * 1e-9
+        sae[(time >= rise + 1.5e-9) & (time < rise + 5e-9)] = VDD
+        off = rise + 1.5e-9 + off_ps[firing] * 1e-12
+        word_lines[cycle.address][(time >= rise + 0.5e-9) & (time < off)] = VDD
+        firing += 1
+    return sae, word_lines
+
+
+def test_access_word_line_off_after_sae_for_every_firing():
+    cycles = stimulus.access()
+    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, 0.001e-9)
+    off_ps = [120, 90, 300, 110, 100]
+    sae, word_lines = access_word_lines(time, cycles, off_ps)
+    delays = access_post.word_line_off(time, sae, word_lines, VDD, cycles)
+    assert np.array(delays) * 1e12 == pytest.approx(off_ps, abs=2)
+
+
+def test_access_word_line_off_fails_without_a_fall():
+    cycles = stimulus.access()
+    time = np.arange(0.0, len(cycles) * stimulus.PERIOD_NS * 1e-9, 0.001e-9)
+    sae, word_lines = access_word_lines(time, cycles, [100] * 5)
+    word_lines[15][time > stimulus.rise_ns(3) * 1e-9] = VDD
+    with pytest.raises(waveform.MeasureError):
+        access_post.word_line_off(time, sae, word_lines, VDD, cycles)
+
+
 # BOOST
 
 def boost_waves(lift, droop, sag):
