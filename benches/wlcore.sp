@@ -69,9 +69,10 @@ XSEL14 vss wlb14 vdd vss ricbo_wlcore_rowsel
 XSEL15 vss wlb15 vdd vss ricbo_wlcore_rowsel
 XTEST test_n test vdd vss ricbo_wlcore_rowsel
 
-* TURN-OFF DRIVER, AS IN THE CONTROL BLOCK
-XOFFP wloff off_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XOFFN wloff off_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* TURN-OFF DRIVER, AS IN THE CONTROL BLOCK, WITH THE MACRO'S WIRE ESTIMATE
+XOFFP wloff off_n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XOFFN wloff off_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwloff wloff vss 11f
 
 * DUMMY WORD LINE
 * Driven on VDD like a word line, with the same load behind 200 ohm of wire.

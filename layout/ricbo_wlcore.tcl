@@ -12,9 +12,9 @@ set sizes {
     XK1P {pfet 0.84 0.15}   XK2P {pfet 0.84 0.15}   XK1N {nfet 0.84 0.15}   XK2N {nfet 0.84 0.15}
     XK3P {pfet 1.68 0.15}   XK3N {nfet 0.84 0.15}   XK4P {pfet 5 0.15}      XK4N {nfet 2.5 0.15}
     XK5P {pfet 12 0.15}     XK5N {nfet 4 0.15}
-    XAP {pfet 1.68 0.15}    XOP {pfet 1.68 0.15}    XAN {nfet 0.42 0.15}    XON {nfet 0.42 0.15}
-    XBP {pfet 0.42 0.15}    XBN {nfet 1 0.15}       XWP {pfet 2.5 0.18}     XWN {nfet 1 0.15}
-    XTN {nfet 0.84 0.15}
+    XAP {pfet 1.68 0.15}    XOP {pfet 1.68 0.15}    XAN {nfet 0.42 0.15}    XON {nfet 1 0.15}
+    XBP {pfet 1.68 0.15}    XBN {nfet 1 0.15}       XWP {pfet 2.5 0.18}     XWN {nfet 1 0.15}
+    XTN {nfet 3 0.15}
     CAP {mim 3 3}
 }
 
@@ -320,7 +320,8 @@ set bp [mos XBP $col_c $ytop]
 gate_line $bn $bp
 to_rail $bn left 0
 to_rail $bp left $height
-chain $sel_x $col_c 2.7
+# The select line crosses midway between the two diffusions.
+chain $sel_x $col_c [expr {([dict get $bn yt] + [dict get $bp yb])/2.0 - 0.115}]
 set pgate_x [jog $bn $bp]
 
 # Output stage
@@ -347,10 +348,15 @@ rect metal2 0 [expr {$y_wlb-0.13}] [expr {$col_d+0.16}] [expr {$y_wlb+0.13}]
 
 set wloff_x [expr {([lindex $strap_wloff 0]+[lindex $strap_wloff 1])/2.0}]
 via1 $col_b $y_wloff
-rect metal1 [expr {$col_e-0.145}] [expr {[dict get $tn gy]-0.115}] [expr {$col_e+0.145}] [expr {$y_wloff+0.16}]
-via1 $col_e $y_wloff
 via2 $wloff_x $y_wloff
-rect metal2 $wloff_x [expr {$y_wloff-0.13}] [expr {$col_e+0.16}] [expr {$y_wloff+0.13}]
+rect metal2 $wloff_x [expr {$y_wloff-0.13}] [expr {$col_b+0.16}] [expr {$y_wloff+0.13}]
+
+# The turn-off gate is reached on metal3 above its contact, clear of the pfet-gate track.
+set y_off [expr {$y_pgate + 0.6}]
+rect metal1 [expr {$col_e-0.145}] [expr {[dict get $tn gy]-0.115}] [expr {$col_e+0.145}] [expr {$y_off+0.16}]
+via1 $col_e $y_off
+via2 $col_e $y_off
+rect metal3 $wloff_x [expr {$y_off-0.19}] $col_e [expr {$y_off+0.19}]
 
 via1 $pgate_x $y_pgate
 via1 $out_x $y_pgate
@@ -405,7 +411,12 @@ rect metal3 [lindex $strap_vss 0] [expr {$kick_base-0.3}] [lindex $strap_vss 1] 
 rect metal3 [lindex $strap_vdd 0] [expr {$bottom-0.6}] [lindex $strap_vdd 1] [expr {$top-$row_pitch+0.3}]
 rect metal3 [lindex $strap_wloff 0] 1.5 [lindex $strap_wloff 1] [expr {$top-1.5}]
 
-# Rails, taps and wells, drawn once for the rows on either side
+# Rails, taps and wells, drawn once for the rows on either side. The row well reaches
+# past the gate contacts of the widest pfet, whose own well would otherwise leave notches.
+set well_depth 2.4
+foreach name {XAP XOP XBP} {
+    set well_depth [expr {max($well_depth, [lindex [size_of $name] 1] + $diff_n + 0.52)}]
+}
 set booster_end [expr {max($delay_end, $kick_end) + 0.6}]
 for {set i 0} {$i <= $rows} {incr i 2} {
     set y [expr {$i*$row_pitch}]
@@ -413,7 +424,7 @@ for {set i 0} {$i <= $rows} {incr i 2} {
     if {$i < $rows} {
         set y [expr {$y + $row_pitch}]
         rail n [expr {$col_c+0.6}] $y
-        well [expr {$first_column-0.8}] [expr {$col_c+0.6}] [expr {$y-2.4}] [expr {$y+2.4}]
+        well [expr {$first_column-0.8}] [expr {$col_c+0.6}] [expr {$y-$well_depth}] [expr {$y+$well_depth}]
         tap n [expr {$out_x-0.25}] [expr {$out_x+0.25}] $y
         at metal1 $out_x $y 0.25 0.16
         vddwl_via $out_x $y -0.235
