@@ -70,7 +70,7 @@ XSEL15 vss wlb15 vdd vss ricbo_wlcore_rowsel
 XTEST test_n test vdd vss ricbo_wlcore_rowsel
 
 * TURN-OFF DRIVER, AS IN THE CONTROL BLOCK, WITH THE MACRO'S WIRE ESTIMATE
-XOFFP wloff off_n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XOFFP wloff off_n vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XOFFN wloff off_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwloff wloff vss 11f
 

@@ -76,7 +76,7 @@ XMP11 RBL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 * early on the falling RBL and rises fast.
 XMN12 rblb RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP12 rblb RBL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN13 saeb rblb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ SAE, ISOLATE and WLOFF drivers, about 75 fF; widened with XMP26 to keep the saeb edge
+XMN13 saeb rblb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ SAE, ISOLATE and WLOFF drivers, about 95 fF; widened with XMP26, and SAE still fires about 30 ps later at ss, -40 C
 XMP13 saeb rblb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN14 SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 feet and the wire, about 90 fF
 XMP14 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -112,7 +112,7 @@ XMN52 ni2 nwrite VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * Beside the SAE buffer, so the word lines start to fall as the amplifiers fire. RBL is held
 * above the trip in writes (DWL low) and test reads (clamped), so WLOFF acts only in reads.
 XMN26 WLOFF saeb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ falls in the precharge, not timed
-XMP26 WLOFF saeb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 16 rows of NOR2 and turn-off gates and the core's strap, about 200 fF; at 8 um, with these rows, WLOFF reached 90 % of VDD 270 ps after SAE at ss, -40 C
+XMP26 WLOFF saeb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 16 rows of NOR2 and turn-off gates and the core's strap, about 200 fF; at 8 um WLOFF reached 90 % of VDD 270 ps after SAE at ss, -40 C, and at 24 um the word line kept only 14 ps of its 150 ps
 
 * WORD-LINE ENABLE, FALLS AT SAE OR AT THE FALLING EDGE
 XMN15 wlenb clkd nw1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
