@@ -13,7 +13,7 @@ set sizes {
     XK3P {pfet 1.68 0.15}   XK3N {nfet 0.84 0.15}   XK4P {pfet 5 0.15}      XK4N {nfet 2.5 0.15}
     XK5P {pfet 12 0.15}     XK5N {nfet 4 0.15}
     XAP {pfet 1.68 0.15}    XOP {pfet 1.68 0.15}    XAN {nfet 0.42 0.15}    XON {nfet 1 0.15}
-    XBP {pfet 1.68 0.15}    XBN {nfet 1 0.15}       XWP {pfet 2.75 0.18}     XWN {nfet 1 0.15}
+    XBP {pfet 1.68 0.15}    XBN {nfet 1 0.15}       XWP {pfet 2.75 0.18}    XWN {nfet 1 0.15}
     XTN {nfet 3 0.15}
     CAP {mim 3 3}
 }
