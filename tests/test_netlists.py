@@ -21,10 +21,25 @@ def wire_loads(text):
     return loads
 
 
+def strip_of(net):
+    """The drawn strip whose straps carry a net across the columns, or None."""
+    for cell, nets in make_netlists.STRAPPED.items():
+        if net in nets:
+            return cell
+    return None
+
+
 @pytest.mark.parametrize("net", CROSSING_NETS)
 def test_every_net_across_the_array_has_a_wire(net):
     loads = wire_loads(make_netlists.top())
-    assert loads.get(net, 0.0) >= 10.0
+    cell = strip_of(net)
+    if cell is None:
+        assert loads.get(net, 0.0) >= 10.0
+    else:
+        # The strap is drawn, so the macro must simulate the strip's extracted netlist
+        assert net not in loads
+        configuration = (ROOT / "signoff" / "ricbo.toml").read_text()
+        assert re.search(r'name = "%s"\nlayout = "build/layout/%s.gds"' % (cell, cell), configuration)
 
 
 @pytest.mark.parametrize("column", range(make_netlists.COLUMNS))
