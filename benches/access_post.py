@@ -9,6 +9,11 @@ from ricbo import stimulus, waveform  # noqa: E402
 from ricbo.deck import Windows  # noqa: E402
 from ricbo.spice import read_table  # noqa: E402
 
+# WORD-LINE TURN-OFF
+# The selected word line must be below 10 % of VDD this soon after SAE at ss and -40 C, so
+# that a read swings its lower bitline little more than it senses.
+WL_OFF_LIMIT_PS = 150.0
+WL_OFF_CORNER = ("ss", -40.0)
 
 
 def access_times(time, clk, q, vdd, reads):
@@ -68,6 +73,16 @@ def main(scale=1.0):
     word_lines = {row: columns[:, 2 + stimulus.BITS + k] for k, row in enumerate(rows)}
     delays = word_line_off(time, columns[:, 1], word_lines, vdd, stimulus.access())
     print("wl_off_after_sae_ps = %.1f" % (max(delays) * 1e12))
+    check_word_line_off(max(delays) * 1e12, os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP"))
+
+
+def check_word_line_off(delay_ps, process, temp):
+    """The turn-off bound holds at its own corner; elsewhere the figure is only printed."""
+    if process is None or temp is None:
+        raise waveform.MeasureError("the run gives no process or temperature")
+    if (process, float(temp)) == WL_OFF_CORNER and delay_ps > WL_OFF_LIMIT_PS:
+        raise waveform.MeasureError("the word line fell below 10 %% of VDD %.1f ps after SAE at %s and %g C, "
+                                    "against %g ps" % (delay_ps, process, float(temp), WL_OFF_LIMIT_PS))
 
 
 if __name__ == "__main__":

@@ -426,3 +426,19 @@ def test_q_must_hold_through_writes():
     window = (time > rise + 2e-9) & (time < rise + 10e-9)
     q[window, 9] = VDD - q[window, 9]
     assert march_post.held_wrong(time, q, VDD, cycles) == 1
+
+
+def test_word_line_off_bound_holds_at_ss_cold():
+    access_post.check_word_line_off(140.0, "ss", "-40")
+    with pytest.raises(waveform.MeasureError):
+        access_post.check_word_line_off(151.0, "ss", "-40.0")
+
+
+def test_word_line_off_elsewhere_is_only_printed():
+    access_post.check_word_line_off(160.0, "ss", "125")
+    access_post.check_word_line_off(160.0, "tt", "-40")
+
+
+def test_word_line_off_needs_the_corner():
+    with pytest.raises(waveform.MeasureError):
+        access_post.check_word_line_off(100.0, None, "-40")
