@@ -1,42 +1,22 @@
-# SIZES
-# {kind w l nf} of each device. XD1N is the flop's XMN1 and so on, XMN12 is the stack of XMN1
-# and XMN2, and XMP45 holds both clamps.
-set sizes {
-    XD1N {nfet 0.42 0.15 1}   XD1P {pfet 0.84 0.15 1}
-    XD2N {nfet 0.42 0.15 1}   XD2P {pfet 0.84 0.15 1}
-    XD3N {nfet 0.42 0.15 1}   XD3P {pfet 0.42 0.15 1}
-    XD4N {nfet 0.42 0.15 1}   XD4P {pfet 0.84 0.15 1}
-    XD5N {nfet 0.42 0.3 1}    XD5P {pfet 0.42 0.3 1}
-    XD6N {nfet 0.42 0.15 1}   XD6P {pfet 0.42 0.15 1}
-    XD7N {nfet 0.42 0.15 1}   XD7P {pfet 0.42 0.15 1}
-    XD8N {nfet 0.42 0.15 1}   XD8P {pfet 0.84 0.15 1}
-    XD9N {nfet 0.42 0.3 1}    XD9P {pfet 0.42 0.3 1}
-    XD10N {nfet 0.42 0.15 1}  XD10P {pfet 0.42 0.15 1}
-    XD11N {nfet 0.42 0.15 1}  XD11P {pfet 0.84 0.15 1}
-    XMP1 {pfet 0.42 0.15 1}   XMP2 {pfet 0.42 0.15 1}
-    XMN12 {nfet 1 0.15 2}     XMN34 {nfet 1 0.15 2}
-    XMP45 {pfet 5 0.15 8}
-}
-
 # FLOORPLAN
-# Three rows of the flop, the clamp and precharge in one well, then the write driver. VSS
-# rails at the bottom and top edges, so the strip shares its top rail with the array.
+# Two rows of hand-drawn diffusion chains around the test clamp. The lower row holds the
+# flop but its complement inverter, the upper row that inverter, the write driver and the
+# precharge, so dq is the only flop net to cross the clamp. The clamp is turned so that
+# its fingers run across the strip, with VDD rails over its end sources.
 set width 6.2
 set x_bl 0.3
 set x_blb 5.9
-set diff_edge 0.51          ;# diffusion edge from a rail
-set row1 0.0                ;# up: VSS, VDD at 4.4
-set row2 4.4                ;# mirrored: VDD, VSS at 9.6
-set row3 9.6                ;# up: VSS, VDD at 14.0
-set clamp_rail 14.0
-set clamp_bottom 15.0       ;# clamp diffusion
-set driver_rail 22.2
-set height 25.0
-
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/ricbo_column.gds"}]
 
-# DRAWING HELPERS
 source [file join [file dirname [info script]] draw.tcl]
+
+# DRAWING HELPERS
+proc hwire {layer x1 x2 y {hw 0.07}} {
+    rect $layer [expr {min($x1,$x2)-$hw}] [expr {$y-$hw}] [expr {max($x1,$x2)+$hw}] [expr {$y+$hw}]
+}
+proc vwire {layer x y1 y2 {hw 0.07}} {
+    rect $layer [expr {$x-$hw}] [expr {min($y1,$y2)-$hw}] [expr {$x+$hw}] [expr {max($y1,$y2)+$hw}]
+}
 
 # Via2 with its metal2 long in y, so it fits between vertical metal2 wires
 proc via2v {x y} {
@@ -45,361 +25,412 @@ proc via2v {x y} {
     at via2 $x $y 0.14 0.14
 }
 
-proc via12 {x y} {
-    via1 $x $y
-    via2v $x $y
-}
-
-# Wires with square ends, so a corner leaves no notch
-proc hwire {layer x1 x2 y {hw 0.07}} {
-    rect $layer [expr {min($x1,$x2)-$hw}] [expr {$y-$hw}] [expr {max($x1,$x2)+$hw}] [expr {$y+$hw}]
-}
-proc vwire {layer x y1 y2 {hw 0.07}} {
-    rect $layer [expr {$x-$hw}] [expr {min($y1,$y2)-$hw}] [expr {$x+$hw}] [expr {max($y1,$y2)+$hw}]
-}
-
-# Straps as wide as the via2 landing, so that no notch is left at a via
 proc strap {y} {
     global width
     rect metal3 0 [expr {$y-0.19}] $width [expr {$y+0.19}]
 }
 
-# DEVICES
-set defs [dict create]
-
-proc devdef {kind w l nf gate} {
-    global defs
-    set key "$kind $w $l $nf $gate"
-    if {[dict exists $defs $key]} { return [dict get $defs $key] }
-    set p [mos_params $kind $w $l $gate]
-    dict set p nf $nf
-    # The clamp's gates are joined by poly and local interconnect, so its drains can pass.
-    if {$nf > 2} { dict set p viagate 0 }
-    set instance gen[dict size $defs]
-    load ricbo_column_scratch
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $instance {*}$p
-    set def [instance list celldef $instance]
-    dict set defs $key $def
-    load ricbo_column
-    return $def
+# mcon with its metal1 landing
+proc mcon_at {x y} {
+    at mcon $x $y 0.085 0.085
+    at metal1 $x $y 0.115 0.145
 }
 
-# Place a device by its diffusion edge y: gate contact on top sits on y, below hangs from y.
-# Multi-finger devices are centred on their origin.
-proc mos {name x y gate {orient ""}} {
-    global sizes
-    lassign [dict get $sizes $name] kind w l nf
-    set def [devdef $kind $w $l $nf $gate]
-    lassign [mos_frame $kind $w $y $gate] yb yt oy gy
-    if {$nf > 1} { set oy [expr {$yb + $w/2.0}] }
-    box 0um 0um 0um 0um
-    if {$orient eq ""} {
-        getcell $def child 0 0 parent [f $x]um [f $oy]um
+# Local interconnect track
+proc track {y x1 x2} {
+    hwire locali $x1 $x2 $y 0.085
+}
+
+# Poly contact with its li pad, long in x (flat) or in y
+proc pcon {x y {shape flat} {half 0.135}} {
+    at polycont $x $y 0.085 0.085
+    at poly $x $y $half 0.165
+    if {$shape eq "flat"} {
+        at locali $x $y 0.165 0.085
     } else {
-        getcell $def $orient child 0 0 parent [f $x]um [f $oy]um
+        at locali $x $y 0.085 0.165
     }
-    identify $name
-    return [dict create x $x yb $yb yt $yt gy $gy s [expr {$l/2.0 + 0.145}] l $l]
 }
 
-# Strip centre and a vertical beside it (jog), left or right of the gate
-proc strip_x {m side} {
-    return [expr {[dict get $m x] + ($side eq "left" ? -1 : 1)*[dict get $m s]}]
-}
-proc vert_x {m side} {
-    return [expr {[dict get $m x] + ($side eq "left" ? -1 : 1)*([dict get $m s] + 0.24)}]
+# DIFFUSION CHAINS
+# A chain is a list of regions and gates: a region is a net name (contacted) or "-"
+# (uncontacted, wide enough for a poly contact beside the next gate), a gate is {NAME W L}.
+# A region where the widths step is longer, and a trailing ! gives a region that length
+# too, to keep an n chain in line with its stepped p chain. Under each gate the diffusion has
+# the gate's width from the middle of one neighbouring region to the middle of the next,
+# so a width step falls inside a contact. Up chains grow from y, down chains hang from it.
+proc chain {kind x0 y dir items} {
+    global chains
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set x $x0
+    set n [llength $items]
+    set spans {}
+    for {set i 0} {$i < $n} {incr i} {
+        set item [lindex $items $i]
+        if {$i % 2 == 0} {
+            set length [expr {$item eq "-" ? 0.33 : 0.29}]
+            if {[string index $item end] eq "!" || ($i > 0 && $i < $n-1 && [lindex $items $i-1 1] != [lindex $items $i+1 1])} {
+                set length 0.33
+            }
+        } else {
+            set length [lindex $item 2]
+        }
+        lappend spans [list $x [expr {$x + $length}]]
+        set x [expr {$x + $length}]
+    }
+    set result [dict create]
+    for {set i 1} {$i < $n} {incr i 2} {
+        lassign [lindex $items $i] name w l
+        lassign [lindex $spans [expr {$i-1}]] a1 a2
+        lassign [lindex $spans [expr {$i+1}]] b1 b2
+        set left [expr {$i == 1 ? $a1 : ($a1+$a2)/2.0}]
+        set right [expr {$i == $n-2 ? $b2 : ($b1+$b2)/2.0}]
+        # A wider gate reaches 0.25 into a stepped region, a narrower one crosses it.
+        if {$i > 1} {
+            set other [lindex $items $i-2 1]
+            if {$other < $w} { set left [expr {$a2-0.25}] } elseif {$other > $w} { set left $a1 }
+        }
+        if {$i < $n-2} {
+            set other [lindex $items $i+2 1]
+            if {$other < $w} { set right [expr {$b1+0.25}] } elseif {$other > $w} { set right $b2 }
+        }
+        if {$dir eq "up"} { set y1 $y; set y2 [expr {$y+$w}] } else { set y1 [expr {$y-$w}]; set y2 $y }
+        rect $diff $left $y1 $right $y2
+        lassign [lindex $spans $i] g1 g2
+        rect poly $g1 [expr {$y1-0.13}] $g2 [expr {$y2+0.13}]
+        dict set result $name [dict create x [expr {($g1+$g2)/2.0}] y1 $y1 y2 $y2 l $l w $w]
+    }
+    for {set i 0} {$i < $n} {incr i 2} {
+        set net [string trimright [lindex $items $i] !]
+        if {$net eq "-"} continue
+        set ws {}
+        if {$i > 0} { lappend ws [lindex [lindex $items [expr {$i-1}]] 1] }
+        if {$i < $n-1} { lappend ws [lindex [lindex $items [expr {$i+1}]] 1] }
+        set w [tcl::mathfunc::min {*}$ws]
+        lassign [lindex $spans $i] r1 r2
+        set xc [expr {($r1+$r2)/2.0}]
+        if {$dir eq "up"} { set c1 [expr {$y+0.06}]; set c2 [expr {$y+$w-0.06}] } else { set c1 [expr {$y-$w+0.06}]; set c2 [expr {$y-0.06}] }
+        # An n chain's supply contact stays at its edge by the rail, clear of gate contacts.
+        if {$kind eq "n" && [string match VSS* $net] && $c2 - $c1 > 0.3} {
+            if {$dir eq "up"} { set c2 [expr {$c1 + 0.3}] } else { set c1 [expr {$c2 - 0.3}] }
+        }
+        rect $cont [expr {$xc-0.085}] $c1 [expr {$xc+0.085}] $c2
+        rect locali [expr {$xc-0.085}] [expr {$c1-0.08}] [expr {$xc+0.085}] [expr {$c2+0.08}]
+        dict set result "@$net" [dict create x $xc c1 $c1 c2 $c2]
+    }
+    return $result
 }
 
-proc to_rail {m side yrail} {
-    set c [strip_x $m $side]
-    if {$yrail < [dict get $m yb]} {
-        rect metal1 [expr {$c-0.115}] $yrail [expr {$c+0.115}] [dict get $m yt]
+# Contact column of a region: x, and the li/metal1 extent of its contact
+proc cx {c net} { return [dict get $c "@$net" x] }
+proc cy1 {c net} { return [dict get $c "@$net" c1] }
+proc cy2 {c net} { return [dict get $c "@$net" c2] }
+proc gx {c gate} { return [dict get $c $gate x] }
+
+# mcons along a contact, with metal1 over it
+proc contact_m1 {c net} {
+    set x [cx $c $net]
+    set y1 [cy1 $c $net]
+    set y2 [cy2 $c $net]
+    rect mcon [expr {$x-0.085}] $y1 [expr {$x+0.085}] $y2
+    rect metal1 [expr {$x-0.115}] [expr {$y1-0.06}] [expr {$x+0.115}] [expr {$y2+0.06}]
+}
+
+# Metal1 from a contact to a rail or to another contact
+proc m1_to {c net y} {
+    contact_m1 $c $net
+    set x [cx $c $net]
+    rect metal1 [expr {$x-0.115}] [expr {min($y, [cy1 $c $net])}] [expr {$x+0.115}] [expr {max($y, [cy2 $c $net])}]
+}
+
+# Poly from a gate's diffusion edge to a contact at y
+proc gate_pad {c gate y {shape flat}} {
+    set x [gx $c $gate]
+    set l [dict get $c $gate l]
+    set y1 [dict get $c $gate y1]
+    set y2 [dict get $c $gate y2]
+    if {$y > $y2} {
+        rect poly [expr {$x-$l/2.0}] $y2 [expr {$x+$l/2.0}] $y
     } else {
-        rect metal1 [expr {$c-0.115}] [dict get $m yb] [expr {$c+0.115}] $yrail
+        rect poly [expr {$x-$l/2.0}] $y [expr {$x+$l/2.0}] $y1
     }
+      pcon $x $y $shape [expr {max(0.135, $l/2.0)}]
 }
 
-# Vertical joining the strips of an n and a p device on one side
-proc vert {n p side} {
-    set c [vert_x $n $side]
-    set y1 [expr {min([dict get $n yb], [dict get $p yb])}]
-    set y2 [expr {max([dict get $n yt], [dict get $p yt])}]
-    rect metal1 [expr {$c-0.16}] $y1 [expr {$c+0.16}] $y2
-    set sx [strip_x $n $side]
-    foreach m [list $n $p] {
-        rect metal1 [expr {min($sx, $c)-0.115}] [dict get $m yb] [expr {max($sx, $c)+0.115}] [dict get $m yt]
-    }
-    return $c
+proc via1_at {x y} {
+    at metal1 $x $y 0.115 0.16
+    at metal2 $x $y 0.13 0.16
+    at via1 $x $y 0.075 0.075
 }
 
-# Gate line of an inverter, or a gate stub of a transmission gate reaching to y
-proc gate_line {n p} {
-    set x [dict get $n x]
-    rect metal1 [expr {$x-0.16}] [expr {min([dict get $n gy], [dict get $p gy])-0.115}] \
-        [expr {$x+0.16}] [expr {max([dict get $n gy], [dict get $p gy])+0.115}]
-}
-proc stub {m y} {
-    set x [dict get $m x]
-    set gy [dict get $m gy]
-    rect metal1 [expr {$x-0.16}] [expr {min($gy-0.115, $y-0.16)}] [expr {$x+0.16}] [expr {max($gy+0.115, $y+0.16)}]
-}
-
-# Inverter and transmission gate columns in a row. An up row has the nfet on the lower rail.
-proc row_devices {nname pname x base h up} {
-    global diff_edge
-    lassign [dict get $::sizes $nname] nk nw
-    lassign [dict get $::sizes $pname] pk pw
-    if {$up} {
-        set n [mos $nname $x [expr {$base + $diff_edge}] top]
-        set p [mos $pname $x [expr {$base + $h - $diff_edge}] bottom]
-    } else {
-        set p [mos $pname $x [expr {$base + $diff_edge}] top]
-        set n [mos $nname $x [expr {$base + $h - $diff_edge}] bottom]
-    }
-    return [list $n $p]
-}
-
-proc inverter {nname pname x base h up out_side} {
-    lassign [row_devices $nname $pname $x $base $h $up] n p
-    set rail_side [expr {$out_side eq "right" ? "left" : "right"}]
-    if {$up} {
-        to_rail $n $rail_side $base
-        to_rail $p $rail_side [expr {$base + $h}]
-    } else {
-        to_rail $p $rail_side $base
-        to_rail $n $rail_side [expr {$base + $h}]
-    }
-    gate_line $n $p
-    set out [vert $n $p $out_side]
-    return [dict create n $n p $p x $x out $out]
-}
-
-proc tgate {nname pname x base h up} {
-    lassign [row_devices $nname $pname $x $base $h $up] n p
-    set left [vert $n $p left]
-    set right [vert $n $p right]
-    return [dict create n $n p $p x $x left $left right $right]
-}
-
-proc rail {kind y} {
+# RAILS
+proc rail {y} {
     global width
     rect metal1 0 [expr {$y-0.24}] $width [expr {$y+0.24}]
-    if {$kind ne ""} { tap $kind 0.3 [expr {$width-0.3}] $y }
 }
 
-# SCRATCH CELL FOR THE GENERATORS
-load ricbo_column_scratch
+# n-well tap with its contacts, li and metal1
+proc ntap {x1 x2 y1 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
+    rect locali [expr {$x1+0.04}] [expr {$y1+0.04}] [expr {$x2-0.04}] [expr {$y2-0.04}]
+    rect mcon [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
+    rect metal1 [expr {$x1+0.06}] [expr {$y1+0.09}] [expr {$x2-0.06}] [expr {$y2-0.09}]
+}
+
 load ricbo_column
 
-# ROW 1: CLOCK BUFFERS, INPUT GATE AND MASTER INVERTER
-set h1 4.4
-set c1 [inverter XD1N XD1P 0.80 $row1 $h1 1 right]
-set c2 [inverter XD2N XD2P 2.05 $row1 $h1 1 right]
-set c3 [tgate XD3N XD3P 3.60 $row1 $h1 1]
-set c4 [inverter XD4N XD4P 4.70 $row1 $h1 1 right]
-set ckb_x [dict get $c1 out]
-set ck_x [dict get $c2 out]
-set y_ckb1 1.55
-set y_ck1 2.01
+# LOWER ROW: THE FLOP
+# The clock buffers, then one chain from D to dq through both latches. Straps join each
+# drain pair on metal1, and the gates take their nets from local interconnect tracks across
+# the gap, levels 0 (lowest) to 4. The transmission gates' n and p gates are driven by
+# opposite clocks, so ck takes levels 1 and 3 with ckb between them.
+set vss_low 0.0
+set n1 0.5
+set x_clock 0.18
+set x_chain [expr {$x_clock + 1.17 + 0.27}]
+set flop_n {D {XD3N 0.42 0.15} m {XD6N 0.42 0.15} mf {XD5N 0.42 0.3} VSS1! {XD4N 0.42 0.15} mb!
+    {XD7N 0.42 0.15} s {XD10N 0.42 0.15} sf {XD9N 0.42 0.3} VSS2! {XD8N 0.42 0.15} dq}
+set flop_p {D {XD3P 0.42 0.15} m {XD6P 0.42 0.15} mf {XD5P 0.42 0.3} VDD1 {XD4P 0.84 0.15} mb
+    {XD7P 0.42 0.15} s {XD10P 0.42 0.15} sf {XD9P 0.42 0.3} VDD2 {XD8P 0.84 0.15} dq}
+set nclock [chain n $x_clock $n1 up {ckb {XD1N 0.42 0.15} VSS0 {XD2N 0.42 0.15} ck}]
+set nflop [chain n $x_chain $n1 up $flop_n]
+set level(0) [expr {$n1 + 0.42 + 0.275}]
+set level(1) [expr {$level(0) + 0.34}]
+set level(2) [expr {$level(1) + 0.54}]
+set level(3) [expr {$level(2) + 0.54}]
+set level(4) [expr {$level(3) + 0.34}]
+set p1 [expr {$level(4) + 0.32}]
+set pclock [chain p $x_clock $p1 up {ckb {XD1P 0.84 0.15} VDD0 {XD2P 0.84 0.15} ck}]
+set pflop [chain p $x_chain $p1 up $flop_p]
+set vdd_low [expr {$p1 + 0.84 + 0.27 + 0.145}]
 
-# ckb: jog to the second inverter, then on metal2 to the input gate's nfet
-hwire metal1 $ckb_x 2.05 2.3 0.115
-stub [dict get $c3 n] $y_ckb1
-via1 2.05 $y_ckb1
-via1 3.60 $y_ckb1
-hwire metal2 2.05 3.60 $y_ckb1
-# ck to the input gate's pfet
-stub [dict get $c3 p] $y_ck1
-via1 $ck_x $y_ck1
-via1 3.60 $y_ck1
-hwire metal2 $ck_x 3.60 $y_ck1
-# m to the master inverter
-hwire metal1 [dict get $c3 right] 4.70 2.3 0.115
-# CLK
-via12 0.80 1.95
-strap 1.95
-
-# ROW 2: MASTER FEEDBACK AND SLAVE INPUT GATE
-set h2 5.2
-set c7 [tgate XD7N XD7P 1.26 $row2 $h2 0]
-set c5 [inverter XD5N XD5P 2.52 $row2 $h2 0 right]
-set c6 [tgate XD6N XD6P 3.60 $row2 $h2 0]
-set y_ckb2 6.55
-set y_ck2 7.9
-foreach c [list $c7 $c6] {
-    stub [dict get $c p] $y_ckb2
-    stub [dict get $c n] $y_ck2
-    via12 [dict get $c x] $y_ckb2
-    via12 [dict get $c x] $y_ck2
+# supplies: VSS on metal1, VDD on li into the clamp's bottom source under the rail
+m1_to $nclock VSS0 $vss_low
+m1_to $nflop VSS1 $vss_low
+m1_to $nflop VSS2 $vss_low
+foreach {c net} [list $pclock VDD0 $pflop VDD1 $pflop VDD2] {
+    set x [cx $c $net]
+    rect locali [expr {$x-0.085}] [cy1 $c $net] [expr {$x+0.085}] $vdd_low
+    rect locali [expr {$x-0.085}] [expr {$vdd_low-0.085}] 1.0 [expr {$vdd_low+0.085}]
 }
-# mb from the second gate's right side to the feedback inverter
-hwire metal1 [dict get $c7 right] 2.52 7.2 0.115
 
-# ckb riser from row 1, and on to row 3
-via1 $ckb_x 2.7
-vwire metal2 $ckb_x 2.7 $y_ckb2
-hwire metal3 $ckb_x 3.60 $y_ckb2 0.19
-via2v 3.10 $y_ckb2
-# ck riser from row 1 through row 2 to row 3
-vwire metal2 $ck_x $y_ck1 11.75
-via2v $ck_x $y_ck2
-hwire metal3 1.26 3.60 $y_ck2 0.19
-# m riser
-set m_x [dict get $c3 right]
-via1 $m_x 2.6
-via1 $m_x 5.33
-vwire metal2 $m_x 2.6 5.33
-# mb: up from row 1, across on metal3, up to the second gate's right side
-set mb_x [dict get $c4 out]
-set mb_in [dict get $c7 right]
-via1 $mb_x 3.3
-vwire metal2 $mb_x 3.3 3.6
-via2v $mb_x 3.6
-hwire metal3 $mb_in $mb_x 3.6 0.19
-via2v $mb_in 3.6
-vwire metal2 $mb_in 3.6 5.33
-via1 $mb_in 5.33
+# drain straps
+foreach {nc pc nets} [list $nclock $pclock {ckb ck} $nflop $pflop {D m mf mb s sf dq}] {
+    foreach net $nets {
+        contact_m1 $nc $net
+        contact_m1 $pc $net
+        rect metal1 [expr {[cx $nc $net]-0.115}] [cy1 $nc $net] [expr {[cx $nc $net]+0.115}] [cy2 $pc $net]
+    }
+}
 
-# ROW 3: SLAVE, FEEDBACK AND OUTPUT INVERTER
-set h3 4.4
-set c8 [inverter XD8N XD8P 0.80 $row3 $h3 1 right]
-set c9 [inverter XD9N XD9P 2.01 $row3 $h3 1 right]
-set c10 [tgate XD10N XD10P 3.10 $row3 $h3 1]
-set c11 [inverter XD11N XD11P 4.25 $row3 $h3 1 right]
-set y_ckb3 11.15
-set y_ck3 11.75
-set y_s3 11.15
-set y_q3 11.85
+# inverter gates share one poly line
+foreach {nc pc gn gp k} [list $nclock $pclock XD1N XD1P 1 $nclock $pclock XD2N XD2P 2 \
+        $nflop $pflop XD5N XD5P 0 $nflop $pflop XD4N XD4P 4 $nflop $pflop XD9N XD9P 1 \
+        $nflop $pflop XD8N XD8P 0] {
+    set x [gx $nc $gn]
+    set l [dict get $nc $gn l]
+    rect poly [expr {$x-$l/2.0}] [dict get $nc $gn y2] [expr {$x+$l/2.0}] [dict get $pc $gp y1]
+    pcon $x $level($k) flat [expr {max(0.135, $l/2.0)}]
+}
 
-# Q to the feedback inverter
-hwire metal1 [dict get $c8 out] 2.01 11.4 0.115
-# ckb from row 2 to the feedback gate's nfet
-vwire metal2 3.10 $y_ckb2 $y_ckb3
-stub [dict get $c10 n] $y_ckb3
-via1 3.10 $y_ckb3
-# ck to its pfet
-stub [dict get $c10 p] $y_ck3
-via1 3.10 $y_ck3
-hwire metal2 $ck_x 3.10 $y_ck3
-# s from the second gate's left side, and the feedback gate's right side, on metal3
-set s_x [dict get $c7 left]
-via1 $s_x 9.0
-vwire metal2 $s_x 9.0 $y_s3
-via12 0.80 $y_s3
-via12 [dict get $c10 right] $y_s3
-hwire metal3 0.80 [dict get $c10 right] $y_s3 0.19
-# Q on metal3 to the output inverter, and up on metal2 at x = 3.6
-via12 [dict get $c8 out] $y_q3
-via12 4.25 $y_q3
-hwire metal3 [dict get $c8 out] 4.25 $y_q3 0.19
-set q_x 3.6
-via2v $q_x $y_q3
-# QB over Q on metal3, then up at x = 2.05
-set qb_x 2.05
-via12 [dict get $c11 out] 13.0
-hwire metal3 $qb_x [dict get $c11 out] 13.0 0.19
-via2v $qb_x 13.0
+# transmission gates, and ckb's neighbouring pads joined in poly
+foreach {c gate k} [list $nflop XD3N 2 $pflop XD3P 3 $nflop XD6N 1 $pflop XD6P 2 \
+        $nflop XD7N 1 $pflop XD7P 2 $nflop XD10N 2 $pflop XD10P 3] {
+    gate_pad $c $gate $level($k)
+}
+foreach {a b} {XD3N XD6N XD7N XD10N} {
+    rect poly [gx $nflop $a] [expr {$level(2)-0.165}] [gx $nflop $b] [expr {$level(2)+0.165}]
+}
 
-# RAILS AND WELLS
-rail p $row1
-rail n $row2
-rail p $row3
-rail n $clamp_rail
-rail p $driver_rail
-# The top rail is the array's: the bitcells above tap it, so it gets no contacts here.
-rail "" $height
-rect nwell 0 2.5 $width 6.3
-rect nwell 0 12.1 $width 21.8
-# Driver rails joined past the write driver
-rect metal1 2.85 $driver_rail 3.15 $height
+# tracks
+set x_clk_via [expr {[cx $nclock VSS0] + 0.035}]
+track $level(1) [gx $nclock XD1N] $x_clk_via
+track $level(1) [cx $nclock ck] [gx $nflop XD7N]
+mcon_at [cx $nclock ck] $level(1)
+track $level(3) [cx $nclock ck] [gx $pflop XD10P]
+mcon_at [cx $nclock ck] $level(3)
+track $level(2) [cx $nclock ckb] [gx $nflop XD10N]
+mcon_at [cx $nclock ckb] $level(2)
+track $level(4) [cx $nflop m] [gx $nflop XD4N]
+mcon_at [cx $nflop m] $level(4)
+track $level(0) [gx $nflop XD5N] [cx $nflop mb]
+mcon_at [cx $nflop mb] $level(0)
+track $level(0) [cx $nflop s] [gx $nflop XD8N]
+mcon_at [cx $nflop s] $level(0)
+track $level(1) [gx $nflop XD9N] [cx $nflop dq]
+mcon_at [cx $nflop dq] $level(1)
+
+# CLK from its strap, the via narrow in x to clear BL and the ck strap
+mcon_at $x_clk_via $level(1)
+at metal1 $x_clk_via $level(1) 0.13 0.16
+at metal2 $x_clk_via $level(1) 0.13 0.16
+at via1 $x_clk_via $level(1) 0.13 0.13
+via2v $x_clk_via $level(1)
+strap $level(1)
+set y_clk $level(1)
+
+rail $vss_low
+tap p 0.3 [expr {$width-0.3}] $vss_low
+
+# dq leaves on metal2 beside BLB: a metal1 jog off its strap at the p contact
+set x_dq [cx $pflop dq]
+set x_dq_via 5.4
+set y_dq_via [expr {([cy1 $pflop dq] + [cy2 $pflop dq])/2.0}]
+rect metal1 $x_dq_via [expr {$y_dq_via-0.16}] $x_dq [expr {$y_dq_via+0.16}]
+via1 $x_dq_via $y_dq_via
 
 # CLAMP
-# Eight fingers on one diffusion: drains of BL at regions 1 and 3, of BLB at 5 and 7,
-# sources between them. The bottom gate contacts take CLAMP_N on a poly and li bar.
-set cl [mos XMP45 3.1 $clamp_bottom top]
-set clamp_top [expr {$clamp_bottom + 5}]
-for {set k 0} {$k <= 8} {incr k} { set region($k) [expr {3.1 + ($k-4)*0.48}] }
-rect poly [expr {$region(0)+0.075}] [expr {$clamp_bottom-0.485}] [expr {$region(8)-0.165}] [expr {$clamp_bottom-0.10}]
-rect locali [expr {$region(0)+0.075}] [expr {$clamp_bottom-0.405}] [expr {$region(7)-0.075}] [expr {$clamp_bottom-0.235}]
-set y_clamp_n [expr {$clamp_bottom-0.32}]
-at mcon $region(1) $y_clamp_n 0.085 0.085
-at metal1 $region(1) $y_clamp_n 0.16 0.16
-via12 $region(1) $y_clamp_n
+# Eight 5 um fingers across the strip on one diffusion, regions r0 to r8 from the bottom:
+# BL drains at r1 and r3, BLB drains at r5 and r7, VDD sources between and at both ends,
+# where the rails lie over them. The fingers meet in a poly bar at the left.
+set vdd_high [expr {$vdd_low + 8*0.44}]
+set clamp_x1 0.85
+set clamp_x2 5.85
+rect pdiff $clamp_x1 [expr {$vdd_low-0.145}] $clamp_x2 [expr {$vdd_high+0.145}]
+for {set k 0} {$k <= 8} {incr k} { set region($k) [expr {$vdd_low + 0.44*$k}] }
+for {set k 1} {$k <= 8} {incr k} {
+    set y [expr {$region($k) - 0.22}]
+    rect poly 0.5 [expr {$y-0.075}] [expr {$clamp_x2+0.13}] [expr {$y+0.075}]
+}
+rect poly 0.5 [expr {$region(0)+0.145}] 0.775 [expr {$region(8)-0.145}]
+for {set k 0} {$k <= 8} {incr k} {
+    set y $region($k)
+    if {$k % 2 == 0} {
+        # sources stop short of the BLB drains' join at the right edge
+        rect pdiffc 1.0 [expr {$y-0.085}] 5.55 [expr {$y+0.085}]
+        rect locali 0.92 [expr {$y-0.085}] 5.63 [expr {$y+0.085}]
+    } else {
+        rect pdiffc 0.91 [expr {$y-0.085}] 5.79 [expr {$y+0.085}]
+        rect locali 0.83 [expr {$y-0.085}] 5.87 [expr {$y+0.085}]
+    }
+}
+# sources: rails over the ends, a metal1 spine at the right for the rest
+foreach k {0 8} {
+    rect mcon 1.0 [expr {$region($k)-0.085}] 5.55 [expr {$region($k)+0.085}]
+}
+set x_spine 5.45
+rect metal1 [expr {$x_spine-0.115}] $vdd_low [expr {$x_spine+0.115}] $vdd_high
+foreach k {2 4 6} { at mcon $x_spine $region($k) 0.085 0.085 }
+# BL drains out to the left, BLB drains to the right
+rect locali 0.215 [expr {$region(1)-0.085}] 0.92 [expr {$region(1)+0.085}]
+rect locali 0.215 [expr {$region(3)-0.085}] 0.92 [expr {$region(3)+0.085}]
+rect locali 0.215 [expr {$region(1)-0.085}] 0.385 [expr {$region(3)+0.085}]
+at mcon $x_bl $region(2) 0.085 0.085
+via1 $x_bl $region(2)
+rect locali 5.8 [expr {$region(5)-0.085}] 5.985 [expr {$region(5)+0.085}]
+rect locali 5.8 [expr {$region(7)-0.085}] 5.985 [expr {$region(7)+0.085}]
+rect locali 5.815 [expr {$region(5)-0.085}] 5.985 [expr {$region(7)+0.085}]
+at mcon $x_blb $region(6) 0.085 0.085
+via1 $x_blb $region(6)
+# CLAMP_N on the bar
+set y_clamp_n $region(4)
+pcon 0.53 $y_clamp_n flat 0.165
+mcon_at 0.53 $y_clamp_n
+rect metal1 0.415 [expr {$y_clamp_n-0.145}] 0.96 [expr {$y_clamp_n+0.145}]
+via1 0.8 $y_clamp_n
+via2v 0.8 $y_clamp_n
 strap $y_clamp_n
-foreach k {0 2 4 6 8} {
-    rect metal1 [expr {$region($k)-0.115}] $clamp_rail [expr {$region($k)+0.115}] $clamp_bottom
-}
-set y_bar [expr {$clamp_top + 0.29}]
-foreach k {1 3 5 7} {
-    rect metal1 [expr {$region($k)-0.115}] $clamp_top [expr {$region($k)+0.115}] [expr {$y_bar+0.15}]
-}
-rect metal1 [expr {$region(1)-0.115}] [expr {$y_bar-0.15}] [expr {$region(3)+0.115}] [expr {$y_bar+0.15}]
-rect metal1 [expr {$region(5)-0.115}] [expr {$y_bar-0.15}] [expr {$region(7)+0.115}] [expr {$y_bar+0.15}]
-via1 $region(1) $y_bar
-via1 $region(7) $y_bar
-rect metal2 [expr {$x_bl-0.16}] [expr {$y_bar-0.16}] $region(1) [expr {$y_bar+0.16}]
-rect metal2 $region(7) [expr {$y_bar-0.16}] [expr {$x_blb+0.16}] [expr {$y_bar+0.16}]
 
-# PRECHARGE
-# Beside the clamp's end sources, which run up to them, with the drains down to the bars
-set pre_bottom [expr {$y_bar + 0.54}]
-set pl [mos XMP1 [expr {$region(0)+0.22}] $pre_bottom top]
-set pr [mos XMP2 [expr {$region(8)-0.22}] $pre_bottom top]
-foreach {m k d} [list $pl 0 right $pr 8 left] {
-    rect metal1 [expr {$region($k)-0.115}] $clamp_top [expr {$region($k)+0.115}] [dict get $m yt]
-    set dx [strip_x $m $d]
-    rect metal1 [expr {$dx-0.115}] $y_bar [expr {$dx+0.115}] [dict get $m yt]
-}
-set y_pre_n [dict get $pl gy]
-foreach m [list $pl $pr] { via12 [dict get $m x] $y_pre_n }
-strap $y_pre_n
 
-# WRITE DRIVER
-# Each stack is one two-finger diffusion: bitline, data gate, middle node, WREN gate, VSS.
-# The BLB stack is mirrored, so both data gates are contacted below and WREN above.
-set stack_bottom [expr {$driver_rail + 0.925}]
-set wl [mos XMN12 1.2 $stack_bottom top]
-set wr [mos XMN34 5.0 $stack_bottom top h]
-set stack_top [expr {$stack_bottom + 1}]
-set y_data [expr {$stack_bottom - 0.325}]          ;# via below the gate contact, clear of the strips
-set y_wren [expr {$stack_top + 0.335}]          ;# via above the gate contact, clear of the strips
-rect metal1 [expr {1.68-0.115}] $driver_rail [expr {1.68+0.115}] $stack_top
-rect metal1 [expr {4.52-0.115}] $driver_rail [expr {4.52+0.115}] $stack_top
-set y_bitline [expr {$stack_bottom + 0.5}]
-rect metal1 [expr {$x_bl-0.16}] [expr {$y_bitline-0.16}] [expr {0.72+0.115}] [expr {$y_bitline+0.16}]
-rect metal1 [expr {5.48-0.115}] [expr {$y_bitline-0.16}] [expr {$x_blb+0.16}] [expr {$y_bitline+0.16}]
-via1 $x_bl $y_bitline
-via1 $x_blb $y_bitline
-# Data from the flop: QB to the BL stack, Q to the BLB stack
-vwire metal2 $qb_x 13.0 $y_data
-vwire metal2 $q_x $y_q3 $y_data
-hwire metal2 0.96 $qb_x $y_data
-hwire metal2 $q_x 5.24 $y_data
-via1 0.96 $y_data
-via1 5.24 $y_data
-# WREN
-via12 1.44 $y_wren
-via12 4.76 $y_wren
+# UPPER ROW: WRITE DRIVER, PRECHARGE AND OUTPUT INVERTER
+# The write driver stacks and the precharge devices sit at the ends, under the bitlines.
+set p2 [expr {$vdd_high + 0.145 + 0.27}]
+set lev_pre [expr {$p2 + 0.84 + 0.32}]
+set lev_q [expr {$lev_pre + 0.34}]
+set lev_wren [expr {$lev_q + 0.34}]
+set n2_top [expr {$lev_wren + 0.275 + 1}]
+set vss_high [expr {$n2_top + 0.5}]
+set height $vss_high
+
+set pl [chain p 0.635 $p2 up {BL {XMP1 0.42 0.15} VDDa {XD11P 0.84 0.15} dqb}]
+set nl [chain n 0.155 $n2_top down {BL {XMN1 1 0.15} - {XMN2 1 0.15} VSSa {XD11N 0.42 0.15} dqb}]
+set x_right [expr {6.045 - 0.29*2 - 0.15*2 - 0.33}]
+set nr [chain n $x_right $n2_top down {VSSb {XMN4 1 0.15} - {XMN3 1 0.15} BLB}]
+set x_pright [expr {[gx $nr XMN4] - 0.075 - 0.29}]
+set pr [chain p $x_pright $p2 up {VDDb {XMP2 0.42 0.15} BLB}]
+
+# supplies
+foreach {c net} [list $nl VSSa $nr VSSb] { m1_to $c $net $vss_high }
+foreach {c net} [list $pl VDDa $pr VDDb] { m1_to $c $net $vdd_high }
+
+# dqb strap
+contact_m1 $nl dqb
+contact_m1 $pl dqb
+rect metal1 [expr {[cx $nl dqb]-0.115}] [cy1 $pl dqb] [expr {[cx $nl dqb]+0.115}] [cy2 $nl dqb]
+
+# bitlines
+foreach {c net x} [list $nl BL $x_bl $pl BL $x_bl $nr BLB $x_blb $pr BLB $x_blb] {
+    contact_m1 $c $net
+    set y [expr {([cy1 $c $net] + [cy2 $c $net])/2.0}]
+    rect metal1 [expr {min($x, [cx $c $net])-0.115}] [expr {$y-0.145}] [expr {max($x, [cx $c $net])+0.115}] [expr {$y+0.145}]
+    via1 $x $y
+}
+
+# gates
+set x [gx $nl XD11N]
+rect poly [expr {$x-0.075}] [dict get $pl XD11P y2] [expr {$x+0.075}] [dict get $nl XD11N y1]
+# its contact sits right of the line, clear of the precharge gate's
+set x_dq_pad [expr {$x + 0.2}]
+rect poly [expr {$x-0.075}] [expr {$lev_pre-0.165}] $x_dq_pad [expr {$lev_pre+0.165}]
+pcon $x_dq_pad $lev_pre
+gate_pad $nl XMN1 $lev_q
+gate_pad $nr XMN3 $lev_q
+gate_pad $nl XMN2 $lev_wren
+gate_pad $nr XMN4 $lev_wren
+gate_pad $pl XMP1 $lev_pre
+gate_pad $pr XMP2 $lev_pre
+
+# tracks: dqb to the BL stack, dq from its riser to the output inverter and the BLB stack
+track $lev_q [gx $nl XMN1] [cx $nl dqb]
+mcon_at [cx $nl dqb] $lev_q
+set x_dq2 3.0
+track $lev_q $x_dq2 [gx $nr XMN3]
+track $lev_pre $x_dq_pad $x_dq2
+vwire locali $x_dq2 $lev_pre $lev_q 0.085
+mcon_at $x_dq2 $lev_q
+via1 $x_dq2 $lev_q
+set y_dq_jog [expr {$region(7)}]
+vwire metal2 $x_dq_via $y_dq_via $y_dq_jog
+hwire metal2 $x_dq_via $x_dq2 $y_dq_jog
+vwire metal2 $x_dq2 $y_dq_jog $lev_q
+
+# n-well taps in the middle of the row
+ntap 2.2 4.5 $p2 [expr {$p2 + 0.45}]
+rect metal1 2.26 $vdd_high 4.44 [expr {$p2 + 0.36}]
+
+# PRE_N and WREN straps, from stacks at both ends
+foreach x [list [gx $pl XMP1] [gx $pr XMP2]] {
+    mcon_at $x $lev_pre
+    via1 $x $lev_pre
+    via2v $x $lev_pre
+}
+strap $lev_pre
+# WREN's strap lies over the driver diffusion, away from PRE_N's.
+set y_wren [expr {$lev_wren + 0.8}]
+foreach x [list [gx $nl XMN2] [gx $nr XMN4]] {
+    mcon_at $x $lev_wren
+    via1 $x $lev_wren
+    vwire metal2 $x $lev_wren $y_wren
+    via2v $x $y_wren
+}
 strap $y_wren
 
-# SUPPLY JOINS
-# The VSS rails meet on metal4 at the left edge and the VDD rails at the right, over the
-# bitlines, because every metal1 rail spans the strip.
-proc join_stack {x y xm4} {
-    via12 $x $y
-    hwire metal3 $x $xm4 $y 0.2
-    via3 $xm4 $y
+# RAILS, WELL AND SUPPLY JOINS
+rail $vdd_low
+rail $vdd_high
+rail $vss_high
+rect nwell 0 [expr {($n1 + 0.42 + $p1)/2.0}] $width [expr {$p2 + 0.84 + 0.4}]
+# The VSS rails meet on metal4.
+set x_vss 3.1
+foreach y [list $vss_low $vss_high] {
+    via1 $x_vss $y
+    via2v $x_vss $y
+    via3 $x_vss $y
+    at metal3 $x_vss $y 0.25 0.25
 }
-set vss_m4 0.3
-set vdd_m4 5.6
-join_stack 0.90 $row1 $vss_m4
-join_stack 1.60 $row3 $vss_m4
-join_stack 0.90 [expr {$driver_rail + 0.08}] $vss_m4
-rect metal4 [expr {$vss_m4-0.15}] $row1 [expr {$vss_m4+0.15}] $driver_rail
-join_stack 4.95 $row2 $vdd_m4
-join_stack 4.95 [expr {$clamp_rail - 0.1}] $vdd_m4
-rect metal4 [expr {$vdd_m4-0.15}] $row2 [expr {$vdd_m4+0.15}] $clamp_rail
+rect metal4 [expr {$x_vss-0.2}] $vss_low [expr {$x_vss+0.2}] $vss_high
 
 # BITLINES
 rect metal2 [expr {$x_bl-0.16}] 0 [expr {$x_bl+0.16}] $height
@@ -410,21 +441,25 @@ proc port_at {name layer x y} {
     label_at $name $layer $x $y
     port make
 }
-port_at VDD metal1 3.1 $row2
-port_at VSS metal1 3.1 $row1
-port_at CLK metal3 3.1 1.95
-port_at D metal1 [dict get $c3 left] 2.0
-port_at PRE_N metal3 3.1 $y_pre_n
+port_at VDD metal1 3.1 $vdd_low
+port_at VSS metal1 1.5 $vss_low
+port_at CLK metal3 3.1 $y_clk
+port_at D metal1 [cx $nflop D] [expr {($n1 + $p1)/2.0}]
+port_at PRE_N metal3 3.1 $lev_pre
 port_at CLAMP_N metal3 3.1 $y_clamp_n
 port_at WREN metal3 3.1 $y_wren
 port_at BL metal2 $x_bl [expr {$height/2.0}]
 port_at BLB metal2 $x_blb [expr {$height/2.0}]
+puts "column strip $width x [format %.3f $height] um"
 
 # OUTPUT
 select top cell
-puts "column strip $width x $height um, box [box values]"
 drc catchup
 puts "Magic DRC count (default style): [drc list count total]"
+foreach {why boxes} [drc listall why] {
+    puts "DRC: $why"
+    foreach b [lrange $boxes 0 3] { puts "    [lmap v $b {expr {$v*0.005}}]" }
+}
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
