@@ -27,7 +27,7 @@ proc via2v {x y} {
 
 proc strap {y} {
     global width
-    rect metal3 0 [expr {$y-0.19}] $width [expr {$y+0.19}]
+    rect metal3 0 [expr {$y-0.15}] $width [expr {$y+0.15}]
 }
 
 # mcon with its metal1 landing
@@ -41,15 +41,11 @@ proc track {y x1 x2} {
     hwire locali $x1 $x2 $y 0.085
 }
 
-# Poly contact with its li pad, long in x (flat) or in y
-proc pcon {x y {shape flat} {half 0.135}} {
+# Poly contact with its li pad, long in x
+proc pcon {x y {half 0.135}} {
     at polycont $x $y 0.085 0.085
     at poly $x $y $half 0.165
-    if {$shape eq "flat"} {
-        at locali $x $y 0.165 0.085
-    } else {
-        at locali $x $y 0.085 0.165
-    }
+    at locali $x $y 0.165 0.085
 }
 
 # DIFFUSION CHAINS
@@ -60,7 +56,6 @@ proc pcon {x y {shape flat} {half 0.135}} {
 # the gate's width from the middle of one neighbouring region to the middle of the next,
 # so a width step falls inside a contact. Up chains grow from y, down chains hang from it.
 proc chain {kind x0 y dir items} {
-    global chains
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
     set x $x0
@@ -111,9 +106,10 @@ proc chain {kind x0 y dir items} {
         lassign [lindex $spans $i] r1 r2
         set xc [expr {($r1+$r2)/2.0}]
         if {$dir eq "up"} { set c1 [expr {$y+0.06}]; set c2 [expr {$y+$w-0.06}] } else { set c1 [expr {$y-$w+0.06}]; set c2 [expr {$y-0.06}] }
-        # An n chain's supply contact stays at its edge by the rail, clear of gate contacts.
-        if {$kind eq "n" && [string match VSS* $net] && $c2 - $c1 > 0.3} {
-            if {$dir eq "up"} { set c2 [expr {$c1 + 0.3}] } else { set c1 [expr {$c2 - 0.3}] }
+        # An n chain's supply contact is a single one at its edge by the rail, clear of
+        # gate contacts.
+        if {$kind eq "n" && [string match VSS* $net]} {
+            if {$dir eq "up"} { set c2 [expr {$c1 + 0.17}] } else { set c1 [expr {$c2 - 0.17}] }
         }
         rect $cont [expr {$xc-0.085}] $c1 [expr {$xc+0.085}] $c2
         rect locali [expr {$xc-0.085}] [expr {$c1-0.08}] [expr {$xc+0.085}] [expr {$c2+0.08}]
@@ -145,7 +141,7 @@ proc m1_to {c net y} {
 }
 
 # Poly from a gate's diffusion edge to a contact at y
-proc gate_pad {c gate y {shape flat}} {
+proc gate_pad {c gate y} {
     set x [gx $c $gate]
     set l [dict get $c $gate l]
     set y1 [dict get $c $gate y1]
@@ -155,13 +151,7 @@ proc gate_pad {c gate y {shape flat}} {
     } else {
         rect poly [expr {$x-$l/2.0}] $y [expr {$x+$l/2.0}] $y1
     }
-      pcon $x $y $shape [expr {max(0.135, $l/2.0)}]
-}
-
-proc via1_at {x y} {
-    at metal1 $x $y 0.115 0.16
-    at metal2 $x $y 0.13 0.16
-    at via1 $x $y 0.075 0.075
+    pcon $x $y [expr {max(0.135, $l/2.0)}]
 }
 
 # RAILS
@@ -183,11 +173,13 @@ load ricbo_column
 
 # LOWER ROW: THE FLOP
 # The clock buffers, then one chain from D to dq through both latches. Straps join each
-# drain pair on metal1, and the gates take their nets from local interconnect tracks across
-# the gap, levels 0 (lowest) to 4. The transmission gates' n and p gates are driven by
-# opposite clocks, so ck takes levels 1 and 3 with ckb between them.
+# drain pair on metal1, and the gates take their nets from local interconnect tracks. The
+# transmission gates' n and p gates take opposite clocks, so ckb and the inverter inputs
+# run on three levels in the gap, and ck runs below the n diffusion and above the p
+# diffusion, apart from ckb.
 set vss_low 0.0
-set n1 0.5
+set ck_low 0.525
+set n1 [expr {$ck_low + 0.275}]
 set x_clock 0.18
 set x_chain [expr {$x_clock + 1.17 + 0.27}]
 set flop_n {D {XD3N 0.42 0.15} m {XD6N 0.42 0.15} mf {XD5N 0.42 0.3} VSS1! {XD4N 0.42 0.15} mb!
@@ -196,89 +188,106 @@ set flop_p {D {XD3P 0.42 0.15} m {XD6P 0.42 0.15} mf {XD5P 0.42 0.3} VDD1 {XD4P 
     {XD7P 0.42 0.15} s {XD10P 0.42 0.15} sf {XD9P 0.42 0.3} VDD2 {XD8P 0.84 0.15} dq}
 set nclock [chain n $x_clock $n1 up {ckb {XD1N 0.42 0.15} VSS0 {XD2N 0.42 0.15} ck}]
 set nflop [chain n $x_chain $n1 up $flop_n]
-set level(0) [expr {$n1 + 0.42 + 0.275}]
-set level(1) [expr {$level(0) + 0.34}]
-set level(2) [expr {$level(1) + 0.54}]
-set level(3) [expr {$level(2) + 0.54}]
-set level(4) [expr {$level(3) + 0.34}]
-set p1 [expr {$level(4) + 0.32}]
+set level(a) [expr {$n1 + 0.42 + 0.275}]
+set level(b) [expr {$level(a) + 0.34}]
+set level(c) [expr {$level(b) + 0.34}]
+set p1 [expr {$level(c) + 0.32}]
 set pclock [chain p $x_clock $p1 up {ckb {XD1P 0.84 0.15} VDD0 {XD2P 0.84 0.15} ck}]
 set pflop [chain p $x_chain $p1 up $flop_p]
-set vdd_low [expr {$p1 + 0.84 + 0.27 + 0.145}]
+set ck_high [expr {$p1 + 0.84 + 0.32}]
+set vdd_low [expr {$ck_high + 0.115 + 0.14 + 0.24}]
 
-# supplies: VSS on metal1, VDD on li into the clamp's bottom source under the rail
+# supplies: VSS on metal1; VDD on li into the clamp's bottom source under the rail, or on
+# metal1 where ck's upper track passes
 m1_to $nclock VSS0 $vss_low
 m1_to $nflop VSS1 $vss_low
 m1_to $nflop VSS2 $vss_low
-foreach {c net} [list $pclock VDD0 $pflop VDD1 $pflop VDD2] {
+m1_to $pflop VDD1 $vdd_low
+foreach {c net} [list $pclock VDD0 $pflop VDD2] {
     set x [cx $c $net]
     rect locali [expr {$x-0.085}] [cy1 $c $net] [expr {$x+0.085}] $vdd_low
     rect locali [expr {$x-0.085}] [expr {$vdd_low-0.085}] 1.0 [expr {$vdd_low+0.085}]
 }
 
-# drain straps
-foreach {nc pc nets} [list $nclock $pclock {ckb ck} $nflop $pflop {D m mf mb s sf dq}] {
+# drain straps, ck's reaching both of its tracks
+foreach {nc pc nets} [list $nclock $pclock {ckb ck} $nflop $pflop {D m mf mb s sf}] {
     foreach net $nets {
         contact_m1 $nc $net
         contact_m1 $pc $net
         rect metal1 [expr {[cx $nc $net]-0.115}] [cy1 $nc $net] [expr {[cx $nc $net]+0.115}] [cy2 $pc $net]
     }
 }
+set x_ck [cx $nclock ck]
+rect metal1 [expr {$x_ck-0.115}] [expr {$ck_low-0.115}] [expr {$x_ck+0.115}] [expr {$ck_high+0.115}]
 
 # inverter gates share one poly line
-foreach {nc pc gn gp k} [list $nclock $pclock XD1N XD1P 1 $nclock $pclock XD2N XD2P 2 \
-        $nflop $pflop XD5N XD5P 0 $nflop $pflop XD4N XD4P 4 $nflop $pflop XD9N XD9P 1 \
-        $nflop $pflop XD8N XD8P 0] {
+foreach {nc pc gn gp k} [list $nclock $pclock XD1N XD1P a $nclock $pclock XD2N XD2P c \
+        $nflop $pflop XD5N XD5P a $nflop $pflop XD4N XD4P c $nflop $pflop XD9N XD9P c \
+        $nflop $pflop XD8N XD8P a] {
     set x [gx $nc $gn]
     set l [dict get $nc $gn l]
     rect poly [expr {$x-$l/2.0}] [dict get $nc $gn y2] [expr {$x+$l/2.0}] [dict get $pc $gp y1]
-    pcon $x $level($k) flat [expr {max(0.135, $l/2.0)}]
+    pcon $x $level($k) [expr {max(0.135, $l/2.0)}]
 }
 
-# transmission gates, and ckb's neighbouring pads joined in poly
-foreach {c gate k} [list $nflop XD3N 2 $pflop XD3P 3 $nflop XD6N 1 $pflop XD6P 2 \
-        $nflop XD7N 1 $pflop XD7P 2 $nflop XD10N 2 $pflop XD10P 3] {
-    gate_pad $c $gate $level($k)
+# transmission gates: ck outside the diffusions, ckb's neighbouring pads joined in poly
+foreach {c gate y} [list $nflop XD3N $level(b) $pflop XD3P $ck_high $nflop XD6N $ck_low \
+        $pflop XD6P $level(b) $nflop XD7N $ck_low $pflop XD7P $level(b) $nflop XD10N $level(b) \
+        $pflop XD10P $ck_high] {
+    gate_pad $c $gate $y
 }
 foreach {a b} {XD3N XD6N XD7N XD10N} {
-    rect poly [gx $nflop $a] [expr {$level(2)-0.165}] [gx $nflop $b] [expr {$level(2)+0.165}]
+    rect poly [gx $nflop $a] [expr {$level(b)-0.165}] [gx $nflop $b] [expr {$level(b)+0.165}]
 }
 
 # tracks
 set x_clk_via [expr {[cx $nclock VSS0] + 0.035}]
-track $level(1) [gx $nclock XD1N] $x_clk_via
-track $level(1) [cx $nclock ck] [gx $nflop XD7N]
-mcon_at [cx $nclock ck] $level(1)
-track $level(3) [cx $nclock ck] [gx $pflop XD10P]
-mcon_at [cx $nclock ck] $level(3)
-track $level(2) [cx $nclock ckb] [gx $nflop XD10N]
-mcon_at [cx $nclock ckb] $level(2)
-track $level(4) [cx $nflop m] [gx $nflop XD4N]
-mcon_at [cx $nflop m] $level(4)
-track $level(0) [gx $nflop XD5N] [cx $nflop mb]
-mcon_at [cx $nflop mb] $level(0)
-track $level(0) [cx $nflop s] [gx $nflop XD8N]
-mcon_at [cx $nflop s] $level(0)
-track $level(1) [gx $nflop XD9N] [cx $nflop dq]
-mcon_at [cx $nflop dq] $level(1)
+track $level(a) [gx $nclock XD1N] $x_clk_via
+track $ck_low $x_ck [gx $nflop XD7N]
+track $ck_high $x_ck [gx $pflop XD10P]
+foreach y [list $ck_low $ck_high] { at mcon $x_ck $y 0.085 0.085 }
+at metal1 $x_ck $ck_high 0.145 0.115
+at metal1 $x_ck $ck_low 0.145 0.115
+track $level(b) [cx $nclock ckb] [gx $nflop XD10N]
+mcon_at [cx $nclock ckb] $level(b)
+# XD2's contact sits a level up, clear of XD1's next to it
+track $level(c) [cx $nclock ckb] [gx $nclock XD2N]
+vwire locali [cx $nclock ckb] $level(b) $level(c) 0.085
+track $level(c) [cx $nflop m] [gx $nflop XD4N]
+mcon_at [cx $nflop m] $level(c)
+track $level(a) [gx $nflop XD5N] [cx $nflop mb]
+mcon_at [cx $nflop mb] $level(a)
+track $level(a) [cx $nflop s] [gx $nflop XD8N]
+mcon_at [cx $nflop s] $level(a)
+# dq's contacts lie under BLB, so its strap runs further in, at x_dq_strap
+set x_dq_strap 5.3
+track $level(c) [gx $nflop XD9N] $x_dq_strap
+mcon_at $x_dq_strap $level(c)
 
 # CLK from its strap, the via narrow in x to clear BL and the ck strap
-mcon_at $x_clk_via $level(1)
-at metal1 $x_clk_via $level(1) 0.13 0.16
-at metal2 $x_clk_via $level(1) 0.13 0.16
-at via1 $x_clk_via $level(1) 0.13 0.13
-via2v $x_clk_via $level(1)
-strap $level(1)
-set y_clk $level(1)
+mcon_at $x_clk_via $level(a)
+at metal1 $x_clk_via $level(a) 0.13 0.16
+at metal2 $x_clk_via $level(a) 0.13 0.16
+at via1 $x_clk_via $level(a) 0.13 0.13
+set y_clk $level(a)
+via2v $x_clk_via $y_clk
+strap $y_clk
 
 rail $vss_low
 tap p 0.3 [expr {$width-0.3}] $vss_low
 
-# dq leaves on metal2 beside BLB: a metal1 jog off its strap at the p contact
+# dq: jogs off both contacts to its strap, and out on metal2 from a via beside it
 set x_dq [cx $pflop dq]
-set x_dq_via 5.4
+contact_m1 $nflop dq
+contact_m1 $pflop dq
+set y_dq_low [expr {$n1 + 0.42 + 0.17}]
+rect metal1 [expr {$x_dq_strap-0.115}] [expr {$y_dq_low-0.16}] [expr {$x_dq+0.115}] [expr {$y_dq_low+0.16}]
+rect metal1 [expr {$x_dq-0.115}] [cy2 $nflop dq] [expr {$x_dq+0.115}] $y_dq_low
+set x_dq_via 5.1
+set x_dq_riser 4.3
 set y_dq_via [expr {([cy1 $pflop dq] + [cy2 $pflop dq])/2.0}]
 rect metal1 $x_dq_via [expr {$y_dq_via-0.16}] $x_dq [expr {$y_dq_via+0.16}]
+rect metal1 [expr {$x_dq_strap-0.115}] $y_dq_low [expr {$x_dq_strap+0.115}] $y_dq_via
 via1 $x_dq_via $y_dq_via
 
 # CLAMP
@@ -326,13 +335,12 @@ at mcon $x_blb $region(6) 0.085 0.085
 via1 $x_blb $region(6)
 # CLAMP_N on the bar
 set y_clamp_n $region(4)
-pcon 0.53 $y_clamp_n flat 0.165
+pcon 0.53 $y_clamp_n 0.165
 mcon_at 0.53 $y_clamp_n
 rect metal1 0.415 [expr {$y_clamp_n-0.145}] 0.96 [expr {$y_clamp_n+0.145}]
 via1 0.8 $y_clamp_n
 via2v 0.8 $y_clamp_n
 strap $y_clamp_n
-
 
 # UPPER ROW: WRITE DRIVER, PRECHARGE AND OUTPUT INVERTER
 # The write driver stacks and the precharge devices sit at the ends, under the bitlines.
@@ -371,10 +379,10 @@ foreach {c net x} [list $nl BL $x_bl $pl BL $x_bl $nr BLB $x_blb $pr BLB $x_blb]
 # gates
 set x [gx $nl XD11N]
 rect poly [expr {$x-0.075}] [dict get $pl XD11P y2] [expr {$x+0.075}] [dict get $nl XD11N y1]
-# its contact sits right of the line, clear of the precharge gate's
-set x_dq_pad [expr {$x + 0.2}]
-rect poly [expr {$x-0.075}] [expr {$lev_pre-0.165}] $x_dq_pad [expr {$lev_pre+0.165}]
-pcon $x_dq_pad $lev_pre
+# its contact sits right of the line, past dqb's track on the same level
+set x_dq_pad [expr {$x + 0.64}]
+rect poly [expr {$x-0.075}] [expr {$lev_q-0.075}] $x_dq_pad [expr {$lev_q+0.075}]
+pcon $x_dq_pad $lev_q
 gate_pad $nl XMN1 $lev_q
 gate_pad $nr XMN3 $lev_q
 gate_pad $nl XMN2 $lev_wren
@@ -385,28 +393,24 @@ gate_pad $pr XMP2 $lev_pre
 # tracks: dqb to the BL stack, dq from its riser to the output inverter and the BLB stack
 track $lev_q [gx $nl XMN1] [cx $nl dqb]
 mcon_at [cx $nl dqb] $lev_q
-set x_dq2 3.0
-track $lev_q $x_dq2 [gx $nr XMN3]
-track $lev_pre $x_dq_pad $x_dq2
-vwire locali $x_dq2 $lev_pre $lev_q 0.085
-mcon_at $x_dq2 $lev_q
-via1 $x_dq2 $lev_q
-set y_dq_jog [expr {$region(7)}]
-vwire metal2 $x_dq_via $y_dq_via $y_dq_jog
-hwire metal2 $x_dq_via $x_dq2 $y_dq_jog
-vwire metal2 $x_dq2 $y_dq_jog $lev_q
+track $lev_q $x_dq_pad [gx $nr XMN3]
+mcon_at $x_dq_riser $lev_q
+via1 $x_dq_riser $lev_q
+hwire metal2 $x_dq_via $x_dq_riser $y_dq_via
+vwire metal2 $x_dq_riser $y_dq_via $lev_q
 
 # n-well taps in the middle of the row
 ntap 2.2 4.5 $p2 [expr {$p2 + 0.45}]
 rect metal1 2.26 $vdd_high 4.44 [expr {$p2 + 0.36}]
 
 # PRE_N and WREN straps, from stacks at both ends
+set y_pre $lev_pre
 foreach x [list [gx $pl XMP1] [gx $pr XMP2]] {
     mcon_at $x $lev_pre
     via1 $x $lev_pre
     via2v $x $lev_pre
 }
-strap $lev_pre
+strap $y_pre
 # WREN's strap lies over the driver diffusion, away from PRE_N's.
 set y_wren [expr {$lev_wren + 0.8}]
 foreach x [list [gx $nl XMN2] [gx $nr XMN4]] {
@@ -422,15 +426,10 @@ rail $vdd_low
 rail $vdd_high
 rail $vss_high
 rect nwell 0 [expr {($n1 + 0.42 + $p1)/2.0}] $width [expr {$p2 + 0.84 + 0.4}]
-# The VSS rails meet on metal4.
+# The VSS rails meet on metal2.
 set x_vss 3.1
-foreach y [list $vss_low $vss_high] {
-    via1 $x_vss $y
-    via2v $x_vss $y
-    via3 $x_vss $y
-    at metal3 $x_vss $y 0.25 0.25
-}
-rect metal4 [expr {$x_vss-0.2}] $vss_low [expr {$x_vss+0.2}] $vss_high
+foreach y [list $vss_low $vss_high] { via1 $x_vss $y }
+vwire metal2 $x_vss $vss_low $vss_high
 
 # BITLINES
 rect metal2 [expr {$x_bl-0.16}] 0 [expr {$x_bl+0.16}] $height
@@ -445,7 +444,7 @@ port_at VDD metal1 3.1 $vdd_low
 port_at VSS metal1 1.5 $vss_low
 port_at CLK metal3 3.1 $y_clk
 port_at D metal1 [cx $nflop D] [expr {($n1 + $p1)/2.0}]
-port_at PRE_N metal3 3.1 $lev_pre
+port_at PRE_N metal3 3.1 $y_pre
 port_at CLAMP_N metal3 3.1 $y_clamp_n
 port_at WREN metal3 3.1 $y_wren
 port_at BL metal2 $x_bl [expr {$height/2.0}]
