@@ -41,7 +41,7 @@ XMP2 BLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * TEST CLAMP
 * Static during a test read, so its width costs no charge in normal cycles. Eight 5 um
 * fingers on one diffusion, four a bitline, drains and VDD sources alternating.
-XMP4A BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29   $ 20 um a bitline, 2.5x the old 8 um: 27.6 mV droop with 16 um on the schematic, 30 allowed
+XMP4A BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29   $ 20 um a bitline, 2.5x the old 8 um: 22.0 mV droop at fast_n_slow_p extracted, 30 allowed; 16 um gave 27.6 on the schematic
 XMP4B BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 XMP4C BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XMP4D BL CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
