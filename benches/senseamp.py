@@ -32,14 +32,23 @@ MAX_SLOTS = 5
 SBL_LOAD_FF = 0.1                        # added to SBL in the schematic's sensitivity run
 
 # FIRINGS
-# The measured firing gets a longer comb than the conditioning one. Near its switching
-# point the latch holds both sense nodes together for a while and then regenerates slowly:
-# at ss a latch a few mV from it was only 32 mV apart 1.5 ns after SAE, growing with a time
-# constant of about 0.6 ns (tt: 0.13 mV away, 0.5 V apart 0.7 ns after SAE). The decision
-# therefore waits 6.5 ns.
+# The measured firing gets a longer span than the conditioning one. Near its switching
+# point the latch regenerates fast only for a short while after SAE: at ss two latches
+# 0.045 mV either side of it changed sign up to 0.15 ns after SAE, and their local time
+# constant passed 100 ps at 0.3 ns. From there it grew slowly, with a local time constant
+# of at least 214 ps at ss (134 ps at 0.3 ns), and they were 1.4 V apart about 4 ns after
+# SAE. The decision therefore waits 6.5 ns.
+# The 5 ps comb covers the fast phase with twice that span. After it a coarser comb gives
+# steps of SLOW_STEP_PS, and every step there is checked against the local time constant
+# of each latch that is still regenerating, from the run's own time points.
 CONDITION_WINDOW_NS = offset.WINDOW_NS
-WINDOW_NS = (-0.1, 6.6)
-FIRING_NS = (-0.05, 6.55)
+WINDOW_NS = (-0.1, 0.6)                  # 5 ps comb about SAE
+FIRING_NS = (-0.05, 0.55)                # checked at 5 ps
+SLOW_WINDOW_NS = (0.6, 6.6)
+SLOW_NS = (0.55, 6.55)                   # checked at SLOW_STEP_PS and against the local time constant
+SLOW_STEP_PS = 50.0
+GROWTH_LIMIT = math.exp(0.5)             # one step at most half the local time constant
+GROWTH_FLOOR_V = 1e-4                    # below this a latch difference is not followed
 DECISION_NS = 6.5
 RESOLVE_LEVEL = 0.9                      # of VDD, for the resolve time
 
@@ -152,6 +161,35 @@ def sources(vdd, read, sae):
     return "\n".join(lines)
 
 
+def comb(fast, slow, scale):
+    """One PWL source with corners every deck.TOOTH_PER_STEP fine steps over the fast windows
+    and every TOOTH_PER_STEP slow steps over the slow ones."""
+    corners = set(deck.teeth(fast, deck.SENSE_STEP_PS, scale)) | set(deck.teeth(slow, SLOW_STEP_PS, scale))
+    return "\n".join(deck.comb_source("COMB", sorted(corners)))
+
+
+def fastest_growth(time, apart, start, stop, vdd):
+    """Largest growth of any latch difference over one time step between start and stop
+    (s), with the step and the instant where it happened. Only latches still regenerating
+    count: both ends of the step under 0.9 VDD in magnitude and the larger over
+    GROWTH_FLOOR_V. A step across a change of sign counts as unbounded."""
+    worst = (1.0, 0.0, 0.0)
+    inside = np.nonzero((time[1:] > start) & (time[:-1] < stop))[0]
+    if not len(inside):
+        raise waveform.MeasureError("no time step between %.3f and %.3f ns" % (start * 1e9, stop * 1e9))
+    before, after = apart[inside], apart[inside + 1]
+    live = ((np.abs(before) < 0.9 * vdd) & (np.abs(after) < 0.9 * vdd)
+            & (np.maximum(np.abs(before), np.abs(after)) > GROWTH_FLOOR_V))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        growth = np.where(before * after > 0, np.abs(after) / np.abs(before), np.inf)
+    growth = np.where(live, growth, 1.0)
+    row, column = np.unravel_index(np.argmax(growth), growth.shape)
+    if growth[row, column] > worst[0]:
+        k = inside[row]
+        worst = (float(growth[row, column]), float(time[k + 1] - time[k]), float(time[k]))
+    return worst
+
+
 def recorded():
     return "v(sae0) " + " ".join("v(bl%d) v(blb%d) v(xsa%d.sbl) v(xsa%d.sblb)" % ((n,) * 4) for n in range(AMPLIFIERS))
 
@@ -169,11 +207,12 @@ def search_deck(environment, read, sae, scale, amplifier=None):
                           offset.read_path(offset.CONTROL.read_text()), offset.BITLINE])
     windows = [(sae * 1e9 + CONDITION_WINDOW_NS[0], sae * 1e9 + CONDITION_WINDOW_NS[1]),
                ((offset.PERIOD + sae) * 1e9 + WINDOW_NS[0], (offset.PERIOD + sae) * 1e9 + WINDOW_NS[1])]
+    slow = [((offset.PERIOD + sae) * 1e9 + SLOW_WINDOW_NS[0], (offset.PERIOD + sae) * 1e9 + SLOW_WINDOW_NS[1])]
     return "\n".join([
         head,
         sources(vdd, read, sae),
         "\n".join(offset.group(0, range(AMPLIFIERS), own_sources=True)),
-        offset.comb(windows, scale),
+        comb(windows, slow, scale),
         "\n".join(".ic v(xsa%d.hold)=0" % n for n in range(AMPLIFIERS)),
         ".control",
         "set num_threads=1",
@@ -185,7 +224,7 @@ def search_deck(environment, read, sae, scale, amplifier=None):
 
 
 def slot_lines(read, sae, points_mv, table, scale):
-    stop = offset.PERIOD + sae + WINDOW_NS[1] * 1e-9
+    stop = offset.PERIOD + sae + SLOW_WINDOW_NS[1] * 1e-9
     return offset.alter_lines(read, sae, points_mv) + [
         "tran %g %g 0 %g" % (offset.GRID, stop, offset.LOOSE_STEP * scale),
         "wrdata %s %s" % (table, recorded()),
@@ -194,9 +233,10 @@ def slot_lines(read, sae, points_mv, table, scale):
 
 def firing(time, table, vdd, scale):
     """One slot's record: SAE's rise in the measured read (s), BL - BLB at it (mV) and
-    SBL - SBLB at the decision instant (V) for each amplifier, and the longest step over
-    either firing (ps). The slot must start idle, SAE must rise once in each read, and both
-    firings must have had the fine step."""
+    SBL - SBLB at the decision instant (V) for each amplifier, and its steps: the longest
+    over either fast phase (ps), the longest over the slow phase (ps) and the largest
+    growth of a latch difference in one step of the slow phase. The slot must start idle,
+    SAE must rise once in each read, and every step must have kept its bound."""
     sae = table[:, 0]
     nodes = table[:, 1:]
     if nodes.shape[1] != 4 * AMPLIFIERS:
@@ -215,9 +255,21 @@ def firing(time, table, vdd, scale):
                   deck.longest_step_ps(time, [rises[1] * 1e9], FIRING_NS))
     if longest > deck.SENSE_STEP_PS * scale * 1.001:
         raise waveform.MeasureError("a firing had a %.2f ps step, against %g ps" % (longest, deck.SENSE_STEP_PS * scale))
+    slow = deck.longest_step_ps(time, [rises[1] * 1e9], SLOW_NS)
+    if slow > SLOW_STEP_PS * scale * 1.001:
+        raise waveform.MeasureError("the slow phase had a %.2f ps step, against %g ps" % (slow, SLOW_STEP_PS * scale))
+    growth, step, at = fastest_growth(time, nodes[:, 2::4] - nodes[:, 3::4], rises[1] + SLOW_NS[0] * 1e-9,
+                                      rises[1] + SLOW_NS[1] * 1e-9, vdd)
+    if growth > GROWTH_LIMIT:
+        raise waveform.MeasureError("a latch difference grew %.3g times in the %.2f ps step %.1f ps after SAE, "
+                                    "a step over half its time constant" % (growth, step * 1e12, (at - rises[1]) * 1e12))
     at_sae = waveform.sample(time, nodes[:, 0::4] - nodes[:, 1::4], rises[1])[0] * 1e3
     levels = waveform.sample(time, nodes[:, 2::4] - nodes[:, 3::4], decision)[0]
-    return rises[1], at_sae, levels, longest
+    return rises[1], at_sae, levels, (longest, slow, growth)
+
+
+def worst(first, second):
+    return tuple(max(a, b) for a, b in zip(first, second))
 
 
 def estimate(time, apart, start, low, high):
@@ -264,14 +316,14 @@ def run_slot(session, folder, name, read, sae, points_mv, vdd, scale):
 
 
 def search(session, folder, name, read, sae, vdd, scale):
-    """Switching-point bracket (mV of BL - BLB at SAE), slots used and longest firing step."""
+    """Switching-point bracket (mV of BL - BLB at SAE), slots used and the slots' worst steps."""
     known = (-SEARCH_MV, SEARCH_MV)
     points = differentials(*known)
-    longest = 0.0
+    steps = (0.0, 0.0, 1.0)
     for slot in range(MAX_SLOTS):
         time, columns = run_slot(session, folder, "%s_slot%d" % (name, slot), read, sae, points, vdd, scale)
         rise, splits, levels, step = firing(time, columns, vdd, scale)
-        longest = max(longest, step)
+        steps = worst(steps, step)
         check_decisions(levels, vdd)
         if slot > 0 and len(set(np.sign(levels))) == 1:
             # The guard pair missed: keep the side of the bracket that holds the switch
@@ -284,7 +336,7 @@ def search(session, folder, name, read, sae, vdd, scale):
                                         % (splits[k], splits[k + 1]))
         bracket = (float(splits[k]), float(splits[k + 1]))
         if bracket[1] - bracket[0] <= BRACKET_MV:
-            return bracket, slot + 1, longest
+            return bracket, slot + 1, steps
         known = (points[k], points[k + 1])
         apart = columns[:, 1:][:, [4 * k + 2, 4 * k + 6]] - columns[:, 1:][:, [4 * k + 3, 4 * k + 7]]
         point = estimate(time, apart, rise, *bracket)
@@ -326,8 +378,8 @@ def main(argv=None):
     # EXTRACTED AMPLIFIER
     sae = offset.sae_instant(environment, READ, folder)
     with spice.Session(search_deck(environment, READ, sae, args.scale), folder, "senseamp_extracted") as session:
-        bracket, slots, longest = search(session, folder, "extracted", READ, sae, vdd, args.scale)
-        resolve, step = resolve_ps(session, folder, READ, sae, vdd, args.scale)
+        bracket, slots, steps = search(session, folder, "extracted", READ, sae, vdd, args.scale)
+        resolve, resolve_steps = resolve_ps(session, folder, READ, sae, vdd, args.scale)
 
     # SCHEMATIC WITH A LOAD ON SBL
     # The extracted netlist has no gradient term, so this gives the offset per unit of
@@ -336,7 +388,7 @@ def main(argv=None):
     loaded.write_text(with_sbl_load(offset.SENSEAMP.read_text()))
     deck_text = search_deck(environment, READ, sae, args.scale, amplifier=loaded)
     with spice.Session(deck_text, folder, "senseamp_schematic") as session:
-        loaded_bracket, loaded_slots, loaded_longest = search(session, folder, "schematic", READ, sae, vdd, args.scale)
+        loaded_bracket, loaded_slots, loaded_steps = search(session, folder, "schematic", READ, sae, vdd, args.scale)
 
     # FIGURES
     figures = {
@@ -351,7 +403,9 @@ def main(argv=None):
         "sbl_load_bracket_mv": loaded_bracket[1] - loaded_bracket[0],
         "resolve_ps": resolve,
         "sae_ns": sae * 1e9,
-        "firing_step_ps": max(longest, step, loaded_longest),
+        "firing_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[0],
+        "slow_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[1],
+        "slow_growth": worst(worst(steps, resolve_steps), loaded_steps)[2],
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -103,7 +103,8 @@ proc stack {x y} {
 
 # The rest of the crossings leaves SBL the heavier node: extraction gave 8.540 fF on SBL
 # against 8.491 fF on SBLB. SBLB's two tracks are therefore drawn wider on the side of their
-# shields, which brought them to 8.543 and 8.542 fF.
+# shields, which brought them to 8.543 and 8.542 fF, and to 8.398 and 8.397 fF once the
+# bitlines ended at the isolation pair.
 proc widen {x1 x2 y extra} {
     rect metal2 [expr {$x1-0.16}] $y [expr {$x2+0.16}] [expr {$y+0.16+$extra}]
 }
@@ -253,16 +254,16 @@ rect nwell 0 [expr {$y_vdd_cb - 2.5}] $width [expr {$y_vdd_cb + 2.5}]
 rect nwell 0 [expr {$y_vdd_af - 2.5}] $width [expr {$y_vdd_af + 2.5}]
 rect nwell 0 [expr {$y_pgate - 0.25}] $width [expr {$y_vdd_top + 0.4}]
 
-# Bitlines through the whole height
-rect metal2 [expr {$x_bl-0.16}] 0 [expr {$x_bl+0.16}] $height
-rect metal2 [expr {$x_blb-0.16}] 0 [expr {$x_blb+0.16}] $height
+# Bitlines from the column strip above, ending at the isolation pair
+set y_mid_p [expr {$yt_p - 0.42}]
+rect metal2 [expr {$x_bl-0.16}] [expr {$y_mid_p-0.16}] [expr {$x_bl+0.16}] $height
+rect metal2 [expr {$x_blb-0.16}] [expr {$y_mid_p-0.16}] [expr {$x_blb+0.16}] $height
 
 # ISOLATION AND LATCH PMOS
 set pil [mos XMPIL 0.95 $yt_p bottom]
 set pl [mos XMPL 2.2 $yt_p bottom]
 set pr [mos XMPR [expr {$width-2.2}] $yt_p bottom]
 set pir [mos XMPIR [expr {$width-0.95}] $yt_p bottom]
-set y_mid_p [expr {$yt_p - 0.42}]
 
 # Bitlines in, sense nodes out to their trunks
 rect metal1 [expr {$x_bl-0.16}] [expr {$y_mid_p-0.16}] [strip_x $pil left] [expr {$y_mid_p+0.16}]
@@ -534,8 +535,8 @@ label_at VSS metal1 0.2 $y_vss_qp
 label_at FIRE metal3 0.2 $y_fire
 label_at GATE_B metal3 0.2 $y_gate_b
 label_at ISOLATE metal3 0.2 $y_isolate
-label_at BL metal2 $x_bl [expr {$height/2.0}]
-label_at BLB metal2 $x_blb [expr {$height/2.0}]
+label_at BL metal2 $x_bl [expr {$height-0.3}]
+label_at BLB metal2 $x_blb [expr {$height-0.3}]
 label_at Q metal2 [expr {($jx_q + 3.8)/2.0}] $y_q
 set n 0
 foreach name {VDD VSS FIRE GATE_B ISOLATE BL BLB Q} {

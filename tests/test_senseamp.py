@@ -158,12 +158,44 @@ def test_firing_reads_splits_levels_and_steps():
         sblb = np.where(after, vdd / 2 - sign * vdd / 2, vdd)
         table += [bl, blb, sbl, sblb]
     table = np.column_stack(table)
-    rise, splits, levels, longest = senseamp.firing(time, table, vdd, 1.0)
+    rise, splits, levels, (longest, slow, growth) = senseamp.firing(time, table, vdd, 1.0)
     assert rise == pytest.approx(rises[1], abs=5e-12)
     assert np.allclose(splits, 0.0)
     assert np.allclose(np.sign(levels), [1 if n % 2 else -1 for n in range(senseamp.AMPLIFIERS)])
     assert longest <= 4.001
+    assert slow <= 4.001
+    assert growth == 1.0
 
     coarse = table[::2]
     with pytest.raises(waveform.MeasureError, match="step"):
         senseamp.firing(time[::2], coarse, vdd, 1.0)
+
+
+def test_growth_is_measured_per_step_on_undecided_latches():
+    vdd = 1.8
+    time = np.arange(0, 2e-9, 50e-12)
+    slow = 1e-3 * np.exp(time / 500e-12)
+    fast = 1e-3 * np.exp(time / 50e-12)
+    apart = np.column_stack([slow, np.minimum(fast, vdd)])
+    growth, step, at = senseamp.fastest_growth(time, apart, 0.0, 0.4e-9, vdd)
+    assert growth == pytest.approx(np.e, rel=1e-6)
+    assert step == pytest.approx(50e-12)
+    growth, _, _ = senseamp.fastest_growth(time, apart[:, :1], 0.0, 2e-9, vdd)
+    assert growth == pytest.approx(np.exp(0.1), rel=1e-6)
+
+
+def test_a_change_of_sign_in_one_step_is_unbounded():
+    time = np.array([0.0, 10e-12, 20e-12])
+    apart = np.array([[2e-3], [-3e-3], [-4e-3]])
+    growth, _, at = senseamp.fastest_growth(time, apart, 0.0, 20e-12, 1.8)
+    assert growth == np.inf
+    assert at == 0.0
+
+
+def test_comb_has_fine_and_slow_teeth():
+    lines = senseamp.comb([(0.0, 0.096)], [(0.096, 1.0)], 1.0)
+    corners = [float(value[:-1]) for line in lines.splitlines() if line.startswith("+ ")
+               for value in line[2:].split()[0::2] if value.endswith("n")]
+    gaps = np.diff(corners)
+    assert gaps.min() == pytest.approx(senseamp.deck.TOOTH_PER_STEP * senseamp.deck.SENSE_STEP_PS * 1e-3, abs=1e-5)
+    assert gaps.max() == pytest.approx(senseamp.deck.TOOTH_PER_STEP * senseamp.SLOW_STEP_PS * 1e-3, abs=1e-5)
