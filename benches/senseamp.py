@@ -33,20 +33,25 @@ SBL_LOAD_FF = 0.1                        # added to SBL in the schematic's sensi
 
 # FIRINGS
 # The measured firing gets a longer span than the conditioning one. Near its switching
-# point the latch regenerates fast only for a short while after SAE: at ss two latches
-# 0.045 mV either side of it changed sign up to 0.15 ns after SAE, and their local time
-# constant passed 100 ps at 0.3 ns. From there it grew slowly, with a local time constant
-# of at least 214 ps at ss (134 ps at 0.3 ns), and they were 1.4 V apart about 4 ns after
-# SAE. The decision therefore waits 6.5 ns.
-# The 5 ps comb covers the fast phase with twice that span. After it a coarser comb gives
-# steps of SLOW_STEP_PS, and every step there is checked against the local time constant
-# of each latch that is still regenerating, from the run's own time points.
+# point a latch regenerates fast only for a short while after SAE: over every slot at the
+# five corners, latches still under 0.9 VDD apart had a local time constant under 50 ps
+# only up to 0.30 ns after SAE (ff; 0.16 ns at ss). Later they grow more slowly, with local
+# time constants of at least 51 ps after 0.4 ns and 106 ps after 1 ns (ss, the last swing of
+# a latch 2.3 ns after SAE), and at ss latches 0.045 mV from the switching point were only
+# 1.4 V apart about 4 ns after SAE. The decision therefore waits 6.5 ns.
+# Steps are bounded in three spans after SAE: 5 ps from a comb over the fast phase, 25 ps
+# from a coarser comb to 1.05 ns, and 50 ps from the transient's own limit after that.
+# Every step after the fast phase is also checked against the local time constant of each
+# latch that is still regenerating, from the run's own time points.
 CONDITION_WINDOW_NS = offset.WINDOW_NS
-WINDOW_NS = (-0.1, 0.6)                  # 5 ps comb about SAE
-FIRING_NS = (-0.05, 0.55)                # checked at 5 ps
-SLOW_WINDOW_NS = (0.6, 6.6)
-SLOW_NS = (0.55, 6.55)                   # checked at SLOW_STEP_PS and against the local time constant
-SLOW_STEP_PS = 50.0
+WINDOW_NS = (-0.1, 0.45)                 # 5 ps comb about SAE
+FIRING_NS = (-0.05, 0.40)                # checked at 5 ps
+MIDDLE_WINDOW_NS = (0.45, 1.05)
+MIDDLE_NS = (0.40, 1.0)                  # checked at MIDDLE_STEP_PS
+MIDDLE_STEP_PS = 25.0
+SLOW_NS = (1.0, 6.55)                    # checked at SLOW_STEP_PS
+SLOW_STEP_PS = 50.0                      # the transient's largest step
+END_NS = 6.6                             # the slot ends this long after SAE
 GROWTH_LIMIT = math.exp(0.5)             # one step at most half the local time constant
 GROWTH_FLOOR_V = 1e-4                    # below this a latch difference is not followed
 DECISION_NS = 6.5
@@ -161,10 +166,10 @@ def sources(vdd, read, sae):
     return "\n".join(lines)
 
 
-def comb(fast, slow, scale):
+def comb(fast, middle, scale):
     """One PWL source with corners every deck.TOOTH_PER_STEP fine steps over the fast windows
-    and every TOOTH_PER_STEP slow steps over the slow ones."""
-    corners = set(deck.teeth(fast, deck.SENSE_STEP_PS, scale)) | set(deck.teeth(slow, SLOW_STEP_PS, scale))
+    and every TOOTH_PER_STEP middle steps over the middle ones."""
+    corners = set(deck.teeth(fast, deck.SENSE_STEP_PS, scale)) | set(deck.teeth(middle, MIDDLE_STEP_PS, scale))
     return "\n".join(deck.comb_source("COMB", sorted(corners)))
 
 
@@ -207,12 +212,12 @@ def search_deck(environment, read, sae, scale, amplifier=None):
                           offset.read_path(offset.CONTROL.read_text()), offset.BITLINE])
     windows = [(sae * 1e9 + CONDITION_WINDOW_NS[0], sae * 1e9 + CONDITION_WINDOW_NS[1]),
                ((offset.PERIOD + sae) * 1e9 + WINDOW_NS[0], (offset.PERIOD + sae) * 1e9 + WINDOW_NS[1])]
-    slow = [((offset.PERIOD + sae) * 1e9 + SLOW_WINDOW_NS[0], (offset.PERIOD + sae) * 1e9 + SLOW_WINDOW_NS[1])]
+    middle = [((offset.PERIOD + sae) * 1e9 + MIDDLE_WINDOW_NS[0], (offset.PERIOD + sae) * 1e9 + MIDDLE_WINDOW_NS[1])]
     return "\n".join([
         head,
         sources(vdd, read, sae),
         "\n".join(offset.group(0, range(AMPLIFIERS), own_sources=True)),
-        comb(windows, slow, scale),
+        comb(windows, middle, scale),
         "\n".join(".ic v(xsa%d.hold)=0" % n for n in range(AMPLIFIERS)),
         ".control",
         "set num_threads=1",
@@ -224,9 +229,9 @@ def search_deck(environment, read, sae, scale, amplifier=None):
 
 
 def slot_lines(read, sae, points_mv, table, scale):
-    stop = offset.PERIOD + sae + SLOW_WINDOW_NS[1] * 1e-9
+    stop = offset.PERIOD + sae + END_NS * 1e-9
     return offset.alter_lines(read, sae, points_mv) + [
-        "tran %g %g 0 %g" % (offset.GRID, stop, offset.LOOSE_STEP * scale),
+        "tran %g %g 0 %g" % (offset.GRID, stop, SLOW_STEP_PS * 1e-12 * scale),
         "wrdata %s %s" % (table, recorded()),
     ]
 
@@ -234,8 +239,8 @@ def slot_lines(read, sae, points_mv, table, scale):
 def firing(time, table, vdd, scale):
     """One slot's record: SAE's rise in the measured read (s), BL - BLB at it (mV) and
     SBL - SBLB at the decision instant (V) for each amplifier, and its steps: the longest
-    over either fast phase (ps), the longest over the slow phase (ps) and the largest
-    growth of a latch difference in one step of the slow phase. The slot must start idle,
+    over either fast phase, over the middle span and over the slow span (ps), and the
+    largest growth of a latch difference in one step after the fast phase. The slot must start idle,
     SAE must rise once in each read, and every step must have kept its bound."""
     sae = table[:, 0]
     nodes = table[:, 1:]
@@ -255,17 +260,20 @@ def firing(time, table, vdd, scale):
                   deck.longest_step_ps(time, [rises[1] * 1e9], FIRING_NS))
     if longest > deck.SENSE_STEP_PS * scale * 1.001:
         raise waveform.MeasureError("a firing had a %.2f ps step, against %g ps" % (longest, deck.SENSE_STEP_PS * scale))
+    middle = deck.longest_step_ps(time, [rises[1] * 1e9], MIDDLE_NS)
+    if middle > MIDDLE_STEP_PS * scale * 1.001:
+        raise waveform.MeasureError("the middle span had a %.2f ps step, against %g ps" % (middle, MIDDLE_STEP_PS * scale))
     slow = deck.longest_step_ps(time, [rises[1] * 1e9], SLOW_NS)
     if slow > SLOW_STEP_PS * scale * 1.001:
-        raise waveform.MeasureError("the slow phase had a %.2f ps step, against %g ps" % (slow, SLOW_STEP_PS * scale))
-    growth, step, at = fastest_growth(time, nodes[:, 2::4] - nodes[:, 3::4], rises[1] + SLOW_NS[0] * 1e-9,
+        raise waveform.MeasureError("the slow span had a %.2f ps step, against %g ps" % (slow, SLOW_STEP_PS * scale))
+    growth, step, at = fastest_growth(time, nodes[:, 2::4] - nodes[:, 3::4], rises[1] + MIDDLE_NS[0] * 1e-9,
                                       rises[1] + SLOW_NS[1] * 1e-9, vdd)
     if growth > GROWTH_LIMIT:
         raise waveform.MeasureError("a latch difference grew %.3g times in the %.2f ps step %.1f ps after SAE, "
                                     "a step over half its time constant" % (growth, step * 1e12, (at - rises[1]) * 1e12))
     at_sae = waveform.sample(time, nodes[:, 0::4] - nodes[:, 1::4], rises[1])[0] * 1e3
     levels = waveform.sample(time, nodes[:, 2::4] - nodes[:, 3::4], decision)[0]
-    return rises[1], at_sae, levels, (longest, slow, growth)
+    return rises[1], at_sae, levels, (longest, middle, slow, growth)
 
 
 def worst(first, second):
@@ -319,7 +327,7 @@ def search(session, folder, name, read, sae, vdd, scale):
     """Switching-point bracket (mV of BL - BLB at SAE), slots used and the slots' worst steps."""
     known = (-SEARCH_MV, SEARCH_MV)
     points = differentials(*known)
-    steps = (0.0, 0.0, 1.0)
+    steps = (0.0, 0.0, 0.0, 1.0)
     for slot in range(MAX_SLOTS):
         time, columns = run_slot(session, folder, "%s_slot%d" % (name, slot), read, sae, points, vdd, scale)
         rise, splits, levels, step = firing(time, columns, vdd, scale)
@@ -404,8 +412,9 @@ def main(argv=None):
         "resolve_ps": resolve,
         "sae_ns": sae * 1e9,
         "firing_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[0],
-        "slow_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[1],
-        "slow_growth": worst(worst(steps, resolve_steps), loaded_steps)[2],
+        "middle_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[1],
+        "slow_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[2],
+        "slow_growth": worst(worst(steps, resolve_steps), loaded_steps)[3],
     }
     for name, value in figures.items():
         if not math.isfinite(value):

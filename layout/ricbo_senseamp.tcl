@@ -16,18 +16,18 @@ set sizes {
 }
 
 # FLOORPLAN
-# One column of the array, with the bitlines on metal2 at the column's edges as in the
-# bitcell. Horizontal wiring is metal2 and vertical wiring metal3 between the logic rows;
-# metal4 carries VDD and VSS between the rails.
+# One column of the array. The bitlines arrive on metal2 at the column's edges, as in the
+# bitcell, and end at the isolation pair on top. Below the latch, each logic row holds its
+# gates' N and P devices as close as their gate contacts allow. A net between rows drops on
+# metal2 where no row wiring is in its way, and on metal3 where it is.
 set width 6.2
 set centre 3.1
 set x_bl 0.3
 set x_blb 5.9
 set diff_n 0.51             ;# diffusion edge from its rail
-set row_height 5.0
-set row_c_height 5.5        ;# four tracks in the gate region
-set x_sbl 1.55              ;# sense-node trunks, mirrored
-set x_sblb 4.65
+set np_gap 1.145            ;# N diffusion to P diffusion: gate contacts 0.55 apart, clear of each other
+set x_sbl 1.3               ;# sense-node trunks, mirrored
+set x_sblb 4.9
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/ricbo_senseamp.gds"}]
 
@@ -86,6 +86,7 @@ proc gate_line {n p} {
     set y1 [expr {min([dict get $n gy], [dict get $p gy]) - 0.115}]
     set y2 [expr {max([dict get $n gy], [dict get $p gy]) + 0.115}]
     rect metal1 [expr {$x-0.145}] $y1 [expr {$x+0.145}] $y2
+    rect npc [expr {$x-0.185}] [expr {$y1-0.07}] [expr {$x+0.185}] [expr {$y2+0.07}]
 }
 
 proc hwire {layer x1 x2 y} {
@@ -96,23 +97,30 @@ proc lane {x y1 y2} {
     rect metal3 [expr {$x-0.15}] [expr {min($y1,$y2)}] [expr {$x+0.15}] [expr {max($y1,$y2)}]
 }
 
+proc vwire {x y1 y2} {
+    rect metal2 [expr {$x-0.16}] [expr {min($y1,$y2)}] [expr {$x+0.16}] [expr {max($y1,$y2)}]
+}
+
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
 }
 
-# The rest of the crossings leaves SBL the heavier node: extraction gave 8.540 fF on SBL
-# against 8.491 fF on SBLB. SBLB's two tracks are therefore drawn wider on the side of their
-# shields, which brought them to 8.543 and 8.542 fF, and to 8.398 and 8.397 fF once the
-# bitlines ended at the isolation pair.
-proc widen {x1 x2 y extra} {
-    rect metal2 [expr {$x1-0.16}] $y [expr {$x2+0.16}] [expr {$y+0.16+$extra}]
+# Metal1 to metal1 between rows: on metal2, or on metal3 past a row's own metal2
+proc drop2 {x y1 y2} {
+    via1 $x $y1
+    via1 $x $y2
+    vwire $x $y1 $y2
 }
 
-# VSS shield between the sense-node trunks
-proc shield {y} {
-    global x_sbl x_sblb
-    rect metal2 [expr {$x_sbl+0.32}] [expr {$y-0.16}] [expr {$x_sblb-0.32}] [expr {$y+0.16}]
+proc drop3 {x y1 y2} {
+    stack $x $y1
+    stack $x $y2
+    lane $x $y1 $y2
+}
+
+proc widen {x1 x2 y extra} {
+    rect metal2 [expr {$x1-0.16}] $y [expr {$x2+0.16}] [expr {$y+0.16+$extra}]
 }
 
 # Rail across the whole width, with its tap
@@ -143,6 +151,11 @@ proc ly {row l} {
     return [expr {[dict get $row base] + $l}]
 }
 
+proc row_height {wn wp} {
+    global diff_n np_gap
+    return [expr {2*$diff_n + $wn + $np_gap + $wp}]
+}
+
 proc row_mos {row name x} {
     global sizes diff_n
     lassign [dict get $sizes $name] kind w l
@@ -153,11 +166,22 @@ proc row_mos {row name x} {
     return [mos $name $x [ly $row [expr {[dict get $row height] - $diff_n}]] [expr {$flip ? "top" : "bottom"}]]
 }
 
+# Well over a row's P devices
+proc row_well {row wn} {
+    global width diff_n
+    set low [expr {$diff_n + $wn + 0.34}]
+    rect nwell 0 [ly $row $low] $width [ly $row [expr {[dict get $row height] + 0.4}]]
+}
+
 proc other {side} { return [expr {$side eq "left" ? "right" : "left"}] }
+
+# Middle of a column's gate line, where a via lands
+proc gate_y {n p} {
+    return [expr {([dict get $n gy] + [dict get $p gy]) / 2.0}]
+}
 
 # Inverter column with its output strips on one side and a jog beside them
 proc inverter {row pname nname x side} {
-    global diff_n
     set n [row_mos $row $nname $x]
     set p [row_mos $row $pname $x]
     gate_line $n $p
@@ -183,45 +207,59 @@ proc jog {row n p side nstub pstub} {
     return $jx
 }
 
-# NOR2: column 1 holds the PMOS on VDD, column 2 the one on the output. The NMOS drains
-# meet on a bar between the columns, which reaches the jog on metal2.
-proc nor2 {row p1 n1 p2 n2 x1 x2} {
+# NOR2: column 1 holds the PMOS on VDD, and column 2, on the given side of it, the one on
+# the output. The NMOS drains meet on a bar between the columns, which reaches the jog on
+# metal2.
+proc nor2 {row p1 n1 p2 n2 x1 side} {
     global diff_n
     set height [dict get $row height]
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set near [other $side]
+    set x2 [expr {$x1 + $sign*1.1}]
     set na [row_mos $row $n1 $x1]
     set pa [row_mos $row $p1 $x1]
     set nb [row_mos $row $n2 $x2]
     set pb [row_mos $row $p2 $x2]
     gate_line $na $pa
     gate_line $nb $pb
-    strip_to $na left [ly $row 0]
-    strip_to $pa left [ly $row $height]
-    strip_to $nb right [ly $row 0]
-    rect metal1 [strip_x $na right] [ly $row [expr {$diff_n+0.05}]] [strip_x $nb left] [ly $row [expr {$diff_n+0.38}]]
-    rect metal1 [strip_x $pa right] [ly $row [expr {$height-$diff_n-0.44}]] [strip_x $pb left] [ly $row [expr {$height-$diff_n-0.11}]]
-    set jx [jog $row $nb $pb right 0 1]
+    strip_to $na $near [ly $row 0]
+    strip_to $pa $near [ly $row $height]
+    strip_to $nb $side [ly $row 0]
+    rect metal1 [strip_x $na $side] [ly $row [expr {$diff_n+0.05}]] [strip_x $nb $near] [ly $row [expr {$diff_n+0.38}]]
+    rect metal1 [strip_x $pa $side] [ly $row [expr {$height-$diff_n-0.44}]] [strip_x $pb $near] [ly $row [expr {$height-$diff_n-0.11}]]
+    set jx [jog $row $nb $pb $side 0 1]
     set y [ly $row [expr {$diff_n+0.215}]]
     set xm [expr {($x1+$x2)/2.0}]
     via1 $xm $y
     via1 $jx $y
     hwire metal2 $xm $jx $y
-    return [list $jx $y]
+    return [dict create jx $jx y $y in1 [gate_y $na $pa] in2 [gate_y $nb $pb] x2 $x2 pb $pb nb $nb]
 }
 
 # SCRATCH CELL FOR THE GENERATORS
 load ricbo_senseamp_scratch
 load ricbo_senseamp
 
-# HEIGHTS
-set y_vss_c 0.6
-set row_c [row $y_vss_c $row_c_height 0]
-set y_vdd_cb [expr {$y_vss_c + $row_c_height}]
-set row_b [row $y_vdd_cb $row_height 1]
-set y_vss_ba [expr {$y_vdd_cb + $row_height}]
-set row_a [row $y_vss_ba $row_height 0]
-set y_vdd_af [expr {$y_vss_ba + $row_height}]
-set row_f [row $y_vdd_af $row_height 1]
-set y_vss_fq [expr {$y_vdd_af + $row_height}]
+# HEIGHTS, FROM THE BOTTOM
+# Row D: Q. Row C: the hold latch. Row B: the gated NORs. Row A: SET_B and RESET_B.
+# Row F: the SET and RESET inverters and the foot. Then the latch quad and the PMOS row.
+set h_d [row_height 0.65 1.26]
+set h_c [row_height 0.84 1.26]
+set h_b [row_height 0.42 1.26]
+set h_a [row_height 0.42 0.84]
+set h_f [row_height 1.0 1.26]
+
+set y_vdd_d 0.6
+set row_d [row $y_vdd_d $h_d 1]
+set y_vss_dc [expr {$y_vdd_d + $h_d}]
+set row_c [row $y_vss_dc $h_c 0]
+set y_vdd_cb [expr {$y_vss_dc + $h_c}]
+set row_b [row $y_vdd_cb $h_b 1]
+set y_vss_ba [expr {$y_vdd_cb + $h_b}]
+set row_a [row $y_vss_ba $h_a 0]
+set y_vdd_af [expr {$y_vss_ba + $h_a}]
+set row_f [row $y_vdd_af $h_f 1]
+set y_vss_fq [expr {$y_vdd_af + $h_f}]
 
 # Latch quad: lower row with its gates below, crossing channel, upper row with its gates above
 set gy_low [expr {$y_vss_fq + 0.7}]
@@ -231,28 +269,21 @@ set y_tail [expr {$y_cross_b + 0.475}]
 set y_cross_a [expr {$y_cross_b + 0.95}]  ;# SBL across the channel
 set yb_up [expr {$y_cross_a + 0.32}]
 set gy_up [expr {$yb_up + 1.0 + 0.275}]
-set y_vss_qp [expr {$gy_up + 2.6}]
-set y_gate_shield_far [expr {$y_vss_qp - 0.6}]
-set y_gate_far [expr {$y_vss_qp - 1.1}]
-set y_gate_near [expr {$y_vss_qp - 1.6}]
-set y_gate_shield [expr {$y_vss_qp - 2.1}]
 
-# Latch PMOS and isolation row, hanging from VDD
-set y_pgate_shield_far [expr {$y_vss_qp + 0.6}]
-set y_pgate_far [expr {$y_vss_qp + 1.1}]
-set y_pgate_near [expr {$y_vss_qp + 1.6}]
-set y_pgate_shield [expr {$y_vss_qp + 2.1}]
-set y_pgate [expr {$y_vss_qp + 2.6}]
-set yt_p [expr {$y_pgate + 0.32 + 1.0}]
+# PMOS row, hanging from VDD. The quad's upper gates and the PMOS gates cross on one pair
+# of tracks, the high one at the PMOS gate contacts.
+set y_track_low [expr {$gy_up + 0.42}]
+set y_track_high [expr {$y_track_low + 0.46}]
+set yt_p [expr {$y_track_high + 0.32 + 1.0}]
+set y_pgate [expr {$yt_p - 0.84 - 0.32}]   ;# isolation gates
 set y_vdd_top [expr {$yt_p + 0.51}]
 set height [expr {$y_vdd_top + 0.8}]
 
 # RAILS AND WELLS
-foreach y [list $y_vss_c $y_vss_ba $y_vss_fq $y_vss_qp] { rail p $y }
-foreach y [list $y_vdd_cb $y_vdd_af $y_vdd_top] { rail n $y }
-rect nwell 0 [expr {$y_vdd_cb - 2.5}] $width [expr {$y_vdd_cb + 2.5}]
-rect nwell 0 [expr {$y_vdd_af - 2.5}] $width [expr {$y_vdd_af + 2.5}]
-rect nwell 0 [expr {$y_pgate - 0.25}] $width [expr {$y_vdd_top + 0.4}]
+foreach y [list $y_vss_dc $y_vss_ba $y_vss_fq] { rail p $y }
+foreach y [list $y_vdd_d $y_vdd_cb $y_vdd_af $y_vdd_top] { rail n $y }
+foreach {row wn} [list $row_d 0.65 $row_c 0.84 $row_b 0.42 $row_a 0.42 $row_f 1.0] { row_well $row $wn }
+rect nwell 0 [expr {$y_track_high - 0.25}] $width [expr {$y_vdd_top + 0.4}]
 
 # Bitlines from the column strip above, ending at the isolation pair
 set y_mid_p [expr {$yt_p - 0.42}]
@@ -260,10 +291,10 @@ rect metal2 [expr {$x_bl-0.16}] [expr {$y_mid_p-0.16}] [expr {$x_bl+0.16}] $heig
 rect metal2 [expr {$x_blb-0.16}] [expr {$y_mid_p-0.16}] [expr {$x_blb+0.16}] $height
 
 # ISOLATION AND LATCH PMOS
-set pil [mos XMPIL 0.95 $yt_p bottom]
-set pl [mos XMPL 2.2 $yt_p bottom]
-set pr [mos XMPR [expr {$width-2.2}] $yt_p bottom]
-set pir [mos XMPIR [expr {$width-0.95}] $yt_p bottom]
+set pil [mos XMPIL 0.75 $yt_p bottom]
+set pl [mos XMPL 1.8 $yt_p bottom]
+set pr [mos XMPR [expr {$width-1.8}] $yt_p bottom]
+set pir [mos XMPIR [expr {$width-0.75}] $yt_p bottom]
 
 # Bitlines in, sense nodes out to their trunks
 rect metal1 [expr {$x_bl-0.16}] [expr {$y_mid_p-0.16}] [strip_x $pil left] [expr {$y_mid_p+0.16}]
@@ -277,23 +308,6 @@ hwire metal2 [strip_x $pil right] [strip_x $pl left] $y_mid_p
 hwire metal2 [strip_x $pr right] [strip_x $pir left] $y_mid_p
 strip_to $pl right $y_vdd_top
 strip_to $pr left $y_vdd_top
-
-# Cross-coupled gates: SBLB on the near track and SBL on the far one, each with the same
-# metal1 down to the far track. The two tracks run between two VSS shields on metal2, joined
-# to the rail at the centre, so each sees one shield and the other node at the same spacing.
-# The quad's upper gates cross the same way below the rail, with the tracks exchanged.
-via1 [dict get $pl x] $y_pgate_near
-hwire metal2 [dict get $pl x] $x_sblb $y_pgate_near
-widen [dict get $pl x] $x_sblb $y_pgate_near 0.02
-gate_to $pr $y_pgate_far
-gate_to $pl $y_pgate_far
-via1 [dict get $pr x] $y_pgate_far
-hwire metal2 $x_sbl [dict get $pr x] $y_pgate_far
-shield $y_pgate_shield_far
-shield $y_pgate_shield
-rect metal1 [expr {$centre-0.115}] $y_vss_qp [expr {$centre+0.115}] $y_pgate_shield
-via1 $centre $y_pgate_shield_far
-via1 $centre $y_pgate_shield
 
 # ISOLATE, strapped over the PMOS so that it passes over both sense nodes alike
 set y_isolate $y_mid_p
@@ -358,27 +372,31 @@ hwire metal2 $c0 $x_sblb $y_cross_b
 rect metal1 [expr {$c2-0.115}] $yt_low [expr {$c2+0.115}] $yb_up
 stack $c2 $y_tail
 
-# Upper gates: dummies up to VSS, with the shields on them; cross-coupled as at the PMOS
-gate_to $du1 $y_vss_qp
-gate_to $du2 $y_vss_qp
-foreach y [list $y_gate_shield $y_gate_shield_far] {
-    shield $y
-    via1 $g0 $y
-    via1 $g3 $y
-}
-gate_to $nr1 $y_gate_far
-gate_to $nl1 $y_gate_far
-# The tracks reach as far as those at the PMOS, so each node has one near and one far
-# track of the same length.
-via1 $g2 $y_gate_near
-hwire metal2 $x_sbl [dict get $pr x] $y_gate_near
-via1 $g1 $y_gate_far
-hwire metal2 [dict get $pl x] $x_sblb $y_gate_far
-widen [dict get $pl x] $x_sblb $y_gate_far 0.04
-
-# Lower gates: no crossing, both on one track
+# Dummy gates to VSS: the lower ones straight down to the rail, the upper ones down the
+# quad's sides on metal1
 gate_to $du3 $y_vss_fq
 gate_to $du4 $y_vss_fq
+foreach {device x} [list $du1 0.95 $du2 [expr {$width-0.95}]] {
+    rect metal1 [expr {$x-0.115}] $y_vss_fq [expr {$x+0.115}] [expr {$gy_up+0.115}]
+    rect metal1 $x [expr {$gy_up-0.115}] [dict get $device x] [expr {$gy_up+0.115}]
+}
+
+# Cross-coupled gates of the PMOS pair and the quad's upper row on one pair of tracks:
+# SBLB on the high track from XMPL's gate, SBL on the low one from XMNR1's.
+via1 [dict get $pl x] $y_track_high
+hwire metal2 [dict get $pl x] $x_sblb $y_track_high
+gate_to $nl1 $y_track_high
+via1 $g1 $y_track_high
+gate_to $nr1 $y_track_low
+via1 $g2 $y_track_low
+# The high track passes closer to the PMOS row and the ISOLATE stacks, which left SBLB
+# 0.13 fF heavier (6.56 against 6.69 fF extracted). The low track therefore reaches 1.05 um
+# past the SBL trunk toward the cell's edge, which brought both to 6.691 fF.
+hwire metal2 [expr {$x_sbl - 1.05}] [dict get $pr x] $y_track_low
+gate_to $pr $y_track_low
+via1 [dict get $pr x] $y_track_low
+
+# Lower gates: no crossing, both on one track
 set y_gate_low [expr {$gy_low - 0.1}]
 via1 $g1 $y_gate_low
 hwire metal2 $x_sbl $g1 $y_gate_low
@@ -409,135 +427,80 @@ stack $centre $y_tail_foot
 lane $centre $y_tail_foot [expr {$y_cross_a + 0.3}]
 
 # Sense-node trunks down to the inverter gates
-set y_inverter_in [expr {[dict get $nrst gy] - 0.15}]
+set y_inverter_in [gate_y $nrst $prst]
 via1 $x_sbl $y_inverter_in
 via1 $x_sblb $y_inverter_in
-rect metal2 [expr {$x_sbl-0.16}] $y_inverter_in [expr {$x_sbl+0.16}] $y_mid_p
-rect metal2 [expr {$x_sblb-0.16}] $y_inverter_in [expr {$x_sblb+0.16}] $y_mid_p
+vwire $x_sbl $y_inverter_in $y_mid_p
+vwire $x_sblb $y_inverter_in $y_mid_p
 
 # LOGIC
-# Row A: RESET_B and RESET_G, and SET_B; row B: SET_G and Q; row C: the hold latch.
-lassign [inverter $row_a XMPRB XMNRB 0.8 right] - - jx_rb
-lassign [nor2 $row_a XMPRG1 XMNRG2 XMPRG2 XMNRG1 2.15 3.25] jx_rg y_rg
-lassign [inverter $row_a XMPSB XMNSB 4.6 right] - - jx_sb
-lassign [nor2 $row_b XMPSG1 XMNSG2 XMPSG2 XMNSG1 0.8 1.9] jx_sg y_sg
-lassign [nor2 $row_b XMPQ1 XMNQ2 XMPQ2 XMNQ1 3.25 4.35] jx_q y_q
-lassign [nor2 $row_c XMPA1 XMNA1 XMPA2 XMNA2 0.8 1.9] jx_hold y_hold
-lassign [nor2 $row_c XMPB1 XMNB1 XMPB2 XMNB2 3.25 4.35] jx_holdb y_holdb
-
-set x_gate_b 0.9
-set x_reset 1.5
-set x_set 4.7
+lassign [inverter $row_a XMPRB XMNRB 0.6 right] nrb prb jx_rb
+lassign [inverter $row_a XMPSB XMNSB [expr {$width-0.6}] left] nsb psb jx_sb
+set rg [nor2 $row_b XMPRG1 XMNRG2 XMPRG2 XMNRG1 2.4 left]
+set sg [nor2 $row_b XMPSG1 XMNSG2 XMPSG2 XMNSG1 3.8 right]
+set hold [nor2 $row_c XMPA1 XMNA1 XMPA2 XMNA2 0.6 right]
+set holdb [nor2 $row_c XMPB1 XMNB1 XMPB2 XMNB2 [expr {$width-0.6}] left]
+set q [nor2 $row_d XMPQ1 XMNQ2 XMPQ2 XMNQ1 0.6 right]
 
 # RESET and SET from the front end
-set y_fe [ly $row_f 3.0]
-foreach {jx x} [list $jx_reset $x_reset $jx_set $x_set] {
-    via1 $jx $y_fe
-    via2 $x $y_fe
-    hwire metal2 $jx $x $y_fe
-}
-set y [ly $row_a 2.9]
-lane $x_reset $y_fe $y
-via2 $x_reset $y
-via1 0.8 $y
-hwire metal2 0.8 $x_reset $y
-lane $x_set $y_fe $y
-via2 $x_set $y
-via1 4.6 $y
-hwire metal2 4.6 $x_set $y
+set y_a_in [gate_y $nrb $prb]
+set y_f_out [ly $row_f [expr {$h_f - $diff_n - 0.3}]]
+drop2 $jx_reset $y_f_out $y_a_in
+drop2 $jx_set $y_f_out $y_a_in
 
-# RESET_B
-set y [ly $row_a 2.4]
-via1 $jx_rb $y
-via1 3.25 $y
-hwire metal2 $jx_rb 3.25 $y
+# RESET_B and SET_B, past row B's NMOS bar on metal3
+set y_a_out [ly $row_a [expr {$diff_n+0.2}]]
+drop3 $jx_rb $y_a_out [dict get $rg in2]
+drop3 $jx_sb $y_a_out [dict get $sg in2]
 
-# GATE_B: strap in row C, lane up to rows B and A
-set y_gate_b [ly $row_c 1.0]
+# GATE_B: the two inner columns of row B share a bar, which reaches the strap over the
+# PMOS at the centre
+set y_gate_in [dict get $rg in1]
+rect metal1 2.4 [expr {$y_gate_in-0.115}] 3.8 [expr {$y_gate_in+0.115}]
+set y_gate_b [ly $row_b [expr {$h_b - $diff_n - 0.6}]]
+via1 $centre $y_gate_in
+vwire $centre $y_gate_in $y_gate_b
+via2 $centre $y_gate_b
 rect metal3 0 [expr {$y_gate_b-0.15}] $width [expr {$y_gate_b+0.15}]
-set y_a [ly $row_a 1.9]
-lane $x_gate_b $y_gate_b $y_a
-via2 $x_gate_b $y_a
-via1 2.15 $y_a
-hwire metal2 $x_gate_b 2.15 $y_a
-set y_b [ly $row_b 2.65]
-via2 $x_gate_b $y_b
-via1 0.8 $y_b
-hwire metal2 0.8 $x_gate_b $y_b
 
-# RESET_G: from row A to Q in row B and the hold latch in row C
-via2 $jx_rg $y_rg
-set y_b [ly $row_b 2.15]
-set y_c [ly $row_c 1.7]
-lane $jx_rg $y_rg $y_c
-via2 $jx_rg $y_b
-via1 3.25 $y_b
-hwire metal2 3.25 $jx_rg $y_b
-via2 $jx_rg $y_c
-via1 0.8 $y_c
-hwire metal2 0.8 $jx_rg $y_c
+# RESET_G down the left edge to the hold latch and Q, SET_G down the right edge
+set y_b_out [ly $row_b [expr {$h_b - $diff_n - 0.3}]]
+set x_reset_g [dict get $rg jx]
+via1 $x_reset_g $y_b_out
+via1 0.6 [dict get $hold in1]
+via1 0.6 [dict get $q in1]
+rect metal2 [expr {min($x_reset_g, 0.6)-0.16}] [dict get $q in1] [expr {max($x_reset_g, 0.6)+0.16}] $y_b_out
+drop2 [dict get $sg jx] $y_b_out [dict get $holdb in1]
 
-# SET_B: row A to row B
-set y_a [ly $row_a 1.4]
-stack $jx_sb $y_a
-set y_b [ly $row_b 1.65]
-lane $jx_sb $y_a $y_b
-via2 $jx_sb $y_b
-via1 1.9 $y_b
-hwire metal2 1.9 $jx_sb $y_b
-
-# SET_G: row B to row C
-via2 $jx_sg $y_sg
-set y_c [ly $row_c 3.2]
-lane $jx_sg $y_sg $y_c
-via2 $jx_sg $y_c
-via1 3.25 $y_c
-hwire metal2 $jx_sg 3.25 $y_c
-
-# HOLD
-set y_c [ly $row_c 2.7]
-via1 $jx_hold $y_c
-via1 4.35 $y_c
-hwire metal2 $jx_hold 4.35 $y_c
-
-# HOLD_B: to the hold latch and up to Q in row B
-set y_c [ly $row_c 2.2]
-stack $jx_holdb $y_c
-via1 1.9 $y_c
-hwire metal2 1.9 $jx_holdb $y_c
-set y_b [ly $row_b 2.65]
-lane $jx_holdb $y_c $y_b
-via2 $jx_holdb $y_b
-via1 4.35 $y_b
-hwire metal2 4.35 $jx_holdb $y_b
+# HOLD and HOLD_B across row C on two tracks, HOLD_B on to Q on metal3
+set y_hold [expr {[dict get $hold in1] + 0.23}]
+set y_hold_b [expr {[dict get $hold in1] - 0.23}]
+via1 [dict get $hold jx] $y_hold
+via1 [dict get $holdb x2] $y_hold
+hwire metal2 [dict get $hold jx] [dict get $holdb x2] $y_hold
+via1 [dict get $holdb jx] $y_hold_b
+stack [dict get $hold x2] $y_hold_b
+hwire metal2 [dict get $hold x2] [dict get $holdb jx] $y_hold_b
+stack [dict get $hold x2] [dict get $q in2]
+lane [dict get $hold x2] $y_hold_b [dict get $q in2]
 
 # SUPPLIES BETWEEN RAILS
-# VDD on metal4 down the centre line over the sense section, VSS on a mirrored pair there.
-foreach y [list $y_vdd_top $y_vdd_af] { rail_via $centre $y }
-rail_via 3.3 $y_vdd_cb
-rect metal4 [expr {$centre-0.3}] $y_vdd_af [expr {$centre+0.3}] [expr {$y_vdd_top+0.2}]
-rect metal4 3.0 [expr {$y_vdd_cb-0.2}] 3.6 [expr {$y_vdd_af+0.2}]
-# Below the front end VSS steps aside, clear of the logic's lanes and the SBL trunk.
-foreach y [list $y_vss_c $y_vss_ba] { rail_via 1.75 $y }
-foreach y [list $y_vss_fq $y_vss_qp] {
-    rail_via 2.3 $y
-    rail_via 3.9 $y
-}
-set y_step [expr {$y_vdd_af - 1.0}]
-rect metal4 1.55 [expr {$y_vss_c-0.2}] 1.95 [expr {$y_step+0.2}]
-rect metal4 1.55 [expr {$y_step-0.2}] 2.5 [expr {$y_step+0.2}]
-rect metal4 2.1 [expr {$y_step-0.2}] 2.5 [expr {$y_vss_qp+0.2}]
-rect metal4 3.7 [expr {$y_vdd_af+0.5}] 4.1 [expr {$y_vss_qp+0.2}]
+# VDD on metal4 down the centre line, VSS beside it below the latch.
+foreach y [list $y_vdd_top $y_vdd_af $y_vdd_cb $y_vdd_d] { rail_via $centre $y }
+rect metal4 [expr {$centre-0.3}] [expr {$y_vdd_d-0.2}] [expr {$centre+0.3}] [expr {$y_vdd_top+0.2}]
+set x_vss 4.0
+foreach y [list $y_vss_fq $y_vss_ba $y_vss_dc] { rail_via $x_vss $y }
+rect metal4 [expr {$x_vss-0.2}] [expr {$y_vss_dc-0.2}] [expr {$x_vss+0.2}] [expr {$y_vss_fq+0.2}]
 
 # PORTS
 label_at VDD metal1 0.2 $y_vdd_top
-label_at VSS metal1 0.2 $y_vss_qp
+label_at VSS metal1 0.2 $y_vss_fq
 label_at FIRE metal3 0.2 $y_fire
 label_at GATE_B metal3 0.2 $y_gate_b
 label_at ISOLATE metal3 0.2 $y_isolate
 label_at BL metal2 $x_bl [expr {$height-0.3}]
 label_at BLB metal2 $x_blb [expr {$height-0.3}]
-label_at Q metal2 [expr {($jx_q + 3.8)/2.0}] $y_q
+label_at Q metal2 [expr {([dict get $q jx] + 1.15)/2.0}] [dict get $q y]
 set n 0
 foreach name {VDD VSS FIRE GATE_B ISOLATE BL BLB Q} {
     port $name index [incr n]

@@ -158,11 +158,12 @@ def test_firing_reads_splits_levels_and_steps():
         sblb = np.where(after, vdd / 2 - sign * vdd / 2, vdd)
         table += [bl, blb, sbl, sblb]
     table = np.column_stack(table)
-    rise, splits, levels, (longest, slow, growth) = senseamp.firing(time, table, vdd, 1.0)
+    rise, splits, levels, (longest, middle, slow, growth) = senseamp.firing(time, table, vdd, 1.0)
     assert rise == pytest.approx(rises[1], abs=5e-12)
     assert np.allclose(splits, 0.0)
     assert np.allclose(np.sign(levels), [1 if n % 2 else -1 for n in range(senseamp.AMPLIFIERS)])
     assert longest <= 4.001
+    assert middle <= 4.001
     assert slow <= 4.001
     assert growth == 1.0
 
@@ -192,10 +193,10 @@ def test_a_change_of_sign_in_one_step_is_unbounded():
     assert at == 0.0
 
 
-def test_comb_has_fine_and_slow_teeth():
-    lines = senseamp.comb([(0.0, 0.096)], [(0.096, 1.0)], 1.0)
+def test_comb_has_fine_and_middle_teeth():
+    lines = senseamp.comb([(0.0, 0.096)], [(0.096, 0.896)], 1.0)
     corners = [float(value[:-1]) for line in lines.splitlines() if line.startswith("+ ")
                for value in line[2:].split()[0::2] if value.endswith("n")]
     gaps = np.diff(corners)
     assert gaps.min() == pytest.approx(senseamp.deck.TOOTH_PER_STEP * senseamp.deck.SENSE_STEP_PS * 1e-3, abs=1e-5)
-    assert gaps.max() == pytest.approx(senseamp.deck.TOOTH_PER_STEP * senseamp.SLOW_STEP_PS * 1e-3, abs=1e-5)
+    assert gaps.max() == pytest.approx(senseamp.deck.TOOTH_PER_STEP * senseamp.MIDDLE_STEP_PS * 1e-3, abs=1e-5)
