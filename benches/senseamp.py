@@ -32,14 +32,28 @@ MAX_SLOTS = 5
 SBL_LOAD_FF = 0.1                        # added to SBL in the schematic's sensitivity run
 
 # FIRINGS
-# The measured firing gets a longer comb than the conditioning one. Near its switching
-# point the latch holds both sense nodes together for a while and then regenerates slowly:
-# at ss a latch a few mV from it was only 32 mV apart 1.5 ns after SAE, growing with a time
-# constant of about 0.6 ns (tt: 0.13 mV away, 0.5 V apart 0.7 ns after SAE). The decision
-# therefore waits 6.5 ns.
+# The measured firing gets a longer span than the conditioning one. Near its switching
+# point a latch regenerates fast only for a short while after SAE: over every slot at the
+# five corners, latches still under 0.9 VDD apart had a local time constant under 50 ps
+# only up to 0.30 ns after SAE (ff; 0.16 ns at ss). Later they grow more slowly, with local
+# time constants of at least 51 ps after 0.4 ns and 106 ps after 1 ns (ss, the last swing of
+# a latch 2.3 ns after SAE), and at ss latches 0.045 mV from the switching point were only
+# 1.4 V apart about 4 ns after SAE. The decision therefore waits 6.5 ns.
+# Steps are bounded in three spans after SAE: 5 ps from a comb over the fast phase, 25 ps
+# from a coarser comb to 1.05 ns, and 50 ps from the transient's own limit after that.
+# Every step after the fast phase is also checked against the local time constant of each
+# latch that is still regenerating, from the run's own time points.
 CONDITION_WINDOW_NS = offset.WINDOW_NS
-WINDOW_NS = (-0.1, 6.6)
-FIRING_NS = (-0.05, 6.55)
+WINDOW_NS = (-0.1, 0.45)                 # 5 ps comb about SAE
+FIRING_NS = (-0.05, 0.40)                # checked at 5 ps
+MIDDLE_WINDOW_NS = (0.45, 1.05)
+MIDDLE_NS = (0.40, 1.0)                  # checked at MIDDLE_STEP_PS
+MIDDLE_STEP_PS = 25.0
+SLOW_NS = (1.0, 6.55)                    # checked at SLOW_STEP_PS
+SLOW_STEP_PS = 50.0                      # the transient's largest step
+END_NS = 6.6                             # the slot ends this long after SAE
+GROWTH_LIMIT = math.exp(0.5)             # one step at most half the local time constant
+GROWTH_FLOOR_V = 1e-4                    # below this a latch difference is not followed
 DECISION_NS = 6.5
 RESOLVE_LEVEL = 0.9                      # of VDD, for the resolve time
 
@@ -152,6 +166,35 @@ def sources(vdd, read, sae):
     return "\n".join(lines)
 
 
+def comb(fast, middle, scale):
+    """One PWL source with corners every deck.TOOTH_PER_STEP fine steps over the fast windows
+    and every TOOTH_PER_STEP middle steps over the middle ones."""
+    corners = set(deck.teeth(fast, deck.SENSE_STEP_PS, scale)) | set(deck.teeth(middle, MIDDLE_STEP_PS, scale))
+    return "\n".join(deck.comb_source("COMB", sorted(corners)))
+
+
+def fastest_growth(time, apart, start, stop, vdd):
+    """Largest growth of any latch difference over one time step between start and stop
+    (s), with the step and the instant where it happened. Only latches still regenerating
+    count: both ends of the step under 0.9 VDD in magnitude and the larger over
+    GROWTH_FLOOR_V. A step across a change of sign counts as unbounded."""
+    worst = (1.0, 0.0, 0.0)
+    inside = np.nonzero((time[1:] > start) & (time[:-1] < stop))[0]
+    if not len(inside):
+        raise waveform.MeasureError("no time step between %.3f and %.3f ns" % (start * 1e9, stop * 1e9))
+    before, after = apart[inside], apart[inside + 1]
+    live = ((np.abs(before) < 0.9 * vdd) & (np.abs(after) < 0.9 * vdd)
+            & (np.maximum(np.abs(before), np.abs(after)) > GROWTH_FLOOR_V))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        growth = np.where(before * after > 0, np.abs(after) / np.abs(before), np.inf)
+    growth = np.where(live, growth, 1.0)
+    row, column = np.unravel_index(np.argmax(growth), growth.shape)
+    if growth[row, column] > worst[0]:
+        k = inside[row]
+        worst = (float(growth[row, column]), float(time[k + 1] - time[k]), float(time[k]))
+    return worst
+
+
 def recorded():
     return "v(sae0) " + " ".join("v(bl%d) v(blb%d) v(xsa%d.sbl) v(xsa%d.sblb)" % ((n,) * 4) for n in range(AMPLIFIERS))
 
@@ -169,11 +212,12 @@ def search_deck(environment, read, sae, scale, amplifier=None):
                           offset.read_path(offset.CONTROL.read_text()), offset.BITLINE])
     windows = [(sae * 1e9 + CONDITION_WINDOW_NS[0], sae * 1e9 + CONDITION_WINDOW_NS[1]),
                ((offset.PERIOD + sae) * 1e9 + WINDOW_NS[0], (offset.PERIOD + sae) * 1e9 + WINDOW_NS[1])]
+    middle = [((offset.PERIOD + sae) * 1e9 + MIDDLE_WINDOW_NS[0], (offset.PERIOD + sae) * 1e9 + MIDDLE_WINDOW_NS[1])]
     return "\n".join([
         head,
         sources(vdd, read, sae),
         "\n".join(offset.group(0, range(AMPLIFIERS), own_sources=True)),
-        offset.comb(windows, scale),
+        comb(windows, middle, scale),
         "\n".join(".ic v(xsa%d.hold)=0" % n for n in range(AMPLIFIERS)),
         ".control",
         "set num_threads=1",
@@ -185,18 +229,19 @@ def search_deck(environment, read, sae, scale, amplifier=None):
 
 
 def slot_lines(read, sae, points_mv, table, scale):
-    stop = offset.PERIOD + sae + WINDOW_NS[1] * 1e-9
+    stop = offset.PERIOD + sae + END_NS * 1e-9
     return offset.alter_lines(read, sae, points_mv) + [
-        "tran %g %g 0 %g" % (offset.GRID, stop, offset.LOOSE_STEP * scale),
+        "tran %g %g 0 %g" % (offset.GRID, stop, SLOW_STEP_PS * 1e-12 * scale),
         "wrdata %s %s" % (table, recorded()),
     ]
 
 
 def firing(time, table, vdd, scale):
     """One slot's record: SAE's rise in the measured read (s), BL - BLB at it (mV) and
-    SBL - SBLB at the decision instant (V) for each amplifier, and the longest step over
-    either firing (ps). The slot must start idle, SAE must rise once in each read, and both
-    firings must have had the fine step."""
+    SBL - SBLB at the decision instant (V) for each amplifier, and its steps: the longest
+    over either fast phase, over the middle span and over the slow span (ps), and the
+    largest growth of a latch difference in one step after the fast phase. The slot must start idle,
+    SAE must rise once in each read, and every step must have kept its bound."""
     sae = table[:, 0]
     nodes = table[:, 1:]
     if nodes.shape[1] != 4 * AMPLIFIERS:
@@ -215,9 +260,24 @@ def firing(time, table, vdd, scale):
                   deck.longest_step_ps(time, [rises[1] * 1e9], FIRING_NS))
     if longest > deck.SENSE_STEP_PS * scale * 1.001:
         raise waveform.MeasureError("a firing had a %.2f ps step, against %g ps" % (longest, deck.SENSE_STEP_PS * scale))
+    middle = deck.longest_step_ps(time, [rises[1] * 1e9], MIDDLE_NS)
+    if middle > MIDDLE_STEP_PS * scale * 1.001:
+        raise waveform.MeasureError("the middle span had a %.2f ps step, against %g ps" % (middle, MIDDLE_STEP_PS * scale))
+    slow = deck.longest_step_ps(time, [rises[1] * 1e9], SLOW_NS)
+    if slow > SLOW_STEP_PS * scale * 1.001:
+        raise waveform.MeasureError("the slow span had a %.2f ps step, against %g ps" % (slow, SLOW_STEP_PS * scale))
+    growth, step, at = fastest_growth(time, nodes[:, 2::4] - nodes[:, 3::4], rises[1] + MIDDLE_NS[0] * 1e-9,
+                                      rises[1] + SLOW_NS[1] * 1e-9, vdd)
+    if growth > GROWTH_LIMIT:
+        raise waveform.MeasureError("a latch difference grew %.3g times in the %.2f ps step %.1f ps after SAE, "
+                                    "a step over half its time constant" % (growth, step * 1e12, (at - rises[1]) * 1e12))
     at_sae = waveform.sample(time, nodes[:, 0::4] - nodes[:, 1::4], rises[1])[0] * 1e3
     levels = waveform.sample(time, nodes[:, 2::4] - nodes[:, 3::4], decision)[0]
-    return rises[1], at_sae, levels, longest
+    return rises[1], at_sae, levels, (longest, middle, slow, growth)
+
+
+def worst(first, second):
+    return tuple(max(a, b) for a, b in zip(first, second))
 
 
 def estimate(time, apart, start, low, high):
@@ -264,14 +324,14 @@ def run_slot(session, folder, name, read, sae, points_mv, vdd, scale):
 
 
 def search(session, folder, name, read, sae, vdd, scale):
-    """Switching-point bracket (mV of BL - BLB at SAE), slots used and longest firing step."""
+    """Switching-point bracket (mV of BL - BLB at SAE), slots used and the slots' worst steps."""
     known = (-SEARCH_MV, SEARCH_MV)
     points = differentials(*known)
-    longest = 0.0
+    steps = (0.0, 0.0, 0.0, 1.0)
     for slot in range(MAX_SLOTS):
         time, columns = run_slot(session, folder, "%s_slot%d" % (name, slot), read, sae, points, vdd, scale)
         rise, splits, levels, step = firing(time, columns, vdd, scale)
-        longest = max(longest, step)
+        steps = worst(steps, step)
         check_decisions(levels, vdd)
         if slot > 0 and len(set(np.sign(levels))) == 1:
             # The guard pair missed: keep the side of the bracket that holds the switch
@@ -284,7 +344,7 @@ def search(session, folder, name, read, sae, vdd, scale):
                                         % (splits[k], splits[k + 1]))
         bracket = (float(splits[k]), float(splits[k + 1]))
         if bracket[1] - bracket[0] <= BRACKET_MV:
-            return bracket, slot + 1, longest
+            return bracket, slot + 1, steps
         known = (points[k], points[k + 1])
         apart = columns[:, 1:][:, [4 * k + 2, 4 * k + 6]] - columns[:, 1:][:, [4 * k + 3, 4 * k + 7]]
         point = estimate(time, apart, rise, *bracket)
@@ -326,8 +386,8 @@ def main(argv=None):
     # EXTRACTED AMPLIFIER
     sae = offset.sae_instant(environment, READ, folder)
     with spice.Session(search_deck(environment, READ, sae, args.scale), folder, "senseamp_extracted") as session:
-        bracket, slots, longest = search(session, folder, "extracted", READ, sae, vdd, args.scale)
-        resolve, step = resolve_ps(session, folder, READ, sae, vdd, args.scale)
+        bracket, slots, steps = search(session, folder, "extracted", READ, sae, vdd, args.scale)
+        resolve, resolve_steps = resolve_ps(session, folder, READ, sae, vdd, args.scale)
 
     # SCHEMATIC WITH A LOAD ON SBL
     # The extracted netlist has no gradient term, so this gives the offset per unit of
@@ -336,7 +396,7 @@ def main(argv=None):
     loaded.write_text(with_sbl_load(offset.SENSEAMP.read_text()))
     deck_text = search_deck(environment, READ, sae, args.scale, amplifier=loaded)
     with spice.Session(deck_text, folder, "senseamp_schematic") as session:
-        loaded_bracket, loaded_slots, loaded_longest = search(session, folder, "schematic", READ, sae, vdd, args.scale)
+        loaded_bracket, loaded_slots, loaded_steps = search(session, folder, "schematic", READ, sae, vdd, args.scale)
 
     # FIGURES
     figures = {
@@ -351,7 +411,10 @@ def main(argv=None):
         "sbl_load_bracket_mv": loaded_bracket[1] - loaded_bracket[0],
         "resolve_ps": resolve,
         "sae_ns": sae * 1e9,
-        "firing_step_ps": max(longest, step, loaded_longest),
+        "firing_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[0],
+        "middle_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[1],
+        "slow_step_ps": worst(worst(steps, resolve_steps), loaded_steps)[2],
+        "slow_growth": worst(worst(steps, resolve_steps), loaded_steps)[3],
     }
     for name, value in figures.items():
         if not math.isfinite(value):
