@@ -365,9 +365,8 @@ Review of the plan beyond the specification
 
 With every locked row met, the plan for the work beyond the specification was reviewed
 against the CI run of commit a20ab45, scratch runs of its benches and the built cells. R29
-and R30 are built; R31 to R35 belong to the drawn sense amplifier and column, the word-line
-turn-off and the assembled macro, which are not built yet, and their rows say so. No limit
-was eased.
+to R33 and R35 are built; R34 belongs to the assembled macro, which is not built yet, and
+its row says so. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -408,8 +407,10 @@ was eased.
      - would degrade sense_split once drawn
      - A two-row cross-quad, every drain an end diffusion beside one dummy, with the
        schematic and the offset population on the drawn finger sizes.
-     - Not built yet: the drawn amplifier's configuration and sense_margin on its finger
-       sizes.
+     - The drawn amplifier's configuration (its extracted SBL and SBLB, 6.6915 and 6.6914
+       fF, are printed at every corner), and sense_offset and sense_margin on the drawn
+       finger sizes and dummies. The macro still simulates the amplifier's schematic
+       (signoff/pending, senseamp_in_macro).
    * - R32
      - A systematic offset below the search's last bracket reads as its middle, and 1 %
        of node imbalance gives 1.6 to 10 mV at the bitlines.
@@ -417,7 +418,8 @@ was eased.
      - The amplifier's own bisection down to a bracket of at most 0.1 mV, passing only
        when the whole bracket lies inside 2.0 mV, with the extracted SBL and SBLB
        capacitances and the offset of 0.1 fF added to SBL printed beside it.
-     - Not built yet: the drawn amplifier's configuration.
+     - The drawn amplifier's configuration, bench senseamp, and its planted fault (SBLB's
+       trunk drawn on to the strip's edge, 0.26 fF, caught at every corner).
    * - R33
      - The column's clamp holds the pulled bitline 39 to 47 mV below VDD in a test read
        (boost deck rerun with the bitlines saved), against the 30 mV that its budget
@@ -425,7 +427,8 @@ was eased.
      - would fail the column's row
      - About twice the clamp's strength, and the column's row on its extracted netlist
        with a 16-cell bitline, the far cell's word line at VDD plus 350 mV.
-     - Not built yet: the drawn column's configuration.
+     - The drawn column's configuration, bench column (20 um clamp: 16.2 to 22.0 mV), and
+       its planted fault (one BL clamp drain left floating, caught at every corner).
    * - R34
      - The core's drivers stand on a 5.0 um pitch against the array's 3.6 um rows, so the
        word lines cannot run straight into the array.
@@ -438,5 +441,6 @@ was eased.
      - degrades supply_current
      - The WLOFF path in the core resized and redrawn, so that the word line is below
        10 % of VDD within 150 ps of SAE.
-     - Not built yet: the core's bench and sense_margin's bitline minimum after the
-       redraw.
+     - access_post, which fails the run if the word line is not below 10 % of VDD within
+       150 ps of SAE at ss and -40 C (113.9 ps, 152.3 ps at 125 C, printed only);
+       sense_margin's bitline minimum; the core's bench (wl_off_ps).

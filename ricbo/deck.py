@@ -16,20 +16,21 @@ STRESS_STEP_PS = 50.0           # under half a boosted cell's regeneration time 
 TOOTH_PER_STEP = 1.6            # tooth spacing over the longest step it must allow
 LOOSE_STEP_NS = 1.0             # largest step outside the windows
 NOMINAL_SAE_NS = 1.5            # SAE after the rising edge, before the probe moves the windows
-SENSE_WINDOW_NS = (-0.10, 0.24) # about the probe's SAE rise; a read's SAE lands from 29 ps before it to 27 ps after
+SENSE_WINDOW_NS = (-0.10, 0.29) # about the probe's SAE rise; a read's SAE lands from 29 ps before it to 27 ps after
 STRESS_WINDOW_NS = (1.05, 3.85) # about the probe's SAE rise in a test read: the kick and the opening
 PROBE_NS = 5.0                  # the probe run ends this long after its rising edge
 
 # SPANS THAT MUST HAVE HAD FINE STEPS
 # A sense latch regenerates from SAE at a quarter of VDD (at most 34 ps before SAE's
-# midpoint) until its nodes are 90 % of VDD apart (at most 180 ps after, at ss). A weak cell
+# midpoint) until its nodes are 90 % of VDD apart (at most 216 ps after, at ss, with the
+# drawn fingers and dummies of the latch pair). A weak cell
 # flipped by a test read regenerates from the kick until it holds 90 % of its stressed level
 # the other way (at most 1.50 ns after the kick, at ss). The kick follows the probe's SAE
 # by 1.28 to 1.81 ns over the corners at 1.62 V, so the stress comb moves with the probe as
-# the sense comb does. The firing span leaves 16 ps before the earliest start and 30 ps
-# (17 %) past the latest end, the opening span 0.4 ns (27 %) past the latest flip
+# the sense comb does. The firing span leaves 16 ps before the earliest start and 44 ps
+# (20 %) past the latest end, the opening span 0.4 ns (27 %) past the latest flip
 # (regeneration table in the design failures note).
-FIRING_NS = (-0.05, 0.21)
+FIRING_NS = (-0.05, 0.26)
 OPENING_NS = (-0.1, 1.9)
 
 # BITLINE DEVELOPMENT

@@ -216,14 +216,16 @@ def test_crossings_finds_every_edge():
     assert len(waveform.crossings(time, wave, 0.5, False)) == 2
 
 
-@pytest.mark.parametrize("span", [(-0.06e-9, 0.1e-9), (-0.01e-9, 0.22e-9)])
+@pytest.mark.parametrize("span", [((deck.FIRING_NS[0] - 0.01) * 1e-9, 0.1e-9),
+                                  (-0.01e-9, (deck.FIRING_NS[1] + 0.01) * 1e-9)])
 def test_a_span_past_its_fine_steps_fails(span):
     with pytest.raises(waveform.MeasureError):
         deck.check_span("a latch", span, deck.FIRING_NS)
 
 
 def test_a_span_inside_its_fine_steps_passes():
-    deck.check_span("a latch", (-0.03e-9, 0.2e-9), deck.FIRING_NS)
+    deck.check_span("a latch", ((deck.FIRING_NS[0] + 0.01) * 1e-9, (deck.FIRING_NS[1] - 0.01) * 1e-9),
+                    deck.FIRING_NS)
 
 
 def test_a_step_past_its_bound_fails():
