@@ -32,11 +32,55 @@ GATE_B each have one driver for all 16 amplifiers. No feedback amplifier or
 self-biased block exists in the macro, so no stability or start-up row applies. The sense
 amplifier is regenerative and clocked.
 
-The word-line core is drawn (layout/ricbo_wlcore.tcl, from the kit's device generators)
-and simulated from its extracted netlist in every bench that holds it.
+The word-line core, the column strip and the sense amplifier are drawn (layout/, from the
+kit's device generators). The core and the column strip are simulated from their extracted
+netlists in every bench that holds them. The sense amplifier is signed off alone from its
+extracted netlist, and the macro's benches still simulate its schematic, which carries
+the drawn fingers, dummies and junctions (see Pending).
 
 .. image:: ricbo_wlcore_layout.png
    :alt: layout of the word-line core
+
+Drawn column blocks
+-------------------
+
+Both strips are 6.2 um wide, the bitcell's width, and tile by abutment under the array,
+the column strip first. BL and BLB run on metal2 at the bitcell's positions, through the
+column strip and into the amplifier strip as far as its isolation pair. The control nets
+cross each strip as full-width metal3 straps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 12 54
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Contents
+   * - ricbo_column
+     - 6.2 x 11.7
+     - 72.5
+     - data flop in one row, test clamp of 20 um a bitline in eight fingers across the
+       strip, write driver and precharge under the bitlines
+   * - ricbo_senseamp
+     - 6.2 x 28.99
+     - 179.7
+     - isolation and latch PMOS pairs at the top, latch NMOS pair as a two-row
+       cross-quad (1 um fingers, a dummy at each end), foot, SR latch and Q buffer below
+
+.. image:: ricbo_column_layout.png
+   :alt: layout of the column strip
+
+.. image:: ricbo_senseamp_layout.png
+   :alt: layout of the sense amplifier
+
+The amplifier's systematic offset, from its extracted netlist with nominal devices under a
+read's conditions, is at most CI_OFFSET_BOUND mV (bracket of 0.09 mV) against a random
+offset sigma of CI_OFFSET_SIGMA mV, so the drawn imbalance is under a fiftieth of the random
+part. SBL and SBLB extract at 6.6915 and 6.6914 fF, and 0.1 fF more on SBL alone would
+move the offset by 3.7 to 4.8 mV. The clamp holds the pulled bitline CI_DROOP mV below
+VDD over a test read with the far word line at VDD + 350 mV, against the 281.6 to
+298.4 mV of boost that the screen applies.
 
 Pins
 ----

@@ -741,3 +741,132 @@ CI time
 - ``make`` (the netlists and the march at tt) took 11.0 CPU minutes alone on a clone of
   commit 12d956d, against 8; the march at tt took 8.4 CPU minutes beside five other runs
   (commit 80227e0) and 9.5 in the CI run of 12d956d. Not met, on the pending list.
+
+Word line turned off long after SAE
+-----------------------------------
+
+- Failed: in an access read at ss, 1.62 V and -40 C the selected word line fell below
+  10 % of VDD 540.5 ps after SAE, and the lower bitline of a read at ss went down to
+  0.864 V against a split of 229 mV at SAE. The 0.84 um turn-off nfet fought the output
+  pfet, whose gate rose through a 0.42 um pull-up.
+- Fix: in each driver row of the core the NOR2's WLOFF nfet is 1.0 um, the pull-up of the
+  output pfet's gate 1.68 um and the turn-off nfet 3.0 um. WLOFF carries about 200 fF, so
+  its driver in the control went from 8 to 32 um (at 8 um WLOFF itself reached 90 % of VDD
+  270 ps after SAE), with the saeb nfet that drives it from 4 to 8 um.
+- Failed on the way: the heavier select node delayed the word line's rise by 40 ps while
+  SAE moved 18 ps, so the split at SAE fell from 229.5 to 172.9 mV at ss. Fix: the output
+  pfet from 2.5 to 2.75 um.
+- Failed on the way in the layout: the turn-off gate's metal1 ran over the taller nfet's
+  strips and shorted WLOFF to VSS and every word line in LVS; the 1.68 um pull-up's own
+  n-well left notches under the row well (nwell.2a); at 2.0 um the pull-up's gate contact
+  broke poly spacing. Fix: the gate is reached on metal3 from the WLOFF strap, the row
+  well's depth follows its widest pfet, and the pull-up stays at 1.68 um, which turned the
+  pfet off as fast as 2.0 um did.
+- Result, schematic column and amplifier with the drawn core (``signoff sim`` runs of
+  each bench at one corner, before on the old sizes and after):
+
+  ============================================ ============== ==============
+  Figure                                        Before         After
+  ============================================ ============== ==============
+  wl_off_after_sae_ps, ss, 1.62 V, -40 C        540.5          113.9
+  wl_off_after_sae_ps, ss, 1.62 V, 125 C        608.6          152.3
+  access_ns, ss, -40 and 125 C                  2.464, 2.306   2.493, 2.342
+  bitline_min_v, ss                             0.8635         1.3148
+  split_mv and split_sigmas, ss                 229.47, 15.88  241.20, 16.49
+  idd_ua, tt                                    134.0          134.6
+  boost_low_mv, boost_high_mv, tt               289.87, 291.55 286.53, 287.97
+  core_boost_mv, ss, tt, ff (ricbo_wlcore)      295.2, 289.0,  293.0, 286.3,
+                                                280.5          277.2
+  ============================================ ============== ==============
+
+- Supply current did not fall, although the lower bitline at tt swings 0.43 V less: WLOFF's
+  own charge (about 200 fF at VDD in every read) and the wider saeb path take back what the
+  bitlines save. This is an estimate from the charges, not a measured split by block.
+- Open: at ss and 125 C the word line is below 10 % of VDD 152.3 ps after SAE, just past
+  the 150 ps that holds at -40 C. The turn-off nfet's tail limits it there, and a wider
+  nfet needs a second finger beside the output pfet.
+
+Test clamp too weak for its droop row
+-------------------------------------
+
+- Failed: with the 8 um clamp, a test read held the pulled bitline 40.1 to 55.6 mV below
+  VDD over the stress window (column bench, schematic column, 16 drawn cells, far word
+  line at VDD + 350 mV, 1.62 V, 25 C), against at most 30 mV. A 16 um clamp gave 27.6 mV
+  at fast_n_slow_p, too close to the limit.
+- Fix: 20 um a bitline, in four 5 um fingers on two shared drains. The drawn strip holds
+  16.2 to 22.0 mV over the five corners. In the macro's boost deck at ss and
+  fast_n_slow_p (scratch runs with the bitlines saved) the bitlines sat 15.4 and 19 mV
+  below VDD in the stress window. CLAMP_N falls 0.4 ns before the word line rises at both
+  corners, with the clamp gates now about 730 fF.
+- Still seen: as CLAMP_N falls, the clamp's gate-drain charge pulls every bitline down by
+  up to 60 mV for a few hundred picoseconds, before the word line rises. It recovers
+  before the word line is at VDD.
+
+Drawn column strip over the supply-current budget
+-------------------------------------------------
+
+- Failed: the first drawn strip (6.2 x 25.0 um, the flop in three rows under the clamp)
+  took the march at tt from 136.76 uA (20 um clamp, schematic column) to 163.64 uA
+  against at most 150 uA. Its flop's internal nets carried 35.3 fF of wiring (ck and ckb
+  about 6 fF each) and each bitline 8.5 fF, all switched in every write.
+- Cause: long vertical runs of the flop's nets between three rows, and 25 um of bitline
+  through the strip.
+- Attempt 2: the flop split over two rows about the clamp, 153.07 uA (ck, ckb and mb
+  crossing the clamp on metal2). Attempt 3: the flop in one row, 150.85 uA. Attempt 4:
+  ck's tracks moved out of the gap between the diffusions, 148.43 uA.
+- Fix: a strip of 6.2 x 11.7 um, the flop (but its dqb inverter) as two shared-diffusion
+  chains in the lower row, the clamp's eight fingers turned across the strip, write
+  driver and precharge in the upper row. The flop's nets carry 14.9 fF in all and each
+  bitline 4.26 fF. The march at tt draws 148.19 uA before the word-line turn-off repair
+  (the column's own worktree run). The flop is typed into the column's schematic with the
+  drawn junctions, so that the control's six flops keep theirs.
+- Still open: a third of the 11.4 uA above the schematic column is the flop's clock nets,
+  a third the bitlines and the rest the master latch and the straps (a column-only
+  activity deck that tracked three march runs within 0.3 uA).
+
+Drawn sense amplifier in the macro
+----------------------------------
+
+- Drawn as a two-row cross-quad with the latch pair and the foot in 1 um fingers and four
+  dummies, the amplifier's own row holds (systematic offset of at most 0.357 mV at every
+  corner, whole bracket inside 2.0 mV). Two fingers a side raised the offset sigma at tt
+  from 11.9 to 15.3 mV (sense_offset, 100 samples), more than the 22 % that the kit's
+  sigma Vt alone gives for 1 um against 2 um.
+- Failed: balance. The first extraction put 6.79 fF on SBL against 7.02 fF on SBLB (TAIL
+  crossed only SBLB's channel track, drops were uneven, a VSS line had no mirror, ISOLATE
+  sat over one track), +3.9 mV at tt. 0.1 fF on SBL moves the offset by 38 to 51 mV/fF,
+  because the latch turns the sense nodes' common-mode fall into a differential. Fix:
+  mirrored drops and lines, TAIL over both tracks, ISOLATE over the PMOS, and SBL's low
+  track lengthened by 1.05 um. SBL and SBLB now extract at 6.6915 and 6.6914 fF.
+- Failed: LVS counted 19 nfets against 17, because signoff keeps a dummy whose gate is on
+  VSS and whose ends are both on the drain net. Fix: the dummies are in the schematic.
+- Failed: the bench's decisions were voided with the decision 0.7 and then 1.5 ns after
+  SAE: latches started within 0.05 mV of their switching point were still under VDD/2.
+  At ss they grow with a time constant near 0.6 ns once the fast phase is over. Fix: the
+  decision at 6.5 ns. With 5 ps steps over all of it the configuration took 1680 CPU s;
+  now the steps are 5 ps to 0.45 ns after SAE (the fast phase ended by 0.30 ns at every
+  corner), 25 ps to 1.05 ns and 50 ps after, and every step after 0.40 ns is checked
+  against each undecided latch's growth in the run (at most 1.61 at ss against 1.65).
+  559 CPU s for the whole configuration. The half-step rerun at ss moved the bracket by
+  0.07 mV, less than its width.
+- Failed, not mended: in the macro the first drawn amplifier took the march at tt from
+  163.6 to 183.7 uA (with the first column strip), because its nets carried about 50 fC a
+  column a read of wiring (sense nodes 8.54 fF each). The redraw cut the sense nodes to
+  6.69 fF (about 2 fF of it SBL-SBLB coupling inside the quad), GATE_B to 2.18 fF a
+  column and the SR-latch nets to 1.8 to 3.7 fF. With it the macro's latches at ss
+  regenerated until 391 ps after SAE, outside the 0.21 ns span that has the fine step,
+  against 179 ps with the schematic amplifier, so sense_margin voids the run. The macro
+  therefore simulates the amplifier's schematic (with the drawn fingers, dummies and
+  junctions) and keeps the estimates of SAE, GATE_B and ISOLATE. Next: a quad whose
+  tracks do not couple the sense nodes, rows with shared diffusions, and a stronger
+  latch PMOS pair against the heavier nodes.
+- Failed: even the schematic amplifier, with the drawn fingers, dummies and junctions,
+  regenerated until 215.8 ps after SAE at ss, past the firing span's 0.21 ns, and
+  sense_margin voided its run. Fix: the firing span runs to 0.26 ns and the sense comb to
+  0.29 ns after SAE (44 ps, 20 %, past the latest end, as before). sense_margin at ss
+  then gave a split of 172.14 mV (the drawn column's bitline is heavier, so the bitlines
+  fall at 0.92 against 1.26 V/ns), an offset sigma of 18.16 mV against 14.45 mV, 9.48
+  split sigmas against 15.88, and a lowest bitline of 1.331 V. The march at tt drew
+  149.65 uA with 512 of 512 bits (``signoff sim`` of each bench, extracted core and column,
+  schematic amplifier). The half-step reruns of the convergence table were not repeated
+  on the new spans.

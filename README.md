@@ -141,7 +141,7 @@ shared machine.
 The rest, about 6 minutes, is the core's extraction, DRC and LVS, the netlists, the layout,
 the pytest tests and signoff itself.
 
-## Drawn core
+## Drawn blocks
 
 The booster and its 16 word-line drivers (ricbo_wlcore) are drawn by layout/ricbo_wlcore.tcl
 from the kit's device generators. The drivers stand in one column at a 5.0 um row pitch,
@@ -156,16 +156,36 @@ cells. `make layout` writes the GDS into build/layout/.
 
 ![ricbo_wlcore layout](doc/ricbo_wlcore_layout.png)
 
-Every whole-macro bench simulates the core's extracted netlist. The array in those benches
-is still the schematic cell with wire estimates taken from the extracted bitcell, because
-the weak-cell and SNM benches address the cell's devices by their schematic names.
+The column strip (ricbo_column, 6.2 by 11.7 um, layout/ricbo_column.tcl) holds the data
+flop in one row of two shared-diffusion chains, the 20 um test clamp of each bitline in
+eight fingers turned across the strip, and the write drivers and precharge devices under
+the bitlines. The sense amplifier strip (ricbo_senseamp, 6.2 by 28.99 um,
+layout/ricbo_senseamp.tcl) has its isolation and latch PMOS pairs at the top, where BL and
+BLB end, the latch NMOS pair as a two-row cross-quad with a dummy at each end, and the SR
+latch and Q buffer in rows below. Both tile by abutment under the array, the column strip
+first: BL and BLB continue on metal2 at the bitcell's positions, and the control nets cross
+each strip as full-width straps. Each has its own configuration of kind analog
+(signoff/ricbo_column.toml, signoff/ricbo_senseamp.toml) with DRC, LVS, its row on the
+extracted netlist and a planted layout fault.
+
+![ricbo_column layout](doc/ricbo_column_layout.png)
+![ricbo_senseamp layout](doc/ricbo_senseamp_layout.png)
+
+Every whole-macro bench simulates the extracted core and the extracted column strip, whose
+straps replace the wire estimates of PRE_N, CLAMP_N, WREN and CLKW. The sense amplifier is
+still simulated from its schematic, which carries the drawn fingers, dummies and
+junctions, with the estimates of SAE, GATE_B and ISOLATE: with its extracted netlist the
+macro misses supply current and its latches regenerate past the fine-step span
+(signoff/pending, senseamp_in_macro). The array in those benches is still the schematic
+cell with wire estimates taken from the extracted bitcell, because the weak-cell and SNM
+benches address the cell's devices by their schematic names.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; ricbo_array.spice and ricbo.spice are typed out by make_netlists.py |
-| layout/ | Magic scripts of the drawn core and bitcell, and the script of the layout pictures |
+| layout/ | Magic scripts of the drawn core, bitcell, column strip and sense amplifier, and the script of the layout pictures |
 | benches/ | ngspice decks (march, access and boost are typed out by make_decks.py), their post-scripts, and the command benches for populations and searches |
 | ricbo/ | measurement code shared by the benches: signed butterfly margin, correlation fit, waveform measures, offset search, stimulus |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
