@@ -453,6 +453,55 @@ sense_margin --corner fast_n_slow_p_cold``, same cells) gives a split of 209.87 
 of 15.23 mV and 13.78 sigmas. The other crossing benches of the table above were not rerun
 on these cells.
 
+March at every crossing with the drawn column strip
+---------------------------------------------------
+
+The march ran again at all six crossings (``make crossing-marches``) on commit 1a62112:
+the extracted core with the resized word-line turn-off, the extracted column strip with
+the 20 um clamps, and the amplifier's schematic with the drawn fingers and dummies. Every
+crossing reads 512 of 512 bits and no Q bit moves between reads. The target reports three
+runs as failed only because ``signoff sim`` prints the supply-current row, which is locked
+at tt, at each corner it runs. The supply current is a guide only.
+
+.. list-table:: March at the crossings, extracted core and column strip
+   :header-rows: 1
+
+   * - Corner
+     - bits read back correct
+     - Q bits moved between reads
+     - supply current (uA)
+     - longest firing step (ps)
+   * - ss_cold_nominal_rc
+     - 512 of 512
+     - 0
+     - 129.44
+     - 4.22
+   * - ff_hot_low_vdd
+     - 512 of 512
+     - 0
+     - 170.02
+     - 4.22
+   * - ss_rc_low
+     - 512 of 512
+     - 0
+     - 129.47
+     - 4.22
+   * - ff_rc_high
+     - 512 of 512
+     - 0
+     - 238.38
+     - 4.21
+   * - fast_n_slow_p_cold
+     - 512 of 512
+     - 0
+     - 125.15
+     - 4.22
+   * - slow_n_fast_p_hot
+     - 512 of 512
+     - 0
+     - 159.31
+     - 4.20
+
 Failures at the crossings
 -------------------------
 

@@ -63,24 +63,24 @@ datasheet (doc/datasheet.rst) gives the same figures with the design's operation
 
 | Row | Specification | Figure | Bench | Source |
 |---|---|---|---|---|
-| checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march | extracted core |
-| Q held between reads | (architecture) | 0 bits moved at every corner | march | extracted core |
-| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 134.00 uA (134.02 uA at half the step) | march | extracted core |
-| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.464 and 2.306 ns | access | extracted core |
-| bitline split at SAE over offset sigma | >= 6 | 15.9 (ss) to 27.2 (ff) | sense_margin | extracted core |
+| checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march | extracted core and column |
+| Q held between reads | (architecture) | 0 bits moved at every corner | march | extracted core and column |
+| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 149.65 uA | march | extracted core and column |
+| read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.510 and 2.350 ns | access | extracted core and column |
+| bitline split at SAE over offset sigma | >= 6 | 9.48 (ss) to 16.53 (ff) | sense_margin | extracted core and column |
 | field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch | schematic cells, boost from the extracted core |
-| Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.9836 to 0.9887 | snm_mismatch | as above |
-| field mean - boosted mean | >= 45 mV | 69.9 to 78.4 mV | snm_mismatch | as above |
-| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 281.6 to 298.4 mV | boost | extracted core |
-| boosted word-line peak | <= 1.98 V | 1.903 to 1.920 V | boost | extracted core |
+| Pearson r, boosted at 25 C against field at 125 C | >= 0.9 (0.95 stretch) | 0.9837 to 0.9888 | snm_mismatch | as above |
+| field mean - boosted mean | >= 45 mV | 68.9 to 77.4 mV | snm_mismatch | as above |
+| boost above VDD, 1.62 V, 25 C | 260 to 350 mV | 278.1 to 295.2 mV | boost | extracted core and column |
+| boosted word-line peak | <= 1.98 V | 1.900 to 1.917 V | boost | extracted core and column |
 | core boost, drawn core alone | >= 260 mV | 280.5 to 295.2 mV | wlcore (ricbo_wlcore.toml) | extracted core |
 | skewed cell's field SNM | < 30 mV | 17.5 mV | weak_cell | schematic cell |
-| skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell | extracted core |
+| skewed cell flips, neighbours flip | 1 and 0 | 1 and 0 at every corner | weak_cell | extracted core and column |
 | weak cells detected | >= 90 % | 100 % | model | model |
 | overkill | <= 2 % | 0 % | model | model |
 | model against transistors, field SNM mean | <= 10 mV | 2.3 to 4.6 mV | model | model and schematic cells |
-| model against transistors, boost | <= 20 mV | 1.6 to 4.5 mV | model | model and extracted core |
-| fail map from the controller in d_cosim | 16 bits right | 16 at every corner | bist_cosim | extracted core |
+| model against transistors, boost | <= 20 mV | 2.4 to 5.0 mV | model | model and extracted core |
+| fail map from the controller in d_cosim | 16 bits right | 16 at every corner | bist_cosim | extracted core and column |
 | controller testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | bist_rtl | RTL (Icarus) |
 | controller setup and hold slack, 5 % derate | >= 0 ns | 3.353 and 0.108 ns | bist_flow | OpenROAD, sky130hd |
 | controller routing violations | 0 | 0 | bist_flow | OpenROAD, sky130hd |
