@@ -75,12 +75,17 @@ cross each strip as full-width metal3 straps.
    :alt: layout of the sense amplifier
 
 The amplifier's systematic offset, from its extracted netlist with nominal devices under a
-read's conditions, is at most CI_OFFSET_BOUND mV (bracket of 0.09 mV) against a random
-offset sigma of CI_OFFSET_SIGMA mV, so the drawn imbalance is under a fiftieth of the random
-part. SBL and SBLB extract at 6.6915 and 6.6914 fF, and 0.1 fF more on SBL alone would
-move the offset by 3.7 to 4.8 mV. The clamp holds the pulled bitline CI_DROOP mV below
-VDD over a test read with the far word line at VDD + 350 mV, against the 281.6 to
-298.4 mV of boost that the screen applies.
+read's conditions (final bracket 0.09 mV wide), is 0.23 to 0.36 mV at four corners and
+2.31 mV at ss, against at most 2.0 mV and a random offset sigma of 13.5 to 18.2 mV (whole
+CI run of commit 5a3a781). The ss figure is not met: it was 0.154 mV with the read path
+before the word-line turn-off repair widened its saeb nfet and WLOFF driver, so the
+offset turns with the SAE edge (signoff/pending). SBL and SBLB extract at 6.6915 and
+6.6914 fF, and 0.1 fF more on SBL alone would move the offset by 3.7 to 4.8 mV. The clamp
+holds the pulled bitline 16.2 to 22.0 mV below VDD over a test read with the far word line
+at VDD + 350 mV (column bench, extracted strip, the column's own worktree run of the same
+layout), while the screen lifts the word line 278.1 to 295.2 mV above VDD. In the macro's
+test read at ss and fast_n_slow_p the bitlines sat 15.4 and 19 mV below VDD in the
+stress window (boost deck with the bitlines saved, scratch runs).
 
 Pins
 ----
@@ -229,9 +234,10 @@ Results
 -------
 
 Every figure below comes from one whole run of ``.ci/run`` (``make test``) on a fresh
-clone of commit 12d956d with an empty HOME, and a range spans the five corners (tt, ss,
-ff, fast_n_slow_p, slow_n_fast_p). "Extracted core" means that the word-line core was
-simulated from its extracted layout and every other block from its schematic
+clone of commit 5a3a781 with an empty HOME, and a range spans the five corners (tt, ss,
+ff, fast_n_slow_p, slow_n_fast_p). "Extracted core" means that the word-line core and the
+column strip were simulated from their extracted layouts and every other block from its
+schematic
 (transistors with junction areas, and wire loads estimated from the drawn bitcell on every
 net that crosses the array and on each Q pin). Every whole-macro transient had steps of at
 most 5 ps over each sense firing and 50 ps over each stress window's opening, from
@@ -253,25 +259,25 @@ the schematic cells and the extracted core at the same corner.
      - 512 bits
      - 512 at every corner
      - march
-     - extracted core
+     - extracted core and column
    * - supply current, 1.8 V, 50 MHz, tt, 25 C
      - <= 150 uA
-     - 134.00 uA (march of 65 cycles; the figure averages cycles 17 to 48, which alternate
+     - 149.65 uA (march of 65 cycles; the figure averages cycles 17 to 48, which alternate
        write and read, with D held through reads and the input pins charged from the
        bench's own supply)
      - march
-     - extracted core
+     - extracted core and column
    * - read access, ss, 1.62 V, -40 and 125 C
      - <= 4.0 ns
-     - 2.464 ns at -40 C, 2.306 ns at 125 C
+     - 2.510 ns at -40 C, 2.350 ns at 125 C
      - access
-     - extracted core
+     - extracted core and column
    * - bitline split at SAE over offset sigma
      - >= 6
-     - 15.9 (ss) to 27.2 (ff); offset sigma 10.98 to 14.45 mV referred to the bitlines
+     - 9.48 (ss) to 16.53 (ff); offset sigma 13.47 to 18.16 mV referred to the bitlines
        under the read's own conditions
      - sense_margin
-     - extracted core
+     - extracted core and column
    * - field read SNM mean - 3 sigma, 200 cells
      - >= 60 mV
      - 276.6 to 357.7 mV
@@ -279,24 +285,24 @@ the schematic cells and the extracted core at the same corner.
      - schematic cells
    * - Pearson r, boosted against field SNM
      - >= 0.9 (0.95 stretch)
-     - 0.9836 to 0.9887
+     - 0.9837 to 0.9888
      - snm_mismatch
      - schematic cells
    * - field mean - boosted mean
      - >= 45 mV
-     - 69.9 to 78.4 mV
+     - 68.9 to 77.4 mV
      - snm_mismatch
      - schematic cells
    * - boost above VDD, 1.62 V, 25 C
      - 260 to 350 mV
-     - 281.6 to 295.1 mV (lowest), 282.6 to 298.4 mV (highest)
+     - 278.1 to 292.6 mV (lowest), 279.1 to 295.2 mV (highest)
      - boost
-     - extracted core
+     - extracted core and column
    * - boosted word-line peak
      - <= 1.98 V
-     - 1.903 to 1.920 V
+     - 1.900 to 1.917 V
      - boost
-     - extracted core
+     - extracted core and column
    * - skewed cell's field SNM
      - < 30 mV
      - 17.5 mV
@@ -306,7 +312,7 @@ the schematic cells and the extracted core at the same corner.
      - 1 and 0
      - 1 and 0 at every corner
      - weak_cell
-     - extracted core
+     - extracted core and column
    * - weak cells detected
      - >= 90 %
      - 100 % at every corner (95 % lower bound 99.79 %, 1294 to 1557 effective weak samples)
@@ -324,14 +330,14 @@ the schematic cells and the extracted core at the same corner.
      - model and schematic cells
    * - model against transistors, boost
      - <= 20 mV
-     - 1.6 to 4.5 mV
+     - 2.4 to 5.0 mV
      - model
      - model and extracted core
    * - row fail map from the controller in d_cosim
      - 16 bits right
      - 16 at every corner (map 0x0020)
      - bist_cosim
-     - extracted core
+     - extracted core and column
    * - controller testbench failures, unknown outputs after reset
      - 0 and 0
      - 0 and 0
@@ -349,25 +355,27 @@ the schematic cells and the extracted core at the same corner.
      - routed layout (OpenROAD)
    * - core boost, drawn core alone
      - >= 260 mV
-     - 280.5 to 295.2 mV
+     - 277.2 to 293.0 mV (the core's own worktree run of the same layout)
      - wlcore (core's own configuration)
      - extracted core
 
-Beside the rows, sense_margin gives at every corner the split at SAE (233.6 to
-285.3 mV), the split at the latch's inputs as SAE crosses VDD/2 (150.6 to 193.6 mV, at
-least 0.62 of the bitline split) and the lowest bitline of a normal read (0.856 V at ss to
-1.163 V at ff). A test read draws 1.27 to 1.63 mA from VDD over its stress window, with a
-peak no higher than its mean (boost bench, every corner). The march reads 512 of 512 bits
-at all six crossing corners (note "Crossing corners and input edges", outside CI, same
-cells). The weak cells of this design sit about 41 to 54 sigma out in the model, so
-detection (100 %) and overkill (0 %) say little about margin. The flip threshold lies
-between -5.7 and 22.3 mV of boosted SNM.
+Beside the rows, sense_margin gives at every corner the split at SAE (172.1 to
+222.6 mV), the split at the latch's inputs as SAE crosses VDD/2 (95.2 to 138.8 mV, at
+least 0.55 of the bitline split) and the lowest bitline of a normal read (1.294 to
+1.576 V). The word line is below 10 % of VDD 115.1 ps after SAE at ss and -40 C (at most
+150 ps, checked by the access bench) and 153.2 ps at 125 C. A test read draws 1.26 to
+1.63 mA from VDD over its stress window, with a peak no higher than its mean (boost
+bench, every corner). The march reads 512 of 512 bits at all six crossing corners with the
+drawn column (note "Crossing corners and input edges", outside CI). The weak cells of
+this design sit far out in the model, so detection (100 %) and overkill (0 %) say little
+about margin.
 
-Both sign-off runs ended SIGNOFF PASS: the macro's configuration and the core's own, in
-which the drawn core has no DRC error in either deck and its LVS matches. All four planted
-faults were caught in the same run: a Cc unit's bottom plate on VSS (LVS), MP_TEST
-released from raw DWLF (core_boost), Cc drawn as one unit (model_detection, 0 %) and the
-fail bit set on the neighbouring row (bist_bench).
+The macro's configuration and the column's ended SIGNOFF PASS in that run, with both
+planted faults of the macro caught (Cc drawn as one unit, model_detection; the fail bit
+on the neighbouring row, bist_bench) and the column's (a BL clamp drain left floating,
+droop row). The amplifier's configuration failed on its offset at ss (Drawn column
+blocks, above), and the run stopped before the core's configuration, which passed with
+both of its faults in its own worktree run of the same layout.
 
 Convergence
 -----------
@@ -409,10 +417,20 @@ the narrower combs.
 Pending
 -------
 
-signoff/pending holds one row. ci_time: the whole CI took 177.2 CPU minutes in the run
-above and 152.0 in a run of commit cd6ffb1, against a budget of 150, after four recorded
-attempts (design failures note, "CI time"). A 2-core machine would take about half of that,
-inside CI's 120 minutes. Every row of the specification is met.
+signoff/pending holds these rows, and CI prints them:
+
+- ci_time: the whole CI took 202.6 CPU minutes up to its stop in the run above (177.2 in
+  the last release), against a budget of 150, after five recorded attempts (design
+  failures note, "CI time"). A 2-core machine would take about half of that, inside CI's
+  120 minutes.
+- make_time: ``make`` (the march at tt) took 8.4 to 11.0 CPU minutes against 8.
+- senseamp_in_macro: the macro still simulates the amplifier's schematic, because with
+  its extracted netlist the march at tt drew 183.7 uA and the latches at ss regenerated
+  past the fine-step span.
+- The amplifier's systematic offset at ss (2.31 mV against 2.0) and its planted fault,
+  which cannot be judged while the row fails without it.
+
+Every row of the macro's specification is met, the supply current by 0.35 uA.
 
 Plots
 -----

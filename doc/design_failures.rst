@@ -870,3 +870,12 @@ Drawn sense amplifier in the macro
   149.65 uA with 512 of 512 bits (``signoff sim`` of each bench, extracted core and column,
   schematic amplifier). The half-step reruns of the convergence table were not repeated
   on the new spans.
+- Failed, not mended: the whole CI of commit 5a3a781 read the drawn amplifier's systematic
+  offset at ss as 2.31 mV against at most 2.0 (0.23 to 0.36 mV at the other corners),
+  where its own worktree had read 0.154 mV. The bench copies the control's read path, and
+  the word-line turn-off repair had widened its saeb nfet (4 to 8 um) and WLOFF driver
+  (8 to 32 um) in between. The same bench with the control of commit fce869c reads
+  0.154 mV at ss again (``signoff sim signoff/ricbo_senseamp.toml senseamp --corner ss``),
+  so the drawn amplifier's offset turns with the SAE edge that the read path gives it,
+  which no balanced pair of sense-node capacitances shows. Not analysed yet; the row and
+  its planted fault are on the pending list.
