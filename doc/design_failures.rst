@@ -738,6 +738,13 @@ CI time
 - Status after four attempts: not met, 152.0 to 177.2 CPU minutes against 150, from 244.6
   to 256.9 before. A 2-core machine would take about half of that, inside CI's 120
   minutes. It stays on the pending list.
+- Attempt 5, with the drawn blocks: the whole CI of commit 5a3a781 took 202.6 CPU minutes
+  and 42.5 minutes on 8 cores up to its stop (the amplifier's configuration failed, so
+  the core's, about 4 CPU minutes, did not run). The new work is the column's and the
+  amplifier's configurations (about 4 and 9 CPU minutes with their faults in their own
+  runs), the offset population with 22 devices an amplifier against 15, and the sense
+  comb 50 ps longer. Not met; on the pending list. The next levers stay those above: one
+  continuous transient for the offset search, and a finer probe for a shorter sense comb.
 - ``make`` (the netlists and the march at tt) took 11.0 CPU minutes alone on a clone of
   commit 12d956d, against 8; the march at tt took 8.4 CPU minutes beside five other runs
   (commit 80227e0) and 9.5 in the CI run of 12d956d. Not met, on the pending list.
