@@ -33,12 +33,13 @@ benches/access_half.sp tests/cases/march_flipped_column.sp &: benches/make_decks
 # Magic returns 0 even when the script stops part way, so the GDS is checked too.
 layout: $(LAYOUT)
 
-$(WLCORE_GDS): layout/ricbo_wlcore.tcl layout/draw.tcl
+# One script a drawn block, each writing build/layout/NAME.gds
+$(WLCORE_GDS) $(COLUMN_GDS) $(SENSEAMP_GDS): build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_wlcore.tcl \
-		< /dev/null > build/layout/ricbo_wlcore.log 2>&1
-	@test -s $@ || (tail -20 build/layout/ricbo_wlcore.log; echo "layout: $@ was not written"; exit 1)
+	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) $< \
+		< /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || (tail -20 build/layout/$*.log; echo "layout: $@ was not written"; exit 1)
 
 # One script writes the half-cell and the bitcell that places it twice.
 $(BITCELL_GDS) &: layout/ricbo_bitcell.tcl layout/draw.tcl
@@ -49,21 +50,6 @@ $(BITCELL_GDS) &: layout/ricbo_bitcell.tcl layout/draw.tcl
 	@for gds in $(BITCELL_GDS); do \
 		test -s $$gds || { tail -20 build/layout/ricbo_bitcell.log; echo "layout: $$gds was not written"; exit 1; }; \
 	done
-
-$(COLUMN_GDS): layout/ricbo_column.tcl layout/draw.tcl
-	mkdir -p $(dir $@)
-	rm -f $@
-	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_column.tcl \
-		< /dev/null > build/layout/ricbo_column.log 2>&1
-	@test -s $@ || (tail -20 build/layout/ricbo_column.log; echo "layout: $@ was not written"; exit 1)
-
-
-$(SENSEAMP_GDS): layout/ricbo_senseamp.tcl layout/draw.tcl
-	mkdir -p $(dir $@)
-	rm -f $@
-	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ricbo_senseamp.tcl \
-		< /dev/null > build/layout/ricbo_senseamp.log 2>&1
-	@test -s $@ || (tail -20 build/layout/ricbo_senseamp.log; echo "layout: $@ was not written"; exit 1)
 
 layout-png: doc/ricbo_wlcore_layout.png doc/ricbo_bitcell_layout.png doc/ricbo_column_layout.png \
 	doc/ricbo_senseamp_layout.png
