@@ -262,9 +262,10 @@ the schematic cells and the extracted core at the same corner.
      - extracted core and column
    * - supply current, 1.8 V, 50 MHz, tt, 25 C
      - <= 150 uA
-     - 149.65 uA (march of 65 cycles; the figure averages cycles 17 to 48, which alternate
-       write and read, with D held through reads and the input pins charged from the
-       bench's own supply)
+     - 149.65 uA with the amplifier's schematic and each Q on a flip-flop input and its
+       8 fF estimate; not met with the drawn amplifier (183.7 uA, pending) (march of 65
+       cycles; the figure averages cycles 17 to 48, which alternate write and read, with D
+       held through reads and the input pins charged from the bench's own supply)
      - march
      - extracted core and column
    * - read access, ss, 1.62 V, -40 and 125 C
@@ -430,7 +431,8 @@ signoff/pending holds these rows, and CI prints them:
 - The amplifier's systematic offset at ss (2.31 mV against 2.0) and its planted fault,
   which cannot be judged while the row fails without it.
 
-Every row of the macro's specification is met, the supply current by 0.35 uA.
+Every row of the macro's specification is met with the amplifier's schematic. With the
+drawn amplifier the supply current is not met (183.7 uA against 150, senseamp_in_macro).
 
 Plots
 -----

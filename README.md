@@ -69,7 +69,7 @@ same figures with the design's operation.
 |---|---|---|---|---|
 | checkerboard and inverse read back | 512 bits, every corner | 512 at every corner | march | extracted core and column |
 | Q held between reads | (architecture) | 0 bits moved at every corner | march | extracted core and column |
-| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 149.65 uA | march | extracted core and column |
+| supply current, 1.8 V, 50 MHz, tt | <= 150 uA | 149.65 uA with the amplifier's schematic and each Q on a flip-flop input and its 8 fF estimate; not met with the drawn amplifier (183.7 uA, pending) | march | extracted core and column |
 | read access, ss, 1.62 V, -40 and 125 C | <= 4.0 ns | 2.510 and 2.350 ns | access | extracted core and column |
 | bitline split at SAE over offset sigma | >= 6 | 9.48 (ss) to 16.53 (ff) | sense_margin | extracted core and column |
 | field read SNM mean - 3 sigma, 200 cells, 1.62 V, 125 C | >= 60 mV | 276.6 to 357.7 mV | snm_mismatch | schematic cells, boost from the extracted core |
